@@ -1,0 +1,69 @@
+glorz pattern: reset, calibration, then the 64-sample sine
+
+.include ../top/glorz.spice
+
+* supplies
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vddd}
+
+* reference current, taken from the analog supply
+iref avdd iref 62.75u
+
+* board load: 50 ohm to AVDD on each pin, 1 pF of pad and trace, and the transformer's 100 ohm
+rload_p avdd outp 50
+rload_n avdd outn 50
+rload_d outp outn 100
+cload_p outp 0 1p
+cload_n outn 0 1p
+
+* clock from a 50 ohm source with 60 ps edges
+vclock clock_source 0 pulse(0 {vddd} 5n 60p 60p 2.44n 5n)
+rclock clock_source clk 50
+
+* reset released between two rising edges
+vreset reset_source 0 pwl(0 0 12.5n 0 12.6n {vddd})
+rreset reset_source rst_n 50
+
+* search logic built by make from logic/trim_search.sv
+.model trim_search_logic d_cosim simulation="$ROOT/build/logic/trim_search.so" delay=50p
+
+* front-end registers launch each code 0.25 ns after the rising edge
+astimulus [d_t0_vector d_t1_vector d_t2_vector d_t3_vector d_t4_vector d_t5_vector d_t6_vector d_t7_vector d_t8_vector d_t9_vector d_t10_vector d_t11_vector d_t12_vector d_t13_vector d_t14_vector d_b0_vector d_b1_vector d_b2_vector d_b3_vector] pattern_vectors
+.model pattern_vectors d_source input_file="$ROOT/build/stim/pattern.vec"
+abridge_stimulus [d_t0_vector d_t1_vector d_t2_vector d_t3_vector d_t4_vector d_t5_vector d_t6_vector d_t7_vector d_t8_vector d_t9_vector d_t10_vector d_t11_vector d_t12_vector d_t13_vector d_t14_vector d_b0_vector d_b1_vector d_b2_vector d_b3_vector] [d_t0_launch d_t1_launch d_t2_launch d_t3_launch d_t4_launch d_t5_launch d_t6_launch d_t7_launch d_t8_launch d_t9_launch d_t10_launch d_t11_launch d_t12_launch d_t13_launch d_t14_launch d_b0_launch d_b1_launch d_b2_launch d_b3_launch] front_end
+.model front_end dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=50p t_fall=50p
+* front-end drivers
+xdrive_d_t0 d_t0_launch 0 0 dvdd dvdd d_t0 sky130_fd_sc_hd__buf_4
+xdrive_d_t1 d_t1_launch 0 0 dvdd dvdd d_t1 sky130_fd_sc_hd__buf_4
+xdrive_d_t2 d_t2_launch 0 0 dvdd dvdd d_t2 sky130_fd_sc_hd__buf_4
+xdrive_d_t3 d_t3_launch 0 0 dvdd dvdd d_t3 sky130_fd_sc_hd__buf_4
+xdrive_d_t4 d_t4_launch 0 0 dvdd dvdd d_t4 sky130_fd_sc_hd__buf_4
+xdrive_d_t5 d_t5_launch 0 0 dvdd dvdd d_t5 sky130_fd_sc_hd__buf_4
+xdrive_d_t6 d_t6_launch 0 0 dvdd dvdd d_t6 sky130_fd_sc_hd__buf_4
+xdrive_d_t7 d_t7_launch 0 0 dvdd dvdd d_t7 sky130_fd_sc_hd__buf_4
+xdrive_d_t8 d_t8_launch 0 0 dvdd dvdd d_t8 sky130_fd_sc_hd__buf_4
+xdrive_d_t9 d_t9_launch 0 0 dvdd dvdd d_t9 sky130_fd_sc_hd__buf_4
+xdrive_d_t10 d_t10_launch 0 0 dvdd dvdd d_t10 sky130_fd_sc_hd__buf_4
+xdrive_d_t11 d_t11_launch 0 0 dvdd dvdd d_t11 sky130_fd_sc_hd__buf_4
+xdrive_d_t12 d_t12_launch 0 0 dvdd dvdd d_t12 sky130_fd_sc_hd__buf_4
+xdrive_d_t13 d_t13_launch 0 0 dvdd dvdd d_t13 sky130_fd_sc_hd__buf_4
+xdrive_d_t14 d_t14_launch 0 0 dvdd dvdd d_t14 sky130_fd_sc_hd__buf_4
+xdrive_d_b0 d_b0_launch 0 0 dvdd dvdd d_b0 sky130_fd_sc_hd__buf_4
+xdrive_d_b1 d_b1_launch 0 0 dvdd dvdd d_b1 sky130_fd_sc_hd__buf_4
+xdrive_d_b2 d_b2_launch 0 0 dvdd dvdd d_b2 sky130_fd_sc_hd__buf_4
+xdrive_d_b3 d_b3_launch 0 0 dvdd dvdd d_b3 sky130_fd_sc_hd__buf_4
+
+xdut avdd 0 dvdd 0 clk d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_b0 d_b1 d_b2 d_b3 rst_n iref outp outn cal_done glorz
+
+.tran 10p 720n
+.save v(clk) v(outp) v(outn) v(rst_n) v(cal_done) v(dvdd) v(avdd) i(vavdd) i(vdvdd)
+.control
+run
+let energy = integ(v(avdd) * (-i(vavdd)) + v(dvdd) * (-i(vdvdd)))
+linearize v(clk) v(outp) v(outn) v(rst_n) v(cal_done) v(dvdd) energy
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata pattern.dat v(clk) v(outp) v(outn) v(rst_n) v(cal_done) v(dvdd) energy
+.endc
+.end

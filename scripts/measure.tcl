@@ -1,0 +1,260 @@
+# Figure extraction
+
+source [file join [file dirname [info script]] wave.tcl]
+source [file join [file dirname [info script]] dac.tcl]
+
+namespace eval measure {}
+
+# Differential output v_od = V(OUTN) - V(OUTP)
+proc measure::vod {table} {
+    set result {}
+    foreach p [wave::column $table v(outp)] n [wave::column $table v(outn)] {
+        lappend result [expr {$n - $p}]
+    }
+    return $result
+}
+
+# Logic threshold, half the digital supply
+proc measure::threshold {table} {
+    set supply [lindex [wave::column $table v(dvdd)] end]
+    if {$supply < 1.0 || $supply > 2.5} {
+        error "digital supply of $supply V is out of range"
+    }
+    return [expr {$supply / 2.0}]
+}
+
+# First rising crossing, failing where the signal never rises
+proc measure::first_rise {times values level what} {
+    set found [wave::crossings $times $values $level rise]
+    if {[llength $found] == 0} {
+        error "$what never rises"
+    }
+    return [lindex $found 0]
+}
+
+# Index of the first edge after a time
+proc measure::edge_after {edges when} {
+    set index 0
+    foreach edge $edges {
+        if {$edge > $when} {
+            return $index
+        }
+        incr index
+    }
+    error "no clock edge after [format %.3g $when] s"
+}
+
+# Mean power over whole cycles from a cumulative energy column
+proc measure::power {times energy from to} {
+    set start [wave::at $times $energy $from]
+    set stop [wave::at $times $energy $to]
+    return [expr {($stop - $start) / ($to - $from)}]
+}
+
+# Pattern: every data-half sample against the ideal line, and power
+proc measure::pattern {table {sample_delay 2.0e-9}} {
+    set times [wave::column $table time]
+    set clock [wave::column $table v(clk)]
+    set level [measure::threshold $table]
+    set lsb [dac::lsb]
+    set vod [measure::vod $table]
+    set edges [wave::crossings $times $clock $level rise]
+    set reset [measure::first_rise $times [wave::column $table v(rst_n)] $level RST_N]
+    set done [measure::first_rise $times [wave::column $table v(cal_done)] $level CAL_DONE]
+
+    # Take 64 data halves, starting one cycle after calibration
+    set first [expr {[measure::edge_after $edges $done] + 1}]
+    set last [expr {$first + $dac::pattern_length - 1}]
+    if {$last + 1 >= [llength $edges]} {
+        error "the run ends before 64 data halves after CAL_DONE"
+    }
+    set codes {}
+    set samples {}
+    for {set edge $first} {$edge <= $last} {incr edge} {
+        lappend codes [dac::pattern_code $edge]
+        lappend samples [wave::at $times $vod [expr {[lindex $edges $edge] + $sample_delay}]]
+    }
+
+    # Compare with the ideal line
+    set errors {}
+    foreach code $codes sample $samples {
+        lappend errors [expr {($sample - [dac::ideal $code]) / $lsb}]
+    }
+
+    # Fit gain and offset as a diagnostic
+    set count [llength $codes]
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach code $codes sample $samples {
+        set x [expr {($code - 127.5) * $lsb}]
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $sample}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $sample}]
+    }
+    set gain [expr {($count * $sxy - $sx * $sy) / ($count * $sxx - $sx * $sx)}]
+    set offset [expr {($sy - $gain * $sx) / $count}]
+    set residuals {}
+    foreach code $codes sample $samples {
+        lappend residuals [expr {($sample - $gain * ($code - 127.5) * $lsb - $offset) / $lsb}]
+    }
+
+    # Average power over the calibration and the pattern windows
+    set energy [wave::column $table energy]
+    set cal_from [lindex $edges [measure::edge_after $edges $reset]]
+    set cal_to [lindex $edges [expr {[measure::edge_after $edges $done] - 1}]]
+    set power_cal [measure::power $times $energy $cal_from $cal_to]
+    set power_pattern [measure::power $times $energy [lindex $edges $first] [lindex $edges [expr {$last + 1}]]]
+
+    return [dict create \
+        max_error_lsb [expr {abs([wave::worst $errors])}] \
+        worst_error_signed_lsb [wave::worst $errors] \
+        fit_error_lsb [expr {abs([wave::worst $residuals])}] \
+        gain_error_pct [expr {100.0 * ($gain - 1.0)}] \
+        offset_lsb [expr {$offset / $lsb}] \
+        power_cal_mw [expr {1e3 * $power_cal}] \
+        power_pattern_mw [expr {1e3 * $power_pattern}] \
+        power_mw [expr {1e3 * max($power_cal, $power_pattern)}]]
+}
+
+# Zero-half offset, averaged over the last nanosecond of five zero halves ending at the given edges
+proc measure::zero_offset {times vod edges indices} {
+    set sum 0.0
+    foreach index $indices {
+        if {$index < 0 || $index >= [llength $edges]} {
+            error "zero half ending at edge $index is not in the run"
+        }
+        set end [lindex $edges $index]
+        set sum [expr {$sum + [wave::mean $times $vod [expr {$end - 1.0e-9}] $end]}]
+    }
+    return [expr {$sum / [llength $indices] / [dac::lsb]}]
+}
+
+# Calibration: cycles to CAL_DONE and the zero-half offset before and after
+proc measure::calibration {table {settle_cycles 16}} {
+    set times [wave::column $table time]
+    set level [measure::threshold $table]
+    set vod [measure::vod $table]
+    set edges [wave::crossings $times [wave::column $table v(clk)] $level rise]
+    set reset [measure::first_rise $times [wave::column $table v(rst_n)] $level RST_N]
+    set done [measure::first_rise $times [wave::column $table v(cal_done)] $level CAL_DONE]
+
+    # Count rising edges from reset release to CAL_DONE
+    set first [measure::edge_after $edges $reset]
+    set after_done [measure::edge_after $edges $done]
+    set cycles [expr {$after_done - $first}]
+
+    # Five zero halves before the search starts and five after it ends
+    set start [expr {$first + $settle_cycles - 1}]
+    set before [measure::zero_offset $times $vod $edges [list [expr {$start - 4}] [expr {$start - 3}] [expr {$start - 2}] [expr {$start - 1}] $start]]
+    set after [measure::zero_offset $times $vod $edges [list [expr {$after_done + 1}] [expr {$after_done + 2}] [expr {$after_done + 3}] [expr {$after_done + 4}] [expr {$after_done + 5}]]]
+
+    return [dict create \
+        cycles $cycles \
+        offset_before_lsb [expr {abs($before)}] \
+        offset_before_signed_lsb $before \
+        offset_after_lsb [expr {abs($after)}] \
+        offset_after_signed_lsb $after]
+}
+
+# Settling: last excursion beyond one LSB of each full-scale data half
+proc measure::settling {table} {
+    set times [wave::column $table time]
+    set level [measure::threshold $table]
+    set vod [measure::vod $table]
+    set lsb [dac::lsb]
+    set edges [wave::crossings $times [wave::column $table v(clk)] $level rise]
+    set rise {}
+    set fall {}
+    foreach edge [lrange $edges 1 end-1] {
+        set final [wave::mean $times $vod [expr {$edge + 2.2e-9}] [expr {$edge + 2.45e-9}]]
+        if {abs($final) < 0.5 * [dac::ideal 255]} {
+            continue
+        }
+        set last $edge
+        foreach time $times value $vod {
+            if {$time <= $edge} {
+                continue
+            }
+            if {$time > $edge + 2.45e-9} {
+                break
+            }
+            if {abs($value - $final) > $lsb} {
+                set last $time
+            }
+        }
+        if {$final > 0} {
+            lappend rise [expr {($last - $edge) * 1e9}]
+        } else {
+            lappend fall [expr {($last - $edge) * 1e9}]
+        }
+    }
+    if {[llength $rise] == 0 || [llength $fall] == 0} {
+        error "the run has no full-scale step in one direction"
+    }
+    set worst_rise [tcl::mathfunc::max {*}$rise]
+    set worst_fall [tcl::mathfunc::max {*}$fall]
+    return [dict create settle_ns [expr {max($worst_rise, $worst_fall)}] \
+        settle_rise_ns $worst_rise settle_fall_ns $worst_fall]
+}
+
+# Linearity from 19 segments each on alone, code 0 and code 255
+proc measure::linearity {zero segments full} {
+    if {[llength $segments] != 19} {
+        error "expected 19 segment values, got [llength $segments]"
+    }
+    set weights {}
+    foreach value $segments {
+        lappend weights [expr {$value - $zero}]
+    }
+
+    # Superpose every code
+    set outputs {}
+    for {set code 0} {$code < 256} {incr code} {
+        set sum $zero
+        foreach bit [dac::bits $code] weight $weights {
+            if {$bit} {
+                set sum [expr {$sum + $weight}]
+            }
+        }
+        lappend outputs $sum
+    }
+
+    # Endpoint line
+    set step [expr {([lindex $outputs 255] - [lindex $outputs 0]) / 255.0}]
+    if {$step <= 0} {
+        error "code 255 is not above code 0"
+    }
+    set inl {}
+    set dnl {}
+    for {set code 0} {$code < 256} {incr code} {
+        lappend inl [expr {([lindex $outputs $code] - [lindex $outputs 0]) / $step - $code}]
+        if {$code > 0} {
+            lappend dnl [expr {([lindex $outputs $code] - [lindex $outputs [expr {$code - 1}]]) / $step - 1.0}]
+        }
+    }
+    return [dict create \
+        inl_lsb [expr {abs([wave::worst $inl])}] \
+        dnl_lsb [expr {abs([wave::worst $dnl])}] \
+        superposition_lsb [expr {([lindex $outputs 255] - $full) / $step}] \
+        full_scale_mv [expr {1e3 * ($full - $zero)}] \
+        step_error_pct [expr {100.0 * ($step / [dac::lsb] - 1.0)}]]
+}
+
+# Print a result dictionary as figures
+proc measure::report {result} {
+    foreach {name value} $result {
+        if {[string is integer -strict $value]} {
+            puts "$name = $value"
+        } else {
+            wave::figure $name $value
+        }
+    }
+}
+
+# Table of the current run
+proc measure::run_table {name} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set"
+    }
+    return [wave::read [file join $::env(SIGNOFF_DIR) $name]]
+}

@@ -1,0 +1,230 @@
+# Measurement tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+configure {*}$argv
+
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+
+set cases [file join [file dirname [info script]] cases]
+
+# Build a run of ideal square clock edges with a settable DAC response
+proc synthetic {args} {
+    array set option {
+        cycles 150 step 20e-12 gain 1.0 offset_lsb 0.0 zero_lsb 0.0 zero_after_lsb 0.0
+        done_edge 77 reset_time 12.5e-9 lag 0.3e-9 swap 0 power 0.01 tau 0.0 tau_fall 0.0 code_of pattern
+    }
+    array set option $args
+    set lsb [dac::lsb]
+    set period 5e-9
+    set table [dict create time {} v(clk) {} v(outp) {} v(outn) {} v(dvdd) {} v(rst_n) {} v(cal_done) {} energy {}]
+    set done_time [expr {5.04e-9 + ($option(done_edge) - 1) * $period + 0.3e-9}]
+    set points [expr {int($option(cycles) * $period / $option(step))}]
+    for {set index 0} {$index <= $points} {incr index} {
+        set time [expr {$index * $option(step)}]
+        set phase [expr {fmod($time - 5.04e-9 + 100 * $period, $period)}]
+        set clock [expr {$phase < 2.5e-9 && $time >= 5.04e-9 ? 1.8 : 0.0}]
+        set late [expr {$time - $option(lag)}]
+        set phase [expr {fmod($late - 5.04e-9 + 100 * $period, $period)}]
+        set edge [expr {int(floor(($late - 5.04e-9) / $period)) + 1}]
+        if {$phase < 2.5e-9 && $edge >= 1} {
+            if {$option(code_of) eq "pattern"} {
+                set code [dac::pattern_code [expr {$edge - 1}]]
+            } else {
+                set code [expr {$edge % 2 ? 255 : 0}]
+            }
+            set target [expr {$option(gain) * [dac::ideal $code] + $option(offset_lsb) * $lsb}]
+            set tau [expr {$target < 0 && $option(tau_fall) > 0 ? $option(tau_fall) : $option(tau)}]
+            if {$tau > 0} {
+                set target [expr {$target * (1.0 - exp(-$phase / $tau))}]
+            }
+        } else {
+            set target [expr {($time < $done_time ? $option(zero_lsb) : $option(zero_after_lsb)) * $lsb}]
+        }
+        if {$option(swap)} {
+            set target [expr {-$target}]
+        }
+        dict lappend table time $time
+        dict lappend table v(clk) $clock
+        dict lappend table v(outp) [expr {1.7 - $target / 2.0}]
+        dict lappend table v(outn) [expr {1.7 + $target / 2.0}]
+        dict lappend table v(dvdd) 1.8
+        dict lappend table v(rst_n) [expr {$time < $option(reset_time) ? 0.0 : 1.8}]
+        dict lappend table v(cal_done) [expr {$time < $done_time ? 0.0 : 1.8}]
+        dict lappend table energy [expr {$option(power) * $time}]
+    }
+    return $table
+}
+
+puts "measure.test: building synthetic runs"
+set ideal_run [synthetic]
+
+test lsb-1 {one LSB is 0.784 mV} {
+    format %.4f [expr {[dac::lsb] * 1e3}]
+} 0.7843
+
+test pattern-codes-1 {the sine reaches both ends of the code range} {
+    set codes {}
+    for {set index 0} {$index < 64} {incr index} {
+        lappend codes [dac::pattern_code $index]
+    }
+    list [tcl::mathfunc::min {*}$codes] [tcl::mathfunc::max {*}$codes]
+} {0 255}
+
+test bits-1 {code 0x4b turns on four unary cells and binary bits 0, 1, 3} {
+    dac::bits 75
+} {1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 1 1 0 1}
+
+test bits-2 {an out-of-range code fails} -body {
+    dac::bits 256
+} -returnCodes error -match glob -result {*not an 8-bit code*}
+
+test worst-1 {worst keeps the largest magnitude in either order} {
+    list [wave::worst {0.2 -0.7 0.5}] [wave::worst {0.5 -0.7 0.2}] [wave::worst {-0.1 0.3}] [wave::worst {0.3 -0.1}]
+} {-0.7 -0.7 0.3 0.3}
+
+test crossings-1 {rising and falling crossings of a triangle are told apart} {
+    set times {0 1 2 3 4}
+    set values {0 2 0 2 0}
+    list [wave::crossings $times $values 1 rise] [wave::crossings $times $values 1 fall]
+} {{0.5 2.5} {1.5 3.5}}
+
+test mean-1 {mean of a ramp over a window} {
+    format %.3f [wave::mean {0 1 2 3 4} {0 1 2 3 4} 1 3]
+} 2.000
+
+test read-1 {a missing table fails} -body {
+    wave::read [file join $cases no_such_file.dat]
+} -returnCodes error -match glob -result {no waveform table*}
+
+test read-2 {a table with a word in a number column fails} -body {
+    wave::read [file join $cases garbled.dat]
+} -returnCodes error -match glob -result {*is not a number*}
+
+test read-3 {a table with a short row fails} -body {
+    wave::read [file join $cases short_row.dat]
+} -returnCodes error -match glob -result {*fields, expected*}
+
+test read-4 {a well-formed table is read by column name} {
+    set table [wave::read [file join $cases small.dat]]
+    wave::column $table v(outn)
+} {1.70 1.71 1.72}
+
+test column-1 {a missing column fails} -body {
+    wave::column [dict create time {0 1}] v(clk)
+} -returnCodes error -match glob -result {*has no column v(clk)*}
+
+test pattern-1 {an ideal DAC has no error} {
+    set result [measure::pattern $ideal_run]
+    format %.3f [dict get $result max_error_lsb]
+} 0.000
+
+test pattern-2 {a 10% gain error shows against the ideal line, not the fit} {
+    set result [measure::pattern [synthetic gain 0.9]]
+    list [expr {[dict get $result max_error_lsb] > 12.0}] [format %.3f [dict get $result fit_error_lsb]] [format %.1f [dict get $result gain_error_pct]]
+} {1 0.000 -10.0}
+
+test pattern-3 {a data-half offset of 2 LSB shows} {
+    set result [measure::pattern [synthetic offset_lsb 2.0]]
+    list [format %.3f [dict get $result max_error_lsb]] [format %.3f [dict get $result offset_lsb]]
+} {2.000 2.000}
+
+test pattern-4 {swapped outputs give a full-scale error} {
+    set result [measure::pattern [synthetic swap 1]]
+    expr {[dict get $result max_error_lsb] > 250}
+} 1
+
+test pattern-5 {power is energy over time in mW} {
+    set result [measure::pattern [synthetic power 0.012]]
+    format %.2f [dict get $result power_mw]
+} 12.00
+
+test pattern-6 {a run whose calibration never ends fails} -body {
+    measure::pattern [synthetic done_edge 400]
+} -returnCodes error -match glob -result {CAL_DONE never rises}
+
+test calibration-1 {cycles from reset release to CAL_DONE} {
+    dict get [measure::calibration $ideal_run] cycles
+} 75
+
+test calibration-2 {offsets before and after, with their signs} {
+    set result [measure::calibration [synthetic zero_lsb 1.2 zero_after_lsb -0.3]]
+    list [format %.3f [dict get $result offset_before_lsb]] [format %.3f [dict get $result offset_before_signed_lsb]] \
+        [format %.3f [dict get $result offset_after_lsb]] [format %.3f [dict get $result offset_after_signed_lsb]]
+} {1.200 1.200 0.300 -0.300}
+
+test calibration-3 {a large negative offset after calibration is reported by its size} {
+    set result [measure::calibration [synthetic zero_after_lsb -1.4]]
+    format %.3f [dict get $result offset_after_lsb]
+} 1.400
+
+test calibration-4 {the offset sign follows v_od} {
+    set result [measure::calibration [synthetic zero_lsb 0.8 swap 1]]
+    format %.3f [dict get $result offset_before_signed_lsb]
+} -0.800
+
+test settling-1 {a step 0.3 ns after the edge settles after that delay plus tau times ln of its size in LSB} {
+    set tau 100e-12
+    set result [measure::settling [synthetic tau $tau code_of alternate cycles 12 step 2e-12]]
+    set expected [expr {(0.3e-9 + $tau * log(100e-3 / [dac::lsb])) * 1e9}]
+    expr {abs([dict get $result settle_ns] - $expected) < 0.01}
+} 1
+
+test settling-2 {the slower direction is the worst, whichever it is} {
+    set slow_fall [measure::settling [synthetic tau 100e-12 tau_fall 200e-12 code_of alternate cycles 12 step 2e-12]]
+    set slow_rise [measure::settling [synthetic tau 200e-12 tau_fall 100e-12 code_of alternate cycles 12 step 2e-12]]
+    list [expr {[dict get $slow_fall settle_ns] == [dict get $slow_fall settle_fall_ns]}] \
+        [expr {[dict get $slow_rise settle_ns] == [dict get $slow_rise settle_rise_ns]}] \
+        [expr {[dict get $slow_fall settle_ns] > [dict get $slow_fall settle_rise_ns] + 0.3}]
+} {1 1 1}
+
+test settling-3 {a run with no full-scale step fails} -body {
+    measure::settling [synthetic gain 0.0 code_of alternate cycles 12]
+} -returnCodes error -match glob -result {*no full-scale step*}
+
+# Segment values in volts for given unit errors
+proc segments {errors} {
+    set lsb [dac::lsb]
+    set zero [expr {-127.5 * $lsb}]
+    set values {}
+    foreach weight [dac::weights] error $errors {
+        lappend values [expr {$zero + 2.0 * $lsb * ($weight + $error) / 2.0}]
+    }
+    return [list $zero $values]
+}
+
+test linearity-1 {ideal segments give no INL or DNL} {
+    lassign [segments [lrepeat 19 0.0]] zero values
+    set result [measure::linearity $zero $values [expr {$zero + 255 * [dac::lsb]}]]
+    list [format %.3f [dict get $result inl_lsb]] [format %.3f [dict get $result dnl_lsb]] [format %.3f [expr {abs([dict get $result superposition_lsb])}]]
+} {0.000 0.000 0.000}
+
+test linearity-2 {a binary MSB one LSB low gives a DNL near +1 at the 15-to-16 step} {
+    lassign [segments [concat [lrepeat 15 0.0] {0.0 0.0 0.0 -1.0}]] zero values
+    set result [measure::linearity $zero $values [expr {$zero + 254 * [dac::lsb]}]]
+    format %.2f [dict get $result dnl_lsb]
+} 1.01
+
+test linearity-3 {the first unary cell high or low gives the same INL size} {
+    lassign [segments [concat {0.8} [lrepeat 18 0.0]]] zero high
+    lassign [segments [concat {-0.8} [lrepeat 18 0.0]]] zero low
+    set up [measure::linearity $zero $high [expr {$zero + 255.8 * [dac::lsb]}]]
+    set down [measure::linearity $zero $low [expr {$zero + 254.2 * [dac::lsb]}]]
+    expr {abs([dict get $up inl_lsb] - [dict get $down inl_lsb]) < 0.01 && [dict get $up inl_lsb] > 0.7}
+} 1
+
+test linearity-4 {a missing segment fails} -body {
+    lassign [segments [lrepeat 19 0.0]] zero values
+    measure::linearity $zero [lrange $values 0 17] 0.1
+} -returnCodes error -match glob -result {expected 19 segment values*}
+
+test linearity-5 {swapped outputs fail} -body {
+    lassign [segments [lrepeat 19 0.0]] zero values
+    set negated {}
+    foreach value $values {
+        lappend negated [expr {-$value}]
+    }
+    measure::linearity [expr {-$zero}] $negated [expr {$zero}]
+} -returnCodes error -match glob -result {code 255 is not above code 0}
+
+cleanupTests
