@@ -4,9 +4,23 @@ CELLS := clock_buffer rz_latch current_array bias_gen trim_array offset_sensor
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LOGIC := logic/trim_search.sv logic/trim_search_cosim.sv
+CONFIGS := $(wildcard signoff/*.toml)
+CORNER ?= tt
 
-.PHONY: netlists
+.PHONY: all build netlists logic stimulus check-scripts test signoff clean
+
+# main job: the pattern bench at one corner
+all: build
+	signoff sim signoff/glorz.toml pattern --corner $(CORNER)
+
+build: netlists logic stimulus
+
 netlists: $(NETLISTS)
+
+logic: build/logic/trim_search.so
+
+stimulus: build/stim/pattern.vec
 
 # xschem needs a writable HOME with a .xschem folder, and many parallel runs need undo in memory
 build/netlist/%.spice: cells/%.sch
@@ -16,18 +30,34 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
 
-# search logic as a d_cosim library, compiled by ngspice's vlnggen script with Verilator
 # vlnggen names its library after a .v source, so with .sv sources it writes a bare .so
-LOGIC := logic/trim_search.sv logic/trim_search_cosim.sv
-
 build/logic/trim_search.so: $(LOGIC)
 	@mkdir -p build/logic/vlnggen
 	@echo "verilate trim_search"
-	@rm -rf build/logic/vlnggen/*
+	@rm -rf build/logic/vlnggen/_obj_dir build/logic/vlnggen/.so
 	@cd build/logic/vlnggen && ngspice -b -q vlnggen -- --top-module trim_search_cosim $(addprefix $(CURDIR)/,$(LOGIC)) > ../vlnggen.log 2>&1 || { cat ../vlnggen.log; exit 1; }
+	@test -s build/logic/vlnggen/.so || { cat build/logic/vlnggen.log; exit 1; }
 	@mv build/logic/vlnggen/.so $@
 
-# data vectors of the pattern bench
 build/stim/pattern.vec: scripts/stimulus.tcl scripts/dac.tcl
 	@mkdir -p $(@D)
 	@tclsh scripts/stimulus.tcl $@ 160
+
+check-scripts:
+	@echo "measurement script tests"
+	@tclsh tests/measure.test
+
+# every configuration, whole
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+test: build check-scripts
+	@$(MAKE) --no-print-directory signoff; status=$$?; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -148,8 +148,18 @@ proc measure::calibration {table {settle_cycles 16}} {
     set before [measure::zero_offset $times $vod $edges [list [expr {$start - 4}] [expr {$start - 3}] [expr {$start - 2}] [expr {$start - 1}] $start]]
     set after [measure::zero_offset $times $vod $edges [list [expr {$after_done + 1}] [expr {$after_done + 2}] [expr {$after_done + 3}] [expr {$after_done + 4}] [expr {$after_done + 5}]]]
 
+    # Final trim code, signed as its step on v_od
+    set magnitude 0
+    for {set bit 0} {$bit < 4} {incr bit} {
+        if {[lindex [wave::column $table v(xdut.trim$bit)] end] > $level} {
+            incr magnitude [expr {1 << $bit}]
+        }
+    }
+    set sign [expr {[lindex [wave::column $table v(xdut.trim4)] end] > $level ? 1 : -1}]
+
     return [dict create \
         cycles $cycles \
+        trim_code [expr {$sign * $magnitude}] \
         offset_before_lsb [expr {abs($before)}] \
         offset_before_signed_lsb $before \
         offset_after_lsb [expr {abs($after)}] \

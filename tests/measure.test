@@ -12,7 +12,7 @@ set cases [file join [file dirname [info script]] cases]
 proc synthetic {args} {
     array set option {
         cycles 150 step 20e-12 gain 1.0 offset_lsb 0.0 zero_lsb 0.0 zero_after_lsb 0.0
-        done_edge 77 reset_time 12.5e-9 lag 0.3e-9 swap 0 power 0.01 tau 0.0 tau_fall 0.0 code_of pattern
+        done_edge 77 reset_time 12.5e-9 lag 0.3e-9 swap 0 power 0.01 tau 0.0 tau_fall 0.0 code_of pattern trim 0
     }
     array set option $args
     set lsb [dac::lsb]
@@ -52,6 +52,9 @@ proc synthetic {args} {
         dict lappend table v(rst_n) [expr {$time < $option(reset_time) ? 0.0 : 1.8}]
         dict lappend table v(cal_done) [expr {$time < $done_time ? 0.0 : 1.8}]
         dict lappend table energy [expr {$option(power) * $time}]
+        for {set bit 0} {$bit < 5} {incr bit} {
+            dict lappend table v(xdut.trim$bit) [expr {($option(trim) >> $bit) & 1 ? 1.8 : 0.0}]
+        }
     }
     return $table
 }
@@ -163,6 +166,10 @@ test calibration-4 {the offset sign follows v_od} {
     format %.3f [dict get $result offset_before_signed_lsb]
 } -0.800
 
+test calibration-5 {trim code with the sign bit low counts down} {
+    list [dict get [measure::calibration [synthetic trim 5 cycles 90]] trim_code] [dict get [measure::calibration [synthetic trim 21 cycles 90]] trim_code]
+} {-5 5}
+
 test settling-1 {a step 0.3 ns after the edge settles after that delay plus tau times ln of its size in LSB} {
     set tau 100e-12
     set result [measure::settling [synthetic tau $tau code_of alternate cycles 12 step 2e-12]]
@@ -227,4 +234,8 @@ test linearity-5 {swapped outputs fail} -body {
     measure::linearity [expr {-$zero}] $negated [expr {$zero}]
 } -returnCodes error -match glob -result {code 255 is not above code 0}
 
+set failed $::tcltest::numTests(Failed)
+set passed $::tcltest::numTests(Passed)
 cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
