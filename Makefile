@@ -8,7 +8,7 @@ LOGIC := logic/trim_search.sv logic/trim_search_cosim.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 
-.PHONY: all build netlists logic stimulus check-scripts test signoff clean
+.PHONY: all build netlists logic stimulus check-scripts logic-bench test signoff clean
 
 # main job: the pattern bench at one corner
 all: build
@@ -42,6 +42,14 @@ build/logic/trim_search.so: $(LOGIC)
 build/stim/pattern.vec: scripts/stimulus.tcl scripts/dac.tcl
 	@mkdir -p $(@D)
 	@tclsh scripts/stimulus.tcl $@ 160
+
+# self-checking search bench and reset test in Icarus, which shows unknown outputs
+logic-bench: $(LOGIC) logic/tb_trim_search.sv
+	@mkdir -p build/logic-bench
+	@echo "logic bench"
+	@iverilog -g2012 -o build/logic-bench/tb_trim_search logic/trim_search.sv logic/tb_trim_search.sv
+	@vvp -n build/logic-bench/tb_trim_search | tee build/logic-bench/run.log | grep -v '^VCD'
+	@grep -q '^failures = ' build/logic-bench/run.log && grep -q '^unknown_outputs = ' build/logic-bench/run.log
 
 check-scripts:
 	@echo "measurement script tests"
