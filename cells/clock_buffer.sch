@@ -1,0 +1,89 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Clock buffer} 0 -120 0 0 0.5 0.5 {}
+T {input stage} 0 -40 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 60 0 0 {name=M1P
+L=0.15
+W=16
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 80 30 0 1 {name=l1 sig_type=std_logic lab=DVDD}
+C {devices/lab_pin.sym} 40 60 0 0 {name=l2 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 80 90 0 1 {name=l3 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 80 60 0 1 {name=l4 sig_type=std_logic lab=DVDD}
+T {fanout near 4, 2 ps RC on the 50 ohm pin} 170 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 60 210 0 0 {name=M1N
+L=0.15
+W=8
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 80 180 0 1 {name=l5 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 40 210 0 0 {name=l6 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 80 240 0 1 {name=l7 sig_type=std_logic lab=DVSS}
+C {devices/lab_pin.sym} 80 210 0 1 {name=l8 sig_type=std_logic lab=DVSS}
+T {fanout near 4, 2 ps RC on the 50 ohm pin} 170 200 0 0 0.2 0.2 {}
+T {output stage} 520 -40 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 580 60 0 0 {name=M2P
+L=0.15
+W=64
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 600 30 0 1 {name=l9 sig_type=std_logic lab=DVDD}
+C {devices/lab_pin.sym} 560 60 0 0 {name=l10 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 600 90 0 1 {name=l11 sig_type=std_logic lab=CLKD}
+C {devices/lab_pin.sym} 600 60 0 1 {name=l12 sig_type=std_logic lab=DVDD}
+T {20 latches and 170 fF, 0.18 ns at ss_cold} 690 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 580 210 0 0 {name=M2N
+L=0.15
+W=32
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 600 180 0 1 {name=l13 sig_type=std_logic lab=CLKD}
+C {devices/lab_pin.sym} 560 210 0 0 {name=l14 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 600 240 0 1 {name=l15 sig_type=std_logic lab=DVSS}
+C {devices/lab_pin.sym} 600 210 0 1 {name=l16 sig_type=std_logic lab=DVSS}
+T {20 latches and 170 fF, 0.18 ns at ss_cold} 690 200 0 0 0.2 0.2 {}
+C {devices/ipin.sym} 60 740 0 0 {name=p1 lab=CLK}
+C {devices/opin.sym} 60 780 0 0 {name=p2 lab=CLKD}
+C {devices/iopin.sym} 60 820 0 0 {name=p3 lab=DVDD}
+C {devices/iopin.sym} 60 860 0 0 {name=p4 lab=DVSS}

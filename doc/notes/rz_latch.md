@@ -1,0 +1,96 @@
+# RZ latch
+
+The RZ latch turns one data bit into the two gate drives of a switch pair, and returns both gates high for the second half of every clock period. It is a master latch followed by two NAND output stages.
+
+The master is a transfer gate into a static latch. It is transparent while CLK is low and holds, through a clocked keeper, while CLK is high. A local inverter makes CLKB for the master only, so the outputs see CLK directly and the clock-to-output path is one gate. Data are therefore captured at the rising CLK edge.
+
+Each output stage is a NAND of CLK and one master output: DP is the NAND of CLK and QB, and DN is the NAND of CLK and Q. While CLK is high (the data half), DP follows the captured bit and DN its complement. While CLK is low (the zero half), the CLK pfet of each stage pulls its output to DVDD and the series CLK nfet cuts its path to DVSS, so both switch gates are high whatever the data. Only one output moves at each clock edge, and the two outputs never change together.
+
+Because the master is static, a clock stopped high keeps the captured bit on the outputs, and a clock stopped low keeps both outputs high.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| D | in | data bit, captured at the rising CLK edge |
+| CLK | in | clock from the clock buffer (CLKD) |
+| DP | out | switch gate, high in the data half when D was 1, high in the zero half |
+| DN | out | switch gate, high in the data half when D was 0, high in the zero half |
+| DVDD | supply | digital supply |
+| DVSS | supply | digital ground |
+
+The symbol's pin order is the `.subckt` order `D CLK DP DN DVDD DVSS`.
+
+## Devices
+
+| Devices | W/L (um) | Reason |
+|---|---|---|
+| MCKP, MCKN | 1 / 0.15, 0.5 / 0.15 | CLKB for the master only |
+| MTP, MTN | 1 / 0.15 | transfer gate into one inverter |
+| MSP, MSN | 2 / 0.15, 1 / 0.15 | makes QB, drives 8 um of gates |
+| MKP1, MKP2, MKN1, MKN2 | 0.42 / 0.15 | keeper, holds STORE only |
+| MQP, MQN | 2 / 0.15, 1 / 0.15 | makes Q, drives 4 um of gates |
+| MP1, MP2 | 4 / 0.15 | zero-half pull-up of DP and DN |
+| MPD1, MPD2 | 1 / 0.15 | hold the high output in the data half |
+| MN1, MN2 | 3 / 0.15 | zero-half cut, placed next to the output |
+| MND1, MND2 | 3 / 0.15 | data pull-down, in series with MN1 and MN2 |
+
+The CLK nfet sits next to the output, so its internal node is already discharged when CLK rises and only the output has to fall. The data pfets never raise an output on their own, so they are kept small.
+
+## Load
+
+Each output drives one switch gate of nfet_01v8 with W = 24 um and L = 0.3 um, plus 10 fF of wire. The testbench builds this as a switch pair with a 251 uA tail and 50 ohm pull-ups. If the switch in the current array changes, the load in the testbench must change with it.
+
+## Testbench
+
+Run the testbench from the project root at one corner at a time:
+
+```
+signoff sim signoff/glorz.toml latch --corner tt
+```
+
+The clock enters through 50 ohm and the clock buffer, which also carries 18 more latches on gate loads, 150 fF of estimated wire and the sensor's 20 fF. Two latches take the same bit pattern (1 0 1 0 1 1 1 0) through a kit buffer. One gets data that change 0.2 ns after each clock pin edge, at the hold limit. The other gets data that change 0.3 ns before each edge, at the setup limit. The clock then stops high for 100 ns while the data toggle twice.
+
+| Figure | Meaning |
+|---|---|
+| setup_pin_ns, hold_pin_ns | pin timing used, from the clock pin crossing |
+| dn_fall_ns, dn_rise_ns | CLK at the latch to DN, data step from 0 to 1 |
+| dp_fall_ns, dp_rise_ns | CLK at the latch to DP, after a run of ones |
+| clock_to_output_ns | worst of the four |
+| setup_dn_fall_ns, setup_dp_fall_ns | the same edges on the latch at the setup limit |
+| zero_dp_pct, zero_dn_pct | lowest output in the zero half while the sensor tracks, in percent of DVDD |
+| data_low_mv, data_high_pct | data-half low level, and high level in percent of DVDD |
+| stopped_dp_mv, stopped_dn_pct | outputs during the 100 ns with the clock stopped high |
+| latch_power_mw | DVDD power of one latch over seven whole cycles |
+
+Delays are taken between 50% points. The power excludes the CLK input, which the clock buffer supplies.
+
+## Results
+
+Schematic simulation with junction areas and estimated wire loads.
+
+| Figure | tt | ss_cold | ff_hot | Budget |
+|---|---|---|---|---|
+| setup_pin_ns | 0.296 | 0.296 | 0.297 | at most 0.3 |
+| hold_pin_ns | 0.199 | 0.199 | 0.198 | at most 0.2 |
+| dn_fall_ns | 0.083 | 0.111 | 0.073 | |
+| dn_rise_ns | 0.091 | 0.140 | 0.068 | |
+| dp_fall_ns | 0.083 | 0.111 | 0.073 | |
+| dp_rise_ns | 0.091 | 0.140 | 0.068 | |
+| clock_to_output_ns | 0.091 | 0.140 | 0.073 | 0.25 at tt, 0.45 at ss_cold |
+| setup_dn_fall_ns | 0.083 | 0.111 | 0.073 | |
+| setup_dp_fall_ns | 0.084 | 0.111 | 0.073 | |
+| zero_dp_pct, zero_dn_pct | 100.0 | 100.0 | 100.0 | at least 95 |
+| data_low_mv | 0.006 | 0.006 | 0.53 | |
+| data_high_pct | 99.99 | 99.99 | 99.99 | |
+| stopped_dp_mv | 0.011 | 0.006 | 0.54 | |
+| stopped_dn_pct | 99.99 | 99.99 | 99.99 | |
+| latch_power_mw | 0.036 | 0.029 | 0.047 | 0.06 |
+
+The latch at the setup limit switches with the same delay as the one at the hold limit, so 0.3 ns of setup causes no push-out. The latch's own setup and hold times were not searched. The bench was not run at the crossed corners (slow and hot, fast and cold, split supplies, passives against transistors).
+
+## Problems met
+
+A first zero-half reading at ss_cold gave 1.47 V, because its window opened while DP was still rising after the falling clock edge. The window now opens 1 ns after the clock pin falls, where the sensor starts tracking.
+
+A scratch run of the stopped clock, outside the testbench, stopped with "timestep too small" at a data edge of a pulse source with 75 ps edges. Moving the edge and making it 80 ps cleared it. The cause was not investigated. The testbench uses PWL sources and has not shown it.
