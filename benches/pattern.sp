@@ -55,7 +55,7 @@ xdrive_d_b3 d_b3_launch 0 0 dvdd dvdd d_b3 sky130_fd_sc_hd__buf_4
 
 xdut avdd 0 dvdd 0 clk d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_b0 d_b1 d_b2 d_b3 rst_n iref outp outn cal_done glorz
 
-.tran 10p 720n 0 20p
+.tran 10p 720n 0 50p
 .save v(clk) v(outp) v(outn) v(rst_n) v(cal_done) v(dvdd) v(avdd) i(vavdd) i(vdvdd)
 .control
 run

@@ -84,7 +84,9 @@ cwire_vbc VBC AVSS 60f
 xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ZERO VBN VBC OUTP OUTN AVDD AVSS DVDD DVSS trim_array
 
 * offset sensor, reading v_od = OUTN - OUTP
-xsensor OUTN OUTP CLKD SENSE_EN AUTOZERO STROBE_EN IBSENSE DECISION AVDD AVSS DVDD DVSS offset_sensor
+* Its clock is taken ahead of the clock buffer, so that the hold opens before the
+* latches move the output at the start of the data half.
+xsensor OUTN OUTP CLK SENSE_EN AUTOZERO STROBE_EN IBSENSE DECISION AVDD AVSS DVDD DVSS offset_sensor
 * output rails from the array to the pads, about 300 um of met4 each
 cwire_outp OUTP AVSS 60f
 cwire_outn OUTN AVSS 60f
