@@ -1,6 +1,6 @@
 # Offset sensor
 
-The offset sensor decides the sign of the DAC's zero-half differential offset. Its hold capacitors track the output pins late in each zero half, two resistively loaded nfet stages amplify the held difference, and a StrongARM latch fires on the rising CLKD edge that ends a strobe cycle. An SR latch keeps the answer on DECISION until the next firing. Every part is in one schematic, `cells/offset_sensor.sch`.
+The offset sensor decides the sign of the DAC's zero-half differential offset. Its hold capacitors track the output pins late in each zero half, two resistively loaded nfet stages amplify the held difference, and a StrongARM latch fires on the rising clock edge that ends a strobe cycle. An SR latch keeps the answer on DECISION until the next firing. Every part is in one schematic, `cells/offset_sensor.sch`.
 
 ## Ports
 
@@ -8,8 +8,8 @@ The offset sensor decides the sign of the DAC's zero-half differential offset. I
 |---|---|---|
 | INP | in | OUTN of the DAC |
 | INN | in | OUTP of the DAC |
-| CLKD | in | buffered DAC clock |
-| SENSE_EN | in | enables clock, bias and delay |
+| CLKD | in | DAC clock, taken from the CLK pin ahead of the clock buffer |
+| SENSE_EN | in | enables the clock, the bias and the track delay |
 | AUTOZERO | in | offset storage request from the search logic |
 | STROBE_EN | in | strobe request from the search logic |
 | IBSENSE | in | 20 uA sourced into an nfet diode |
@@ -19,48 +19,58 @@ The offset sensor decides the sign of the DAC's zero-half differential offset. I
 
 ## Track and hold
 
-Each side holds on a 1 pF cap_mim_m3_1 returned to AVDD. The pins sit near AVDD - 0.1 V, so every switch is a pfet with its gate driven from AVDD. Each side has a series pair with its midpoint pulled to AVDD while holding, so the data-half swing sees only an off switch into an AC ground. Tracking starts when a current ramp from the bias crosses an inverter threshold, about 1.2 ns after CLKD falls at tt (1.0 ns at ff_hot, 1.6 ns at ss_cold), and ends at the next rising edge through a dedicated NAND gate, so the hold opens about 0.2 ns after CLKD rises.
+Each side holds on a 1 pF cap_mim_m3_1 returned to AVDD. The pins sit near AVDD - 0.1 V, so every switch is a 20 um pfet with its gate driven from AVDD. Each side has a select switch from its pin to a midpoint and a series switch from the midpoint to the hold capacitor. While the series switch is open, a clamp switch ties the midpoint to `clamp_reference`, a 10 kohm replica of the pin level (AVDD - 0.1 V). The off series switch then has almost no voltage across it, so it neither leaks nor passes the data-half swing.
 
-While offset storage is active, the INP-side hold capacitor tracks INN through its own switch (MSELX). The pedestal of the hold switches is then the same in both states and is removed with the preamplifier offsets. A dummy switch (MSELY) keeps both pins and both midpoints equally loaded.
+The sensor's clock must come from the CLK pin, ahead of the clock buffer, because the array moves the output 0.2 to 0.35 ns after that pin. A NAND of CLKD and SENSE_EN feeds one NAND that drives both series gates, so the hold is open about 0.11 ns after the pin edge at tt (0.15 ns at ss_cold). Tracking starts when a current ramp from the bias crosses an inverter threshold, 0.95 ns after the falling pin edge at tt, 1.34 ns at ss_cold and 0.81 ns at ff_hot. At ss_cold the array has returned to zero about 0.8 ns after the pin edge. When SENSE_EN is low, the ramp is held at AVSS and every switch stays open.
 
 ## Preamplifier and offset storage
 
 Both stages are nfet pairs in weak inversion with res_high_po loads. A pfet mirror supplies part of each branch current (30 of 80 uA in stage 1, 20 of 40 uA in stage 2), so the resistors can be larger for the same 0.55 V drop and each stage keeps a gain above 8 at ff_hot. The stage 2 inputs are reset to a 0.1 V replica of the input common mode, and the StrongARM inputs are reset to AVDD.
 
-The sensor retimes AUTOZERO on falling CLKD edges and again on the following rising edge. Stage 2 input storage ends on the falling edge, and the StrongARM input storage and the input selection end on the next rising edge. Storage therefore ends at the same point of the clock cycle where the StrongARM later fires, so any periodic disturbance of the held inputs is stored and cancelled.
+During offset storage the select switches stay open and the clamp switches stay closed, so both hold capacitors track `clamp_reference` through the same series switches as in normal tracking. Both pins then see exactly the same load, and the series-switch pedestal is stored with the preamplifier offsets. The clamp switches are as wide as the select switches, so the held difference settles as fast during storage as during tracking.
+
+The sensor retimes AUTOZERO on falling clock edges and again on the following rising edge. Stage 2 input storage ends on the falling edge, and the StrongARM input storage and the change from clamp to pins end on the next rising edge, while the hold is open.
 
 ## StrongARM and DECISION
 
-STROBE_EN is sampled by a latch that is transparent while CLKD is low. The StrongARM clock is CLKD gated by that sample, delayed by a few gates so that it fires after the hold has opened. Inverters isolate the StrongARM outputs from the SR latch, so both outputs see the same load whatever the stored state.
+STROBE_EN is sampled by a latch that is transparent while the clock is low. The StrongARM clock is the clock gated by that sample, delayed by a few gates so that it fires after the hold has opened. Inverters isolate the StrongARM outputs from the SR latch, so both outputs see the same load whatever the stored state.
 
 When SENSE_EN is low the clock is stopped, IBSENSE is pulled to AVSS and the pfet bias is pulled to AVDD, so no bias current flows.
 
 ## Results
 
-The `sensor` testbench runs one decision at +0.2 LSB and one at -0.2 LSB with a +100 mV data-half swing in every cycle. You run it, and the noise testbench, from the project root with `signoff sim signoff/glorz.toml sensor --corner tt` (then `ss_cold` and `ff_hot`). The noise figures are estimates from `.noise` with the preamplifier in its amplify state, integrated from 1 MHz to 10 GHz at the StrongARM input and divided by the 1 MHz gain, plus sqrt(2kT/C) of the hold capacitors.
+The `sensor` testbench drives the clock pin through 50 ohm and loads it with the project's clock buffer. The data-half swing of +100 mV starts 0.2 ns after the pin edge at every corner and returns to zero 0.65 ns after the falling edge. It runs one decision at +0.2 LSB and one at -0.2 LSB. You run it, and the noise testbench, from the project root with `signoff sim signoff/glorz.toml sensor --corner tt` (then `ss_cold` and `ff_hot`). The noise figures are estimates from `.noise` with the preamplifier in its amplify state, integrated from 1 MHz to 10 GHz at the StrongARM input and divided by the 1 MHz gain, plus sqrt(2kT/C) of the hold capacitors.
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
 | decision at +0.2 LSB | 1 | 1 | 1 | 1 |
 | decision at -0.2 LSB | 0 | 0 | 0 | 0 |
-| gain of stage 1 | 10.9 | 15.6 | 9.2 | 8 at ff_hot |
-| gain of stage 2 | 12.7 | 15.7 | 9.6 | 8 at ff_hot |
-| residual offset, nominal (uV) | 8.4 | -20 | 2.2 | 100 at 3 sigma |
-| kickback on held inputs (uV) | 34 | 229 | 81 | 39 |
-| hold feedthrough (uV) | 16 | 216 | 30 | 39 |
-| power enabled (mW) | 0.72 | 0.61 | 0.90 | 1 |
-| power disabled (uW) | 3.4 | 2.8 | 36 | 1 |
+| hold open after the pin edge (ps) | 113 | 147 | 103 | 200 |
+| tracking start after the falling pin edge (ns) | 0.95 | 1.34 | 0.81 | 0.8 at ss_cold |
+| gain of stage 1 | 10.4 | 10.5 | 8.8 | 8 at ff_hot |
+| gain of stage 2 | 12.6 | 15.8 | 9.5 | 8 at ff_hot |
+| residual offset, nominal (uV) | -4.3 | -14.6 | -1.1 | 100 at 3 sigma |
+| held error at the strobe, +0.2 LSB input (uV) | -6.1 | -20.5 | -3.2 | |
+| kickback peak on held inputs (uV) | 33 | 22 | 107 | 39 |
+| kickback left 2 ns after firing (uV) | 0.7 | 2.2 | 1.4 | 39 |
+| hold feedthrough over a data half (uV) | 3.4 | 7.0 | 15.6 | 39 |
+| zero-half v_od shift, tracking (uV) | 1.0 | 2.4 | 0.6 | 39 |
+| zero-half v_od shift, storage (uV) | 0.0 | 0.0 | 0.0 | 39 |
+| power enabled (mW) | 0.74 | 0.63 | 0.91 | 1 |
+| power disabled (uW) | 5.8 | 5.6 | 11 | 1 |
 | preamplifier noise estimate (uV rms) | 71 | 56 | 99 | |
 | hold kT/C (uV rms) | 91 | 80 | 105 | |
 | total noise estimate (uV rms) | 116 | 98 | 144 | 60 |
 
-Note that the ss_cold gains are taken from the held inputs while the testbench's data edge races the opening hold, so the per-stage split at that corner is not reliable. The noise testbench gives a chain gain of 210 there. The residual offset is nominal only, since no mismatch samples have been run.
+The residual is the mean StrongARM input of the two opposite decisions divided by the chain gain. It is nominal only, since no mismatch samples have been run. The held error is a loss of gain of a few percent (13% at ss_cold, where the tracking window is shortest), not an offset.
+
+In the whole DAC at tt (calibration at code 255, one mismatch sample), the held difference at the end of tracking is -576 uV against a zero-half v_od of -587 uV, it moves by 40 uV over a data half, and the sign decision at 145 ns is correct. Tracking moves the zero-half v_od by 4 uV and storage by less than 1 uV, compared with the sensor disabled.
 
 ## Known limits
 
 The noise estimate misses its budget at every corner. The kT/C of two 1 pF hold capacitors alone is 91 uV rms at tt, and the `.noise` figure also counts part of the same switch noise, so the sum is pessimistic. Reaching 60 uV needs about 2.5 pF per side, which slows tracking through the pin switches.
 
-Kickback and feedthrough are within budget at tt, and over it at ss_cold and ff_hot, because the testbench's data swing starts 0.15 ns after CLKD at ss_cold while the hold opens about 0.2 ns after CLKD. Power when disabled exceeds 1 uW from leakage (3.4 uW at tt, 36 uW at ff_hot).
+The kickback peak exceeds 39 uV at ff_hot. It is a transient on the held inputs that the StrongARM's own regeneration causes, after it has decided, and it decays to about 1 uV within 2 ns. Power when disabled exceeds 1 uW from leakage (5.8 uW at tt, 11 uW at ff_hot).
 
 ## Design notes
 
@@ -68,10 +78,18 @@ Kickback and feedthrough are within budget at tt, and over it at ss_cold and ff_
 
 **The SR latch made the StrongARM remember its last answer.** With NAND gates on the StrongARM outputs, one output saw a conducting stack and more gate capacitance depending on the stored state. The -0.2 LSB decision came out as 1. Equal inverters now separate the StrongARM from a NOR latch.
 
-**The inverter delay line spread too far over corners.** Long-channel inverter chains gave 2 ns at tt and would close the tracking window at ss_cold. A bias-current ramp on a small capacitor now sets the delay. It first gated the ramp with a series pfet whose source node dumped its charge at each release, which again widened the spread. The current source now stays on and an nfet sinks its current while CLKD is high.
+**The inverter delay line spread too far over corners.** Long-channel inverter chains gave 2 ns at tt and would close the tracking window at ss_cold. A bias-current ramp on a small capacitor now sets the delay, and an nfet sinks the ramp current while the clock is high. A wider ramp source does not shorten the delay, because the ramp capacitance grows with it.
 
-**The hold switches tracked too slowly.** With 6 um pfets, the two switches in series had about 1 kohm and 1.5 ns against a 1.4 pF load, so the hold reached only 60% of a new input each cycle. Switches of 20 um give about 0.8 ns.
+**The pin switches had different gate edges.** The first cut drove the INN side from a two-input NAND and the INP side from three-input NANDs, which left a differential pedestal on the hold capacitors. Both select switches now share one gate net, as do both series switches.
 
-**The hold opened after the data swing arrived.** The gated clock fanned out to the latches, the delay and the switch gates, so the hold opened 0.2 to 0.5 ns after CLKD. A separate NAND gate of CLKD and SENSE_EN now drives only the switch gates.
+**The held inputs drifted in the data half.** In the whole DAC the held difference moved from +0.5 mV to +3.9 mV while the data half showed +100 mV. The midpoints were pulled to AVDD, 0.1 V above the hold nodes, so the off series pfets conducted in subthreshold, and a 1 um clamp could not hold the midpoints against the select switches. The midpoints are now clamped by 20 um switches to a replica of the pin level, and the drift in the whole DAC is 40 uV.
 
-**The pin switches had different gate edges.** The INN side took its gate from a two-input NAND and the INP side from three-input NANDs. This left a differential pedestal on the hold capacitors. All three pin switches now use matching three-input NANDs.
+**The hold did not settle between data halves.** Every data half left an error of a few mV, and tracking removed only 80 to 90% of it. With the drift removed, the held value now starts each window within a few percent of the pin difference.
+
+**The hold opened after the array had moved.** The switch gates were driven from the buffered clock and opened 0.2 ns after it, while the array moves the output about 0.2 ns after the pin. The sensor's clock now comes from the CLK pin, and two gates drive the series switches, which open 0.10 to 0.15 ns after the pin edge.
+
+**Offset storage loaded INN only.** Both hold capacitors tracked INN during storage, which moved the zero-half v_od by 0.45 mV, and asymmetric pin loading during tracking moved it by 0.11 mV. During storage the select switches now stay open and the hold capacitors track the clamp reference, so both pins see the same load in every phase.
+
+**The clock kept toggling when disabled.** The first hold driver was an inverter on the clock pin, which switched 40 um of gate every cycle after calibration. It is now a NAND with SENSE_EN.
+
+**Storage left 20 uV of input on the hold.** With 4 um clamp switches the hold capacitors settled toward the clamp reference with a 3 ns time constant, so storage ended with part of the last trial's input still held. The clamp switches are now as wide as the select switches.
