@@ -57,8 +57,8 @@ xread decision 0 0 buffer buffer decision_read sky130_fd_sc_hd__buf_2
 * Read the decisions just before the logic's edge
 .meas tran decision_pos_v find v(decision) at=55.4n
 .meas tran decision_neg_v find v(decision) at=110.4n
-.meas tran decision_pos param='decision_pos_v/vddd'
-.meas tran decision_neg param='decision_neg_v/vddd'
+.meas tran decision_pos param='decision_pos_v > 0.5*vddd ? 1 : 0'
+.meas tran decision_neg param='decision_neg_v > 0.5*vddd ? 1 : 0'
 
 * Time the hold against the CLK pin, opening at 70% of AVDD and tracking from 50%
 .meas tran hold_open trig v(clk) val={vddd/2} rise=10 targ v(x1.gate_series) val={0.7*vdd} rise=10
@@ -85,6 +85,7 @@ xread decision 0 0 buffer buffer decision_read sky130_fd_sc_hd__buf_2
 
 * Refer the mean StrongARM input of the two opposite decisions to the input, as the residual with zero input
 .meas tran residual_uv param='1e6*(latch_pos+latch_neg)/2/gain_total'
+.meas tran residual_size_uv param='abs(residual_uv)'
 
 * Measure kickback on the held inputs as the latch fires
 .meas tran kick_max max par('v(x1.hold_p)-v(x1.hold_n)') from=50.5n to=52.5n
