@@ -25,7 +25,7 @@ The sensor's clock must come from the CLK pin, ahead of the clock buffer, becaus
 
 ## Preamplifier and offset storage
 
-Both stages are nfet pairs in weak inversion with res_high_po loads. A pfet mirror supplies part of each branch current (30 of 80 uA in stage 1, 20 of 40 uA in stage 2), so the resistors can be larger for the same 0.55 V drop and each stage keeps a gain above 8 at ff_hot. The stage 2 inputs are reset to a 0.1 V replica of the input common mode, and the StrongARM inputs are reset to AVDD.
+Both stages are nfet pairs in weak inversion with res_high_po loads. A pfet mirror supplies part of each branch current (30 of 80 uA in stage 1, 20 of 40 uA in stage 2), so the resistors can be larger for the same 0.55 V drop and each stage keeps a gain above 8 at ff_hot. The stage 2 inputs are reset to a 0.1 V replica of the input common mode, and the follower inputs ahead of the StrongARM are reset to AVDD.
 
 During offset storage the select switches stay open and the clamp switches stay closed, so both hold capacitors track `clamp_reference` through the same series switches as in normal tracking. Both pins then see exactly the same load, and the series-switch pedestal is stored with the preamplifier offsets. The clamp switches are as wide as the select switches, so the held difference settles as fast during storage as during tracking.
 
@@ -33,36 +33,41 @@ The sensor retimes AUTOZERO on falling clock edges and again on the following ri
 
 ## StrongARM and DECISION
 
+The StrongARM is driven through a pair of nfet source followers (8/1, 10 uA each from IBSENSE units, 0.1 pF on each output), so its inputs sit near 0.95 V at tt and 1.15 V at ff_hot. The followers isolate the storage nodes from the latch. When the StrongARM fires, its input pair draws its channel charge from whatever drives the gates. Without the followers, that charge came through CSTORE2 from the stage 2 outputs, pulled both of them down by about 0.6 V and changed the stored stage 2 offset. The input pair is 8/1, so the followers and the pair together give about 2 mV (1 sigma).
+
 STROBE_EN is sampled by a latch that is transparent while the clock is low. The StrongARM clock is the clock gated by that sample, delayed by a few gates so that it fires after the hold has opened. Inverters isolate the StrongARM outputs from the SR latch, so both outputs see the same load whatever the stored state.
 
-When SENSE_EN is low the clock is stopped, IBSENSE is pulled to AVSS and the pfet bias is pulled to AVDD, so no bias current flows.
+When SENSE_EN is low the clock is stopped, IBSENSE is pulled to AVSS and the pfet bias is pulled to AVDD, so no bias current flows, the followers' included.
 
 ## Results
 
-The `sensor` testbench drives the clock pin through 50 ohm and loads it with the project's clock buffer. The data-half swing of +100 mV starts 0.2 ns after the pin edge at every corner and returns to zero 0.65 ns after the falling edge. It runs one decision at +0.2 LSB and one at -0.2 LSB. You run it, and the noise testbench, from the project root with `signoff sim signoff/glorz.toml sensor --corner tt` (then `ss_cold` and `ff_hot`). The noise figures are estimates from `.noise` with the preamplifier in its amplify state, integrated from 1 MHz to 10 GHz at the StrongARM input and divided by the 1 MHz gain, plus sqrt(2kT/C) of the hold capacitors.
+The `sensor` testbench drives the clock pin through 50 ohm and loads it with the project's clock buffer. The data-half swing of +100 mV starts 0.2 ns after the pin edge at every corner and returns to zero 0.65 ns after the falling edge. It runs one decision at +0.2 LSB and one at -0.2 LSB. You run it, and the noise testbench, from the project root with `signoff sim signoff/glorz.toml sensor --corner tt --samples 5` (then `ss_cold` and `ff_hot`). The nominal run and five fixed-seed mismatch samples are made at each corner. The noise figures are estimates from `.noise` with the preamplifier in its amplify state, integrated from 1 MHz to 10 GHz at the StrongARM input and divided by the 1 MHz gain, plus sqrt(2kT/C) of the hold capacitors.
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
-| decision at +0.2 LSB | 1 | 1 | 1 | 1 |
-| decision at -0.2 LSB | 0 | 0 | 0 | 0 |
+| decision at +0.2 LSB, 5 samples | 1 | 1 | 1 | 1 |
+| decision at -0.2 LSB, 5 samples | 0 | 0 | 0 | 0 |
+| StrongARM input at +0.2 LSB, smallest of 5 samples (mV) | 14.6 | 16.4 | 7.2 | |
 | hold open after the pin edge (ps) | 113 | 147 | 103 | 200 |
 | tracking start after the falling pin edge (ns) | 0.95 | 1.34 | 0.81 | 0.8 at ss_cold |
-| gain of stage 1 | 10.4 | 10.5 | 8.8 | 8 at ff_hot |
-| gain of stage 2 | 12.6 | 15.8 | 9.5 | 8 at ff_hot |
-| residual offset, nominal (uV) | -4.3 | -14.6 | -1.1 | 100 at 3 sigma |
-| held error at the strobe, +0.2 LSB input (uV) | -6.1 | -20.5 | -3.2 | |
-| kickback peak on held inputs (uV) | 33 | 22 | 107 | 39 |
-| kickback left 2 ns after firing (uV) | 0.7 | 2.2 | 1.4 | 39 |
-| hold feedthrough over a data half (uV) | 3.4 | 7.0 | 15.6 | 39 |
+| gain of stage 1 | 10.4 | 10.4 | 8.8 | 8 |
+| gain of stage 2 | 12.7 | 15.9 | 9.5 | 8 |
+| residual offset, nominal (uV) | -4.7 | -14.5 | -1.5 | |
+| residual offset, largest of 5 samples (uV) | 42.8 | 34.0 | 67.5 | 100 |
+| held error at the strobe, +0.2 LSB input (uV) | -6.2 | -20.5 | -3.2 | |
+| kickback peak on held inputs, nominal (uV) | 4.1 | 5.1 | 17.5 | 39 |
+| kickback peak on held inputs, largest of 5 samples (uV) | 156 | 149 | 170 | 39 |
+| kickback left 2 ns after firing, nominal (uV) | 0.7 | 2.8 | 1.1 | 39 |
+| hold feedthrough over a data half, nominal (uV) | 3.3 | 6.9 | 15.6 | 39 |
 | zero-half v_od shift, tracking (uV) | 1.0 | 2.4 | 0.6 | 39 |
 | zero-half v_od shift, storage (uV) | 0.0 | 0.0 | 0.0 | 39 |
-| power enabled (mW) | 0.74 | 0.63 | 0.91 | 1 |
-| power disabled (uW) | 5.8 | 5.6 | 11 | 1 |
-| preamplifier noise estimate (uV rms) | 71 | 56 | 99 | |
+| power enabled (mW) | 0.78 | 0.66 | 0.96 | 1 |
+| power disabled (uW) | 6.8 | 6.7 | 12 | 1 |
+| preamplifier noise estimate (uV rms) | 70 | 55 | 95 | |
 | hold kT/C (uV rms) | 91 | 80 | 105 | |
-| total noise estimate (uV rms) | 116 | 98 | 144 | 60 |
+| total noise estimate (uV rms) | 115 | 97 | 142 | 60 |
 
-The residual is the mean StrongARM input of the two opposite decisions divided by the chain gain. It is nominal only, since no mismatch samples have been run. The held error is a loss of gain of a few percent (13% at ss_cold, where the tracking window is shortest), not an offset.
+The residual is the mean StrongARM input of the two opposite decisions divided by the chain gain. The held error is a loss of gain of a few percent (13% at ss_cold, where the tracking window is shortest), not an offset.
 
 In the whole DAC at tt (calibration at code 255, one mismatch sample), the held difference at the end of tracking is -576 uV against a zero-half v_od of -587 uV, it moves by 40 uV over a data half, and the sign decision at 145 ns is correct. Tracking moves the zero-half v_od by 4 uV and storage by less than 1 uV, compared with the sensor disabled.
 
@@ -70,7 +75,9 @@ In the whole DAC at tt (calibration at code 255, one mismatch sample), the held 
 
 The noise estimate misses its budget at every corner. The kT/C of two 1 pF hold capacitors alone is 91 uV rms at tt, and the `.noise` figure also counts part of the same switch noise, so the sum is pessimistic. Reaching 60 uV needs about 2.5 pF per side, which slows tracking through the pin switches.
 
-The kickback peak exceeds 39 uV at ff_hot. It is a transient on the held inputs that the StrongARM's own regeneration causes, after it has decided, and it decays to about 1 uV within 2 ns. Power when disabled exceeds 1 uW from leakage (5.8 uW at tt, 11 uW at ff_hot).
+With mismatch, the kickback figure exceeds 39 uV in every sample (23 to 170 uV). Most of it is not kickback. It is the differential pedestal that the series switches leave on the hold capacitors when they open, just before the StrongARM fires, and it ends up in the figure because the figure is referred to the held value before the hold opens. The pedestal also appears during offset storage, so most of it is stored with the preamplifier offsets. The part that is not stored, because stage 1 is still settling when stage 2 storage ends on a falling edge, appears to be most of the residual offset, which reaches 67 uV at ff_hot in the sample with the largest pedestal.
+
+Power when disabled exceeds 1 uW from leakage (6.8 uW at tt, 12 uW at ff_hot). The followers add 20 uA when enabled, 0.04 mW at tt and 0.05 mW at ff_hot.
 
 ## Design notes
 
@@ -93,3 +100,5 @@ The kickback peak exceeds 39 uV at ff_hot. It is a transient on the held inputs 
 **The clock kept toggling when disabled.** The first hold driver was an inverter on the clock pin, which switched 40 um of gate every cycle after calibration. It is now a NAND with SENSE_EN.
 
 **Storage left 20 uV of input on the hold.** With 4 um clamp switches the hold capacitors settled toward the clamp reference with a 3 ns time constant, so storage ended with part of the last trial's input still held. The clamp switches are now as wide as the select switches.
+
+**The StrongARM's firing charge erased the stored stage 2 offset.** With mismatch, two of five samples at tt decided 0 for +0.2 LSB although the StrongARM input read +12 to +15 mV. The inner nodes of a failing sample showed why. When the tail switch closed, the 16/1 input pair drew about 0.18 pC of channel charge through CSTORE2. That charge pulled the StrongARM inputs down by 0.8 V and the stage 2 outputs down by 0.6 V, which pushed stage 2 out of its operating point. The 45 mV output offset that stage 2 had stored on CSTORE2 collapsed to 4 mV, and the StrongARM input went from +16 mV to -18 mV before the latch had decided. Source followers now drive the StrongARM, with 0.1 pF on their outputs, and the input pair is 8/1. The disturbance at the StrongARM input during firing is now 2 to 4 mV in the worst samples, and every sample decides correctly at every corner.

@@ -1,0 +1,27 @@
+# Integration notes
+
+These notes cover failures met once the blocks ran together in the top cell `glorz`, and in the benches around it. Block failures are in each block's own note.
+
+## Time step held at the print step
+
+The first whole-circuit runs took about 4.3 s of CPU per ns of transient. ngspice caps the internal step at the `.tran` print step unless a maximum step is given, so every run crawled at 5 to 10 ps. The transient benches now give a 50 ps maximum step. The settling bench's samples at 2 ns and its zero-half means agree with the 5 ps run within 1 uV, and its settling time within 1 ps, while the run is about three times faster.
+
+## vlnggen output name
+
+vlnggen names its shared library after the first `.v` source. With SystemVerilog sources it finds none and writes a file named `.so`. The Makefile renames it to `build/logic/trim_search.so`.
+
+## Trim step
+
+The trim unit was first drawn as an array unit with four times its length (3/6), for a quarter of the unit current. At the array's overdrive the current does not scale as 1/L, and the step came out at 0.151 LSB. A length of 7.3 um gives 0.126 LSB at tt, 0.134 at ss_cold and 0.119 at ff_hot (the `trim` bench).
+
+## Sensor decisions in the whole circuit
+
+The sensor's first cut decided correctly in its own bench, but in the whole DAC every strobe read 1, so the search always ended at code -15. Saving the sensor's inner nodes in a 150 ns run of the whole circuit showed that the held inputs drifted by 3.4 mV over each +100 mV data half, that the hold opened 130 ps after CLKD while the fast latches had already moved the output, and that offset storage loaded only one pin. The sensor was reworked (its note has the details), and its clock now comes from the CLK pin, ahead of the clock buffer, so that the hold opens before the latches move the output.
+
+## Gain step at CAL_DONE
+
+The pattern bench missed its row with a worst sample of 0.511 LSB. The per-sample error was a gain error that appeared at CAL_DONE: the full-scale error was 0.05 LSB while the sensor was enabled and 0.36 LSB after it was disabled. The first-cut sensor left its select switches closed while disabled, so the hold path and its clamp loaded both pins. The reworked sensor opens the select switches while SENSE_EN is low.
+
+## Sensor offset over mismatch
+
+With mismatch samples, the sensor bench decided 0 for a +0.2 LSB input in two of five samples at tt, although the StrongARM input then held +12 to +15 mV. The StrongARM's input pair and cross-coupled pairs were widened, which did not clear it.
