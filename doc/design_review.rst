@@ -19,27 +19,27 @@ Findings of the first review
      - The sensor tracks the data-to-zero transition, so at code 255 every decision reads v_od above zero.
      - serious
      - Tracking runs from about 1 ns after the sensor's clock falls until it rises. The hold switches are series pairs with a quiet midpoint. The sensor's clock is taken ahead of the clock buffer, so the hold opens before the latches move the output.
-     - ``calibration`` (code 255) and ``calibration_zero`` (code 0) benches; FINDING1
+     - ``calibration`` (code 255) and ``calibration_zero`` (code 0), tt, two mismatch samples: both reach trim codes -2 and -9, and leave 0.016 and 0.088 LSB (``signoff sim signoff/glorz.toml calibration_zero --corner tt --samples 2``, row zero_offset_code0)
    * - 2
      - The StrongARM fires one edge late and a decision reads the previous comparison.
      - serious
      - The sensor retimes STROBE_EN and AUTOZERO on the falling clock edge, the latch fires on the rising edge that ends the strobe cycle, and DECISION is read one edge later (11 cycles a decision). Bridges carry explicit 50 ps edges and delays.
-     - ``logic`` bench (its sensor model has the same one-edge latency, 0 failures); ``calibration`` at ss_cold and ff_hot through the zero_offset row; FINDING2
+     - ``logic`` bench (its sensor model has the same one-edge latency): 0 failures. ``calibration`` at ss_cold and ff_hot, two samples each: at most 0.174 and 0.096 LSB after calibration (row zero_offset)
    * - 3
      - One resistively loaded preamplifier cannot reach a gain of 50.
      - serious
      - Two resistively loaded nfet stages, each storing its output offset on cap_mim_m3_1.
-     - ``sensor`` bench prints each stage's gain; FINDING3
+     - ``sensor`` bench, rows sensor_gain_first and sensor_gain_second: 10.4 and 12.7 at tt, 10.4 and 15.9 at ss_cold, 8.8 and 9.5 at ff_hot. Row sensor_residual over five samples a corner: at most 43, 34 and 68 uV
    * - 4
      - Quarter-LSB steps, sensor residual and noise exceed 0.5 LSB.
      - serious
      - Sign-and-magnitude trim with 0.125 LSB steps, a majority of three strobes on the last two bits.
-     - ``trim`` bench prints the step; ``sensor_noise`` prints a noise estimate from ``.noise``; FINDING4
+     - ``trim`` bench: 0.126 LSB a step at tt, monotonic over all 32 codes (``signoff sim signoff/glorz.toml trim --corner tt``). ``sensor_noise``: an estimate of 115 uV rms at tt from ``.noise`` and kT/C, over the 60 uV budget and listed in ``signoff/pending``
    * - 5
      - Trim cells leave the pins on the edge that opens the hold switches.
      - serious
      - The trim array's zero-half signal comes from an rz_latch with D tied high, so it moves with the main cells.
-     - ``trim`` bench; ``calibration`` at every corner
+     - ``trim`` bench (0.134 LSB a step at ss_cold, 0.119 at ff_hot); ``calibration`` at every corner
    * - 6
      - Trimming a board or wiring mismatch moves it into an fs spur.
      - moderate
@@ -49,7 +49,7 @@ Findings of the first review
      - Minimum-length switches exceed the untrimmed offset budget.
      - moderate
      - Switch pairs are 0.3 um long.
-     - ``calibration`` prints offset_before_lsb (zero_offset_untrimmed row, five samples a corner); FINDING7
+     - ``calibration`` prints offset_before_lsb (row zero_offset_untrimmed): 0.27 and 1.22 LSB at tt in two samples. The 30-sample run is not built yet and is listed in ``signoff/pending``
    * - 8
      - CI runs past its 30-minute aim.
      - moderate
@@ -82,7 +82,7 @@ Cases of the second review
    * - 4
      - The noise budget assumes a vote that the first three decisions do not get.
      - still open
-     - NOISE4
+     - The estimate is 115 uV rms at tt, so even the plan's 60 uV is not reached. Neither a quieter sensor nor a vote on every decision (181 cycles) is built. Listed in ``signoff/pending``.
    * - 5
      - The fast, hot, low-supply crossing is never run.
      - not built yet

@@ -14,7 +14,22 @@ glorz is an 8-bit, 200 MS/s return-to-zero current-steering transmit DAC on SKY1
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists simulated in ngspice, through `signoff sim signoff/glorz.toml BENCH --corner CORNER` (with `--samples 2` where the row has mismatch samples). No layout is drawn yet, so nothing here is extracted, and the model rows are not built. The full sign-off, with five mismatch samples a corner, is `make test`.
+
+| Row of the specification | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Pattern, worst data-half sample against the ideal line | 0.5 LSB | 0.193 | 0.224 | 0.166 | pattern |
+| Zero-half offset after calibration, worst sample | 0.5 LSB | 0.088 | 0.174 | 0.096 | calibration, 2 samples |
+| Zero-half offset before calibration, printed | none | 0.27, 1.22 | 0.30, 1.37 | 0.23, 1.05 | calibration, 2 samples |
+| Cycles from reset release to CAL_DONE | 200 | 75 | 75 | 75 | calibration |
+| INL, untrimmed, worst sample | 1 LSB | 0.156 | 0.181 | 0.132 | linearity, 2 samples |
+| DNL, untrimmed, worst sample | 0.75 LSB | 0.104 | 0.122 | 0.088 | linearity, 2 samples |
+| Full-scale step settled to 1 LSB | 1.5 ns | 0.663 | 0.833 | 0.548 | settling |
+| Total power at 200 MS/s | 18 mW (tt) | 9.44 | 8.28 | 10.8 | pattern |
+| SFDR to fs/2 and from fs/2 to fs | 48 and 42 dBc | not built | | | model |
+| Model against extracted array | 0.3 LSB rms | not built | | | agreement |
+
+The noise of the offset sensor is an estimate from `.noise` plus kT/C of the hold capacitors, since ngspice's devices are silent in a transient: 115 uV rms at tt, against a budget of 60 uV (`sensor_noise` bench).
 
 ## Commands
 
@@ -58,3 +73,19 @@ make test
 | `tests/` | tests of the measurement scripts, their cases and the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, block notes |
+
+## Run times
+
+Times of one run on one core, from the development runs above, with eight runs sharing the machine's eight cores. The plan's estimates are beside them.
+
+| Bench | Runs in CI | Time of one run | Plan |
+|---|---|---|---|
+| pattern, whole circuit, 144 cycles | 3 | 14 min | 12 min (with the extracted array) |
+| calibration, 85 cycles, code 255 | 18 | 13 to 20 min | 3 min |
+| calibration_zero, code 0 | 2 | 13 to 20 min | |
+| linearity, 21 DC points | 30, and 30 more for a planted fault | 8 s | 0.5 min |
+| settling, 10 cycles | 3 | 50 s | 0.3 min |
+| bias, sensor | 3 and 18 | 75 s and 12 s | |
+| logic, in Icarus | 1, and 1 more for a planted fault | 5 s | |
+
+The whole of CI took CI_TIME on eight cores, against the plan's aim of 30 minutes.

@@ -24,4 +24,4 @@ The pattern bench missed its row with a worst sample of 0.511 LSB. The per-sampl
 
 ## Sensor offset over mismatch
 
-With mismatch samples, the sensor bench decided 0 for a +0.2 LSB input in two of five samples at tt, although the StrongARM input then held +12 to +15 mV. The StrongARM's input pair and cross-coupled pairs were widened, which did not clear it.
+With mismatch samples, the sensor bench decided 0 for a +0.2 LSB input in two of five samples at tt, although the StrongARM input then held +12 to +15 mV. Widening the StrongARM's pairs made it worse. The cause was the StrongARM's firing charge, which pulled the second stage's storage nodes down and erased the stored offset before the latch decided. Source followers now drive the StrongARM, and the sensor rows hold over five samples at every corner (the sensor's note has the details).
