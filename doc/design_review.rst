@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and hand calculation, and fixed where a reviewer could show a failing case. A second review of the plan added five cases. This table keeps each case with what was done about it and the run that covers it. Figures name the testbench and the corner; every one comes from the schematic netlists.
+The glorz architecture was reviewed before any circuit was drawn, by reading and hand calculation, and fixed where a reviewer could show a failing case. A second review of the architecture added five cases. This table keeps each case with what was done about it and the run that covers it. Figures name the testbench and the corner; every one comes from the schematic netlists.
 
 Findings of the first review
 ----------------------------
@@ -24,7 +24,7 @@ Findings of the first review
      - The StrongARM fires one edge late and a decision reads the previous comparison.
      - serious
      - The sensor retimes STROBE_EN and AUTOZERO on the falling clock edge, the latch fires on the rising edge that ends the strobe cycle, and DECISION is read one edge later (11 cycles a decision). Bridges carry explicit 50 ps edges and delays.
-     - ``logic`` bench (its sensor model has the same one-edge latency): 0 failures. ``calibration`` at ss_cold and ff_hot, two samples each: at most 0.174 and 0.096 LSB after calibration (row zero_offset)
+     - ``logic`` bench (its sensor model has the same one-edge latency): 0 failures. ``calibration`` at ss_cold and ff_hot, five samples each in the CI run: at most 0.348 and 0.096 LSB after calibration (row zero_offset)
    * - 3
      - One resistively loaded preamplifier cannot reach a gain of 50.
      - serious
@@ -49,7 +49,7 @@ Findings of the first review
      - Minimum-length switches exceed the untrimmed offset budget.
      - moderate
      - Switch pairs are 0.3 um long.
-     - ``calibration`` prints offset_before_lsb (row zero_offset_untrimmed): 0.27 and 1.22 LSB at tt in two samples. The 30-sample run is not built yet and is listed in ``signoff/pending``
+     - ``calibration`` prints offset_before_lsb (row zero_offset_untrimmed): at most 1.22, 1.37 and 1.05 LSB at tt, ss_cold and ff_hot over five samples in the CI run, inside the trim range of 1.875 LSB. The 30-sample run is not built yet and is listed in ``signoff/pending``
    * - 8
      - CI runs past its 30-minute aim.
      - moderate
@@ -82,8 +82,8 @@ Cases of the second review
    * - 4
      - The noise budget assumes a vote that the first three decisions do not get.
      - still open
-     - The estimate is 115 uV rms at tt, so even the plan's 60 uV is not reached. Neither a quieter sensor nor a vote on every decision (181 cycles) is built. Listed in ``signoff/pending``.
+     - The estimate is 115 uV rms at tt, so even the 60 uV budget of the glorz architecture (Blocks) is not reached. Neither a quieter sensor nor a vote on every decision (181 cycles) is built. Listed in ``signoff/pending``.
    * - 5
      - The fast, hot, low-supply crossing is never run.
      - not built yet
-     - The crossings (ff at 125 C with both supplies at 1.62 V, AVDD 1.98 V with DVDD 1.62 V, and the others of the plan) are listed in ``signoff/pending``.
+     - The crossings (ff at 125 C with both supplies at 1.62 V, AVDD 1.98 V with DVDD 1.62 V, and the others of the glorz architecture, Corners) are listed in ``signoff/pending``.

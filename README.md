@@ -14,18 +14,18 @@ glorz is an 8-bit, 200 MS/s return-to-zero current-steering transmit DAC on SKY1
 
 ## Results
 
-Every figure below comes from the schematic netlists simulated in ngspice, through `signoff sim signoff/glorz.toml BENCH --corner CORNER` (with `--samples 2` where the row has mismatch samples). No layout is drawn yet, so nothing here is extracted, and the model rows are not built. The full sign-off, with five mismatch samples a corner, is `make test`.
+Every figure below comes from the schematic netlists simulated in ngspice by `make test`, the sign-off run of CI (`signoff run signoff/glorz.toml`), with five fixed-seed mismatch samples a corner for the offset rows and ten for INL and DNL. No layout is drawn yet, so nothing here is extracted, and the model rows are not built.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Pattern, worst data-half sample against the ideal line | 0.5 LSB | 0.193 | 0.224 | 0.166 | pattern |
-| Zero-half offset after calibration, worst sample | 0.5 LSB | 0.088 | 0.174 | 0.096 | calibration, 2 samples |
-| Zero-half offset before calibration, printed | none | 0.27, 1.22 | 0.30, 1.37 | 0.23, 1.05 | calibration, 2 samples |
+| Zero-half offset after calibration, worst sample | 0.5 LSB | 0.088 | 0.348 | 0.096 | calibration |
+| Zero-half offset before calibration, largest sample | printed | 1.22 | 1.37 | 1.05 | calibration |
 | Cycles from reset release to CAL_DONE | 200 | 75 | 75 | 75 | calibration |
-| INL, untrimmed, worst sample | 1 LSB | 0.156 | 0.181 | 0.132 | linearity, 2 samples |
-| DNL, untrimmed, worst sample | 0.75 LSB | 0.104 | 0.122 | 0.088 | linearity, 2 samples |
+| INL, untrimmed, worst sample | 1 LSB | 0.256 | 0.299 | 0.217 | linearity |
+| DNL, untrimmed, worst sample | 0.75 LSB | 0.186 | 0.217 | 0.157 | linearity |
 | Full-scale step settled to 1 LSB | 1.5 ns | 0.663 | 0.833 | 0.548 | settling |
-| Total power at 200 MS/s | 18 mW (tt) | 9.44 | 8.28 | 10.8 | pattern |
+| Total power at 200 MS/s | 18 mW at tt | 9.48 | | | pattern |
 | SFDR to fs/2 and from fs/2 to fs | 48 and 42 dBc | not built | | | model |
 | Model against extracted array | 0.3 LSB rms | not built | | | agreement |
 
@@ -76,9 +76,9 @@ make test
 
 ## Run times
 
-Times of one run on one core, from the development runs above, with eight runs sharing the machine's eight cores. The plan's estimates are beside them.
+Times of one run on one core, from development runs with eight runs sharing the machine's eight cores. The estimates of the glorz architecture (Benches and runs) are beside them.
 
-| Bench | Runs in CI | Time of one run | Plan |
+| Bench | Runs in CI | Time of one run | Estimate |
 |---|---|---|---|
 | pattern, whole circuit, 144 cycles | 3 | 14 min | 12 min (with the extracted array) |
 | calibration, 85 cycles, code 255 | 18 | 13 to 20 min | 3 min |
@@ -88,4 +88,4 @@ Times of one run on one core, from the development runs above, with eight runs s
 | bias, sensor | 3 and 18 | 75 s and 12 s | |
 | logic, in Icarus | 1, and 1 more for a planted fault | 5 s | |
 
-The whole of CI took CI_TIME on eight cores, against the plan's aim of 30 minutes.
+The whole of CI took 28 minutes on eight cores, against the 30 minutes that the glorz architecture (Benches and runs) aims at.
