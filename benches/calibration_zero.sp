@@ -1,64 +1,7 @@
 glorz calibration at code 0
 
-.include ../top/glorz.spice
+* every data bit low
+vdata data_level 0 0
 
-* supplies
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {vddd}
-
-* reference current, taken from the analog supply
-iref avdd iref 62.75u
-
-* board load: 50 ohm to AVDD on each pin, 1 pF of pad and trace, and the transformer's 100 ohm
-rload_p avdd outp 50
-rload_n avdd outn 50
-rload_d outp outn 100
-cload_p outp 0 1p
-cload_n outn 0 1p
-
-* clock from a 50 ohm source with 60 ps edges
-vclock clock_source 0 pulse(0 {vddd} 5n 60p 60p 2.44n 5n)
-rclock clock_source clk 50
-
-* reset released between two rising edges
-vreset reset_source 0 pwl(0 0 12.5n 0 12.6n {vddd})
-rreset reset_source rst_n 50
-
-* search logic built by make from logic/trim_search.sv
-.model trim_search_logic d_cosim simulation="$ROOT/build/logic/trim_search.so" delay=50p
-
-* data held by front-end drivers
-xdrive_d_t0 0 0 0 dvdd dvdd d_t0 sky130_fd_sc_hd__buf_4
-xdrive_d_t1 0 0 0 dvdd dvdd d_t1 sky130_fd_sc_hd__buf_4
-xdrive_d_t2 0 0 0 dvdd dvdd d_t2 sky130_fd_sc_hd__buf_4
-xdrive_d_t3 0 0 0 dvdd dvdd d_t3 sky130_fd_sc_hd__buf_4
-xdrive_d_t4 0 0 0 dvdd dvdd d_t4 sky130_fd_sc_hd__buf_4
-xdrive_d_t5 0 0 0 dvdd dvdd d_t5 sky130_fd_sc_hd__buf_4
-xdrive_d_t6 0 0 0 dvdd dvdd d_t6 sky130_fd_sc_hd__buf_4
-xdrive_d_t7 0 0 0 dvdd dvdd d_t7 sky130_fd_sc_hd__buf_4
-xdrive_d_t8 0 0 0 dvdd dvdd d_t8 sky130_fd_sc_hd__buf_4
-xdrive_d_t9 0 0 0 dvdd dvdd d_t9 sky130_fd_sc_hd__buf_4
-xdrive_d_t10 0 0 0 dvdd dvdd d_t10 sky130_fd_sc_hd__buf_4
-xdrive_d_t11 0 0 0 dvdd dvdd d_t11 sky130_fd_sc_hd__buf_4
-xdrive_d_t12 0 0 0 dvdd dvdd d_t12 sky130_fd_sc_hd__buf_4
-xdrive_d_t13 0 0 0 dvdd dvdd d_t13 sky130_fd_sc_hd__buf_4
-xdrive_d_t14 0 0 0 dvdd dvdd d_t14 sky130_fd_sc_hd__buf_4
-xdrive_d_b0 0 0 0 dvdd dvdd d_b0 sky130_fd_sc_hd__buf_4
-xdrive_d_b1 0 0 0 dvdd dvdd d_b1 sky130_fd_sc_hd__buf_4
-xdrive_d_b2 0 0 0 dvdd dvdd d_b2 sky130_fd_sc_hd__buf_4
-xdrive_d_b3 0 0 0 dvdd dvdd d_b3 sky130_fd_sc_hd__buf_4
-
-xdut avdd 0 dvdd 0 clk d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_b0 d_b1 d_b2 d_b3 rst_n iref outp outn cal_done glorz
-
-.tran 10p 425n 0 50p
-.save v(clk) v(outp) v(outn) v(rst_n) v(cal_done) v(dvdd) v(avdd) i(vavdd) i(vdvdd) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4)
-.control
-run
-let energy = integ(v(avdd) * (-i(vavdd)) + v(dvdd) * (-i(vdvdd)))
-linearize v(clk) v(outp) v(outn) v(rst_n) v(cal_done) v(dvdd) energy v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4)
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-wrdata calibration.dat v(clk) v(outp) v(outn) v(rst_n) v(cal_done) v(dvdd) energy v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4)
-.endc
+.include calibration.inc
 .end

@@ -1,31 +1,10 @@
 glorz pattern: reset, calibration, then the 64-sample sine
 
-.include ../top/glorz.spice
-
-* supplies
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {vddd}
-
-* reference current, taken from the analog supply
-iref avdd iref 62.75u
-
-* board load: 50 ohm to AVDD on each pin, 1 pF of pad and trace, and the transformer's 100 ohm
-rload_p avdd outp 50
-rload_n avdd outn 50
-rload_d outp outn 100
-cload_p outp 0 1p
-cload_n outn 0 1p
-
-* clock from a 50 ohm source with 60 ps edges
-vclock clock_source 0 pulse(0 {vddd} 5n 60p 60p 2.44n 5n)
-rclock clock_source clk 50
+.include board.inc
 
 * reset released between two rising edges
 vreset reset_source 0 pwl(0 0 12.5n 0 12.6n {vddd})
 rreset reset_source rst_n 50
-
-* search logic built by make from logic/trim_search.sv
-.model trim_search_logic d_cosim simulation="$ROOT/build/logic/trim_search.so" delay=50p
 
 * front-end registers launch each code 0.25 ns after the rising edge
 astimulus [d_t0_vector d_t1_vector d_t2_vector d_t3_vector d_t4_vector d_t5_vector d_t6_vector d_t7_vector d_t8_vector d_t9_vector d_t10_vector d_t11_vector d_t12_vector d_t13_vector d_t14_vector d_b0_vector d_b1_vector d_b2_vector d_b3_vector] pattern_vectors

@@ -1,28 +1,9 @@
 glorz settling: full-scale codes in alternate data halves
 
-.include ../top/glorz.spice
-
-* supplies
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {vddd}
-
-* reference current, taken from the analog supply
-iref avdd iref 62.75u
-
-* board load: 50 ohm to AVDD on each pin, 1 pF of pad and trace, and the transformer's 100 ohm
-rload_p avdd outp 50
-rload_n avdd outn 50
-rload_d outp outn 100
-cload_p outp 0 1p
-cload_n outn 0 1p
-
-* clock from a 50 ohm source with 60 ps edges
-vclock clock_source 0 pulse(0 {vddd} 5n 60p 60p 2.44n 5n)
-rclock clock_source clk 50
+.include board.inc
 
 * calibration held in reset, so the trim is parked and the sensor is off
 vreset rst_n 0 0
-.model trim_search_logic d_cosim simulation="$ROOT/build/logic/trim_search.so" delay=50p
 
 * code 255 launched after odd edges and code 0 after even ones, 0.25 ns after the edge
 vdata launch 0 pulse(0 {vddd} 5.29n 50p 50p 4.95n 10n)

@@ -29,7 +29,7 @@ Every figure below comes from the schematic netlists simulated in ngspice by `ma
 | SFDR to fs/2 and from fs/2 to fs | 48 and 42 dBc | not built | | | model |
 | Model against extracted array | 0.3 LSB rms | not built | | | agreement |
 
-The noise of the offset sensor is an estimate from `.noise` plus kT/C of the hold capacitors, since ngspice's devices are silent in a transient: 115 uV rms at tt, against a budget of 60 uV (`sensor_noise` bench).
+The noise of the offset sensor is an estimate from `.noise` on the schematic plus kT/C of the hold capacitors, since ngspice's devices are silent in a transient: 115 uV rms at tt, against a budget of 60 uV (`signoff sim signoff/glorz.toml sensor_noise --corner tt`).
 
 ## Commands
 
