@@ -17,7 +17,7 @@ cload_n outn 0 1p
 * bias, array and trim in the zero half: every switch gate and ZERO high
 xbias iref 0 vbn vbc ibsense avdd 0 bias_gen
 xarray dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13 dp14 dp15 dp16 dp17 dp18 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16 dn17 dn18 vbn vbc outp outn 0 current_array
-xtrim trim0 trim1 trim2 trim3 trim4 zero vbn vbc outp outn avdd 0 dvdd 0 trim_array
+xtrim trim0 trim1 trim2 trim3 trim4 trim_half zero vbn vbc outp outn avdd 0 dvdd 0 trim_array
 xsense_diode ibsense ibsense 0 0 sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 * gate drivers on DVDD
 xgate_p0 0 0 0 dvdd dvdd dp0 sky130_fd_sc_hd__inv_4
@@ -60,7 +60,7 @@ xgate_p18 0 0 0 dvdd dvdd dp18 sky130_fd_sc_hd__inv_4
 xgate_n18 0 0 0 dvdd dvdd dn18 sky130_fd_sc_hd__inv_4
 xzero 0 0 0 dvdd dvdd zero sky130_fd_sc_hd__inv_4
 
-* row c applies code c: sign TRIM4 = c >= 16, magnitude c mod 16
+* row c applies code c: sign TRIM4 = bit 4, magnitude c mod 16, half-step cell = bit 5
 vcode code 0 0
 bcode0 in0 0 v={vddd}*(1-(floor(v(code)/1+0.01) - 2*floor(v(code)/2+0.01)))
 xcode0 in0 0 0 dvdd dvdd trim0 sky130_fd_sc_hd__inv_2
@@ -72,8 +72,10 @@ bcode3 in3 0 v={vddd}*(1-(floor(v(code)/8+0.01) - 2*floor(v(code)/16+0.01)))
 xcode3 in3 0 0 dvdd dvdd trim3 sky130_fd_sc_hd__inv_2
 bcode4 in4 0 v={vddd}*(1-(floor(v(code)/16+0.01) - 2*floor(v(code)/32+0.01)))
 xcode4 in4 0 0 dvdd dvdd trim4 sky130_fd_sc_hd__inv_2
+bcode5 in5 0 v={vddd}*(1-(floor(v(code)/32+0.01) - 2*floor(v(code)/64+0.01)))
+xcode5 in5 0 0 dvdd dvdd trim_half sky130_fd_sc_hd__inv_2
 
-.dc vcode 0 31 1
+.dc vcode 0 63 1
 .save v(outp) v(outn)
 .meas dc minus0_mv find par('1e3*(v(outn)-v(outp))') at=0
 .meas dc minus1_mv find par('1e3*(v(outn)-v(outp))') at=1
@@ -142,4 +144,14 @@ xcode4 in4 0 0 dvdd dvdd trim4 sky130_fd_sc_hd__inv_2
 .meas dc plus15_lsb param='(plus15_mv-minus0_mv)/0.7843'
 .meas dc step_plus_lsb param='(plus15_mv-plus0_mv)/15/0.7843'
 .meas dc step_minus_lsb param='(minus15_mv-minus0_mv)/15/0.7843'
+
+* half-step cell on top of magnitudes 0 and 7; an ideal half step is 0.0625 LSB
+.meas dc half_minus0_mv find par('1e3*(v(outn)-v(outp))') at=32
+.meas dc half_minus7_mv find par('1e3*(v(outn)-v(outp))') at=39
+.meas dc half_plus0_mv find par('1e3*(v(outn)-v(outp))') at=48
+.meas dc half_plus7_mv find par('1e3*(v(outn)-v(outp))') at=55
+.meas dc half_minus0_lsb param='(half_minus0_mv-minus0_mv)/0.7843'
+.meas dc half_minus7_lsb param='(half_minus7_mv-minus7_mv)/0.7843'
+.meas dc half_plus0_lsb param='(half_plus0_mv-plus0_mv)/0.7843'
+.meas dc half_plus7_lsb param='(half_plus7_mv-plus7_mv)/0.7843'
 .end

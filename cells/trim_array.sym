@@ -26,15 +26,18 @@ T {TRIM3} -75 56 0 0 0.2 0.2 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=TRIM4 dir=in}
 L 4 -100 80 -80 80 {}
 T {TRIM4} -75 76 0 0 0.2 0.2 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=ZERO dir=in}
+B 5 -102.5 97.5 -97.5 102.5 {name=TRIM_HALF dir=in}
 L 4 -100 100 -80 100 {}
-T {ZERO} -75 96 0 0 0.2 0.2 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=VBN dir=in}
+T {TRIM_HALF} -75 96 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=ZERO dir=in}
 L 4 -100 120 -80 120 {}
-T {VBN} -75 116 0 0 0.2 0.2 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=VBC dir=in}
+T {ZERO} -75 116 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=VBN dir=in}
 L 4 -100 140 -80 140 {}
-T {VBC} -75 136 0 0 0.2 0.2 {}
+T {VBN} -75 136 0 0 0.2 0.2 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=VBC dir=in}
+L 4 -100 160 -80 160 {}
+T {VBC} -75 156 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=OUTP dir=inout}
 L 4 80 0 100 0 {}
 T {OUTP} 75 -4 0 1 0.2 0.2 {}

@@ -1,112 +1,140 @@
 // Trim code search
 
-module trim_search (
+module trim_search #(
+    parameter int unsigned WaitCycles        = 16,
+    parameter int unsigned AutozeroCycles    = 4,
+    parameter int unsigned FirstSettleCycles = 3,
+    parameter int unsigned SettleCycles      = 3,
+    parameter int unsigned Strobes           = 5
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       decision,
     output logic [4:0] trim,
+    output logic       trim_half,
     output logic       sense_enable,
     output logic       autozero,
     output logic       strobe_enable,
     output logic       done
 );
 
-  localparam int unsigned SettleCycles = 16;
-  localparam int unsigned DecisionCycles = 11;
-  localparam int unsigned VoteCycles = 13;
-  localparam int unsigned Decisions = 5;
-  localparam int unsigned AutozeroFirst = 1;
-  localparam int unsigned AutozeroLast = 4;
-  localparam int unsigned StrobeStep = 9;
+  localparam int unsigned Decisions = 6;
+  localparam int unsigned RoundIndex = Decisions - 1;
 
-  logic [4:0] wait_count;
-  logic       searching;
+  typedef enum logic [1:0] {
+    Waiting,
+    Storing,
+    Deciding
+  } phase_t;
+
+  phase_t     phase;
+  logic [7:0] count;
   logic [2:0] index;
-  logic [3:0] step;
+  logic [3:0] ones;
   logic [3:0] magnitude;
   logic       sign;
   logic       first_decision;
-  logic [1:0] votes;
 
-  logic       voting;
-  logic [3:0] length;
-  logic [3:0] next_step;
+  logic [7:0] next_count;
+  logic [7:0] settle;
+  logic [7:0] strobe_first;
+  logic [7:0] read_first;
+  logic [7:0] closing_step;
+  logic       reading;
   logic       closing;
+  logic [3:0] votes;
   logic       result;
-  logic [3:0] trial;
-  logic [3:0] settled;
+  logic [3:0] bit_mask;
+  logic [3:0] kept;
+  logic [3:0] rounded;
   logic       next_sign;
 
-  // Decision length: the last two bits vote over three strobes
-  assign voting    = (index >= 3);
-  assign length    = voting ? 4'(VoteCycles) : 4'(DecisionCycles);
-  assign next_step = step + 4'd1;
-  assign closing   = (next_step == length);
+  // Decision schedule, counted in rising edges since the trial code changed
+  assign next_count   = count + 8'd1;
+  assign settle       = (index == 0) ? 8'(FirstSettleCycles) : 8'(SettleCycles);
+  assign strobe_first = settle;
+  assign read_first   = settle + 8'd2;
+  assign closing_step = settle + 8'(Strobes) + 8'd1;
+  assign reading      = (next_count >= read_first) && (next_count <= closing_step);
+  assign closing      = (next_count == closing_step);
 
-  // Majority of the two stored reads and the current one
-  assign result = voting ? ((votes[0] & votes[1]) | (votes[0] & decision) | (votes[1] & decision)) : decision;
+  // Majority of the strobes, the answer at this edge included
+  assign votes  = ones + {3'd0, decision};
+  assign result = (votes > 4'(Strobes / 2));
 
-  // Magnitude under trial, and the magnitude that the current read settles
-  assign trial     = (index == 0) ? 4'd0 : (magnitude | (4'b1000 >> (index - 3'd1)));
-  assign next_sign = (index == 0) ? ~decision : sign;
-  always_comb begin
-    if (index == 0) settled = 4'd0;
-    else if (result == first_decision) settled = trial;
-    else settled = magnitude;
-  end
+  // Magnitude bit under trial, and the magnitude that this decision settles
+  assign bit_mask = (index >= 1 && index <= 4) ? (4'b1000 >> (index - 3'd1)) : 4'd0;
+  assign kept     = (result == first_decision) ? (magnitude | bit_mask) : magnitude;
+  assign rounded  = (result == first_decision && magnitude != 4'hf) ? magnitude + 4'd1 : magnitude;
+  assign next_sign = (index == 0) ? ~result : sign;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      wait_count     <= '0;
-      searching      <= 1'b0;
+      phase          <= Waiting;
+      count          <= '0;
       index          <= '0;
-      step           <= '0;
+      ones           <= '0;
       magnitude      <= '0;
       sign           <= 1'b0;
       first_decision <= 1'b0;
-      votes          <= '0;
       trim           <= '0;
+      trim_half      <= 1'b0;
       sense_enable   <= 1'b0;
       autozero       <= 1'b0;
       strobe_enable  <= 1'b0;
       done           <= 1'b0;
     end else if (!done) begin
       sense_enable <= 1'b1;
+      count        <= next_count;
 
-      // Wait for the bias and the sensor
-      if (!searching) begin
-        wait_count <= wait_count + 5'd1;
-        if (wait_count + 5'd1 == 5'(SettleCycles)) begin
-          searching <= 1'b1;
-          step      <= '0;
-          trim      <= '0;
+      case (phase)
+        // Wait for the bias and the sensor
+        Waiting: begin
+          if (next_count == 8'(WaitCycles)) begin
+            phase    <= Storing;
+            count    <= '0;
+            autozero <= 1'b1;
+          end
         end
 
-      // Close a decision and apply the next trial code
-      end else if (closing) begin
-        magnitude <= settled;
-        sign      <= next_sign;
-        votes     <= '0;
-        autozero  <= 1'b0;
-        strobe_enable <= 1'b0;
-        if (index == 0) first_decision <= decision;
-        if (index == 3'(Decisions - 1)) begin
-          trim         <= {next_sign, settled};
-          done         <= 1'b1;
-          sense_enable <= 1'b0;
-        end else begin
-          trim  <= {next_sign, settled | (4'b1000 >> index)};
-          index <= index + 3'd1;
-          step  <= '0;
+        // Store the preamplifier offsets once, with the trim code at zero
+        Storing: begin
+          if (next_count == 8'(AutozeroCycles)) begin
+            phase    <= Deciding;
+            count    <= '0;
+            autozero <= 1'b0;
+          end
         end
 
-      // Autozero, amplify, strobe and read
-      end else begin
-        step          <= next_step;
-        autozero      <= (next_step >= 4'(AutozeroFirst)) && (next_step <= 4'(AutozeroLast));
-        strobe_enable <= (next_step == 4'(StrobeStep)) || (voting && next_step > 4'(StrobeStep) && next_step < 4'(StrobeStep + 3));
-        if (next_step > 4'(DecisionCycles - 1)) votes <= {votes[0], decision};
-      end
+        // Settle, strobe, count the answers and apply the next trial code
+        default: begin
+          strobe_enable <= (next_count >= strobe_first) && (next_count < strobe_first + 8'(Strobes));
+          if (reading && !closing) ones <= votes;
+
+          if (closing) begin
+            count <= '0;
+            ones  <= '0;
+            sign  <= next_sign;
+            index <= index + 3'd1;
+            if (index == 0) first_decision <= result;
+
+            if (index == 3'(RoundIndex)) begin
+              magnitude    <= rounded;
+              trim         <= {sign, rounded};
+              trim_half    <= 1'b0;
+              done         <= 1'b1;
+              sense_enable <= 1'b0;
+            end else if (index == 3'(RoundIndex - 1)) begin
+              magnitude <= kept;
+              trim      <= {next_sign, kept};
+              trim_half <= 1'b1;
+            end else begin
+              magnitude <= kept;
+              trim      <= {next_sign, kept | (4'b1000 >> index)};
+            end
+          end
+        end
+      endcase
     end
   end
 

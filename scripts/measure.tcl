@@ -130,21 +130,25 @@ proc measure::zero_offset {times vod edges indices} {
 }
 
 # Calibration: cycles to CAL_DONE and the zero-half offset before and after
-proc measure::calibration {table {settle_cycles 16}} {
+proc measure::calibration {table} {
     set times [wave::column $table time]
     set level [measure::threshold $table]
     set vod [measure::vod $table]
     set edges [wave::crossings $times [wave::column $table v(clk)] $level rise]
     set reset [measure::first_rise $times [wave::column $table v(rst_n)] $level RST_N]
     set done [measure::first_rise $times [wave::column $table v(cal_done)] $level CAL_DONE]
+    set storage [measure::first_rise $times [wave::column $table v(xdut.autozero)] $level AUTOZERO]
 
     # Count rising edges from reset release to CAL_DONE
     set first [measure::edge_after $edges $reset]
     set after_done [measure::edge_after $edges $done]
     set cycles [expr {$after_done - $first}]
 
-    # Five zero halves before the search starts and five after it ends
-    set start [expr {$first + $settle_cycles - 1}]
+    # Five zero halves before offset storage starts and five after the search ends
+    set start [expr {[measure::edge_after $edges $storage] - 1}]
+    if {$start - 4 < $first} {
+        error "offset storage starts less than five cycles after reset release"
+    }
     set before [measure::zero_offset $times $vod $edges [list [expr {$start - 4}] [expr {$start - 3}] [expr {$start - 2}] [expr {$start - 1}] $start]]
     set after [measure::zero_offset $times $vod $edges [list [expr {$after_done + 1}] [expr {$after_done + 2}] [expr {$after_done + 3}] [expr {$after_done + 4}] [expr {$after_done + 5}]]]
 

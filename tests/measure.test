@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts figures.tcl]
 
 set cases [file join [file dirname [info script]] cases]
 
@@ -13,12 +14,20 @@ proc synthetic {args} {
     array set option {
         cycles 150 step 20e-12 gain 1.0 offset_lsb 0.0 zero_lsb 0.0 zero_after_lsb 0.0
         done_edge 77 reset_time 12.5e-9 lag 0.3e-9 swap 0 power 0.01 tau 0.0 tau_fall 0.0 code_of pattern trim 0
+        storage_edge 17 zero_search_lsb {} autozero 1
     }
     array set option $args
     set lsb [dac::lsb]
     set period 5e-9
     set table [dict create time {} v(clk) {} v(outp) {} v(outn) {} v(dvdd) {} v(rst_n) {} v(cal_done) {} energy {}]
     set done_time [expr {5.04e-9 + ($option(done_edge) - 1) * $period + 0.3e-9}]
+    set storage_time [expr {5.04e-9 + ($option(storage_edge) - 1) * $period + 0.3e-9}]
+    if {$option(zero_search_lsb) eq ""} {
+        set option(zero_search_lsb) $option(zero_lsb)
+    }
+    if {$option(autozero)} {
+        dict set table v(xdut.autozero) {}
+    }
     set points [expr {int($option(cycles) * $period / $option(step))}]
     for {set index 0} {$index <= $points} {incr index} {
         set time [expr {$index * $option(step)}]
@@ -39,7 +48,13 @@ proc synthetic {args} {
                 set target [expr {$target * (1.0 - exp(-$phase / $tau))}]
             }
         } else {
-            set target [expr {($time < $done_time ? $option(zero_lsb) : $option(zero_after_lsb)) * $lsb}]
+            if {$time < $storage_time} {
+                set target [expr {$option(zero_lsb) * $lsb}]
+            } elseif {$time < $done_time} {
+                set target [expr {$option(zero_search_lsb) * $lsb}]
+            } else {
+                set target [expr {$option(zero_after_lsb) * $lsb}]
+            }
         }
         if {$option(swap)} {
             set target [expr {-$target}]
@@ -52,6 +67,9 @@ proc synthetic {args} {
         dict lappend table v(rst_n) [expr {$time < $option(reset_time) ? 0.0 : 1.8}]
         dict lappend table v(cal_done) [expr {$time < $done_time ? 0.0 : 1.8}]
         dict lappend table energy [expr {$option(power) * $time}]
+        if {$option(autozero)} {
+            dict lappend table v(xdut.autozero) [expr {$time >= $storage_time && $time < $storage_time + 4 * $period ? 1.8 : 0.0}]
+        }
         for {set bit 0} {$bit < 5} {incr bit} {
             dict lappend table v(xdut.trim$bit) [expr {($option(trim) >> $bit) & 1 ? 1.8 : 0.0}]
         }
@@ -169,6 +187,32 @@ test calibration-4 {the offset sign follows v_od} {
 test calibration-5 {trim code with the sign bit low counts down} {
     list [dict get [measure::calibration [synthetic trim 5 cycles 90]] trim_code] [dict get [measure::calibration [synthetic trim 21 cycles 90]] trim_code]
 } {-5 5}
+
+test calibration-6 {the offset before calibration comes from the zero halves ahead of offset storage} {
+    set result [measure::calibration [synthetic zero_lsb 1.2 zero_search_lsb 0.4 storage_edge 30]]
+    format %.3f [dict get $result offset_before_signed_lsb]
+} {1.200}
+
+test calibration-7 {a run without the AUTOZERO record fails} -body {
+    measure::calibration [synthetic autozero 0]
+} -returnCodes error -match glob -result {*v(xdut.autozero)*}
+
+test calibration-8 {offset storage right after reset release leaves no zero halves to read, and fails} -body {
+    measure::calibration [synthetic storage_edge 3]
+} -returnCodes error -match glob -result {*less than five cycles*}
+
+test figures-1 {figure lines are read with their values and signs, trailing text dropped} {
+    set found [figures::read [file join $cases run_figures.log]]
+    list [dict get $found delay_ns] [dict get $found duty_error_pct] [dict get $found hold_open] [dict get $found power_idle_mw]
+} {1.523000e-01 -1.2 1.13e-10 3.3e-1}
+
+test figures-2 {a figure whose value is not a number is left out} {
+    dict exists [figures::read [file join $cases run_figures.log]] power_mw
+} 0
+
+test figures-3 {a missing log fails} -body {
+    figures::read [file join $cases no_such.log]
+} -returnCodes error -match glob -result {no run log*}
 
 test settling-1 {a step 0.3 ns after the edge settles after that delay plus tau times ln of its size in LSB} {
     set tau 100e-12

@@ -81,7 +81,7 @@ cwire_vbn VBN AVSS 60f
 cwire_vbc VBC AVSS 60f
 
 * zero-half trim
-xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ZERO VBN VBC OUTP OUTN AVDD AVSS DVDD DVSS trim_array
+xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF ZERO VBN VBC OUTP OUTN AVDD AVSS DVDD DVSS trim_array
 
 * offset sensor, reading v_od = OUTN - OUTP
 * Its clock is taken ahead of the clock buffer, so that the hold opens before the
@@ -102,15 +102,16 @@ abridge_in [CLK_LOGIC RST_LOGIC DECISION_LOGIC] [clk_digital rst_digital decisio
 .model bridge_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=50p fall_delay=50p
 
 * search logic, compiled from trim_search.sv; the bench supplies the model trim_search_logic
-asearch [clk_digital rst_digital decision_digital] [done_digital strobe_digital autozero_digital sense_digital trim4_digital trim3_digital trim2_digital trim1_digital trim0_digital] trim_search_logic
+asearch [clk_digital rst_digital decision_digital] [done_digital strobe_digital autozero_digital sense_digital half_digital trim4_digital trim3_digital trim2_digital trim1_digital trim0_digital] trim_search_logic
 
 * search logic outputs
-abridge_out [done_digital strobe_digital autozero_digital sense_digital trim4_digital trim3_digital trim2_digital trim1_digital trim0_digital] [DONE_LOGIC STROBE_LOGIC AUTOZERO_LOGIC SENSE_LOGIC TRIM4_LOGIC TRIM3_LOGIC TRIM2_LOGIC TRIM1_LOGIC TRIM0_LOGIC] bridge_out
+abridge_out [done_digital strobe_digital autozero_digital sense_digital half_digital trim4_digital trim3_digital trim2_digital trim1_digital trim0_digital] [DONE_LOGIC STROBE_LOGIC AUTOZERO_LOGIC SENSE_LOGIC HALF_LOGIC TRIM4_LOGIC TRIM3_LOGIC TRIM2_LOGIC TRIM1_LOGIC TRIM0_LOGIC] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=50p t_fall=50p
 xbuffer_done DONE_LOGIC DVSS DVSS DVDD DVDD CAL_DONE sky130_fd_sc_hd__buf_2
 xbuffer_strobe STROBE_LOGIC DVSS DVSS DVDD DVDD STROBE_EN sky130_fd_sc_hd__buf_2
 xbuffer_autozero AUTOZERO_LOGIC DVSS DVSS DVDD DVDD AUTOZERO sky130_fd_sc_hd__buf_2
 xbuffer_sense SENSE_LOGIC DVSS DVSS DVDD DVDD SENSE_EN sky130_fd_sc_hd__buf_2
+xbuffer_half HALF_LOGIC DVSS DVSS DVDD DVDD TRIM_HALF sky130_fd_sc_hd__buf_2
 xbuffer_trim4 TRIM4_LOGIC DVSS DVSS DVDD DVDD TRIM4 sky130_fd_sc_hd__buf_2
 xbuffer_trim3 TRIM3_LOGIC DVSS DVSS DVDD DVDD TRIM3 sky130_fd_sc_hd__buf_2
 xbuffer_trim2 TRIM2_LOGIC DVSS DVSS DVDD DVDD TRIM2 sky130_fd_sc_hd__buf_2
@@ -120,6 +121,7 @@ xbuffer_trim0 TRIM0_LOGIC DVSS DVSS DVDD DVDD TRIM0 sky130_fd_sc_hd__buf_2
 cwire_strobe_en STROBE_EN DVSS 30f
 cwire_autozero AUTOZERO DVSS 30f
 cwire_sense_en SENSE_EN DVSS 30f
+cwire_half TRIM_HALF DVSS 30f
 cwire_trim4 TRIM4 DVSS 30f
 cwire_trim3 TRIM3 DVSS 30f
 cwire_trim2 TRIM2 DVSS 30f
