@@ -7,8 +7,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LOGIC := logic/trim_search.sv logic/trim_search_cosim.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
+JOBS ?= 2
 
-.PHONY: all build netlists logic stimulus check-scripts logic-bench test signoff clean
+.PHONY: all build netlists logic stimulus check-scripts logic-bench test signoff clean \
+	crossings mismatch-30 calibration-zero recalibration calibration-noise
 
 # main job: the pattern bench at one corner
 all: build
@@ -66,6 +68,19 @@ signoff: build
 test: build check-scripts
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# runs outside CI; their results are recorded in doc/design_review.rst
+crossings: build
+	@tclsh scripts/crossings.tcl
+
+mismatch-30: build
+	signoff sim signoff/extra/mismatch30.toml linearity trim --samples 30 --corner tt,ss_cold,ff_hot --out build/mismatch-30 -j $(JOBS)
+
+recalibration: build
+	@tclsh scripts/recalibration.tcl $(JOBS)
+
+calibration-zero: build
+	signoff sim signoff/extra/calibration_zero.toml calibration_zero --corner tt --samples 2 --out build/calibration-zero -j $(JOBS)
 
 clean:
 	rm -rf build

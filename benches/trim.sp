@@ -109,6 +109,10 @@ xcode5 in5 0 0 dvdd dvdd trim_half sky130_fd_sc_hd__inv_2
 .meas dc plus13_mv find par('1e3*(v(outn)-v(outp))') at=29
 .meas dc plus14_mv find par('1e3*(v(outn)-v(outp))') at=30
 .meas dc plus15_mv find par('1e3*(v(outn)-v(outp))') at=31
+* untrimmed zero-half offset, both switch gates of every cell high
+.meas dc zero_offset_lsb param='minus0_mv/0.7843'
+.meas dc zero_offset_size_lsb param='abs(minus0_mv)/0.7843'
+
 * steps in LSB of 0.7843 mV; an ideal step is 0.125 LSB
 .meas dc minus0_lsb param='(minus0_mv-minus0_mv)/0.7843'
 .meas dc minus1_lsb param='(minus1_mv-minus0_mv)/0.7843'

@@ -6,6 +6,7 @@ configure {*}$argv
 
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts figures.tcl]
+source [file join [file dirname [info script]] .. scripts recalibration.tcl]
 
 set cases [file join [file dirname [info script]] cases]
 
@@ -212,6 +213,38 @@ test figures-2 {a figure whose value is not a number is left out} {
 
 test figures-3 {a missing log fails} -body {
     figures::read [file join $cases no_such.log]
+} -returnCodes error -match glob -result {no run log*}
+
+test recalibration-1 {a held code adds its steps, measured in the same run, to the untrimmed offset} {
+    format %.4f [recalibration::held 0.40 -0.05 -3 -4 0.125]
+} {-0.2000}
+
+test recalibration-2 {a run that kept code 0 takes the fallback step} {
+    format %.4f [recalibration::held -0.03 -0.03 0 2 0.13]
+} {0.2300}
+
+test recalibration-3 {a step that moves the offset down with the code fails} -body {
+    recalibration::held 0.4 0.6 -2 -2 0.125
+} -returnCodes error -match glob -result {*does not move*}
+
+test recalibration-4 {a garbled value fails} -body {
+    recalibration::held 0.4 x -2 -2 0.125
+} -returnCodes error -match glob -result {*not a number*}
+
+test recalibration-5 {the step is found where the worst offset crosses the limit} {
+    format %.1f [recalibration::temperature_step {-40 27 125} {0.05 0.30 0.70} 0.5]
+} {116.0}
+
+test recalibration-6 {an offset within the limit everywhere gives the whole range} {
+    recalibration::temperature_step {-40 27 125} {0.05 0.10 0.20} 0.5
+} {165}
+
+test recalibration-7 {a limit crossed already in the first interval is found there} {
+    format %.1f [recalibration::temperature_step {-40 27 125} {0.10 0.90 0.30} 0.5]
+} {33.5}
+
+test recalibration-8 {a missing run log fails} -body {
+    recalibration::run_figures [file join $cases no_such_run]
 } -returnCodes error -match glob -result {no run log*}
 
 test settling-1 {a step 0.3 ns after the edge settles after that delay plus tau times ln of its size in LSB} {
