@@ -79,6 +79,9 @@ mismatch-30: build
 recalibration: build
 	@tclsh scripts/recalibration.tcl $(JOBS)
 
+calibration-noise: build
+	@tclsh scripts/calibration_noise.tcl $(JOBS)
+
 calibration-zero: build
 	signoff sim signoff/extra/calibration_zero.toml calibration_zero --corner tt --samples 2 --out build/calibration-zero -j $(JOBS)
 
