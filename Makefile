@@ -69,3 +69,25 @@ test: build check-scripts
 
 clean:
 	rm -rf build
+
+# layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-picture
+
+build: layout
+
+layout: build/layout/current_array.gds
+
+# Magic runs from the output folder, so its side files stay out of the source tree
+build/layout/current_array.gds: layout/current_array.tcl
+	@mkdir -p $(@D)
+	@echo "layout current_array"
+	@LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@test -s $@ || { cat build/layout/magic.log; exit 1; }
+
+layout-picture: doc/current_array_layout.png
+
+doc/current_array_layout.png: build/layout/current_array.gds layout/render.py
+	@echo "picture $@"
+	@GDS=$< PNG=$@ klayout -zz -r layout/render.py
