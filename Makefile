@@ -79,7 +79,7 @@ build: layout
 
 layout: build/layout/current_array.gds
 
-# Magic runs from the output folder, so its side files stay out of the source tree
+# The script works in the output folder, so Magic's side files stay out of the source tree
 build/layout/current_array.gds: layout/current_array.tcl
 	@mkdir -p $(@D)
 	@echo "layout current_array"

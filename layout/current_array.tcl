@@ -5,7 +5,6 @@ file mkdir $out_dir
 cd $out_dir
 drc off
 
-
 # Paint one rectangle, corners in um
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -13,9 +12,8 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # Place a cell with its origin at a point in um
-proc place {cell x y {orient 0}} {
-    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    getcell $cell $orient child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+proc place {cell x y} {
+    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
 }
 
 # Label a port on metal at a point
@@ -25,12 +23,12 @@ proc pin {name layer x y number} {
     port make $number
 }
 
-# Slot pitch of the unit grid and its 18 x 18 size with the dummy ring
+# Set the slot pitch and the 18 x 18 grid with its dummy ring
 set pitch_x 5.0
 set pitch_y 4.0
 set slots 18
 
-# Substrate tap strip along the bottom of a slot, tied to AVSS metal1
+# Draw a substrate tap strip
 proc tap_strip {x1 x2 y} {
     rect psubdiff $x1 $y $x2 [expr {$y + 0.29}]
     rect psc [expr {$x1 + 0.25}] [expr {$y + 0.06}] [expr {$x2 - 0.25}] [expr {$y + 0.23}]
@@ -38,15 +36,14 @@ proc tap_strip {x1 x2 y} {
     rect mcon [expr {$x1 + 0.25}] [expr {$y + 0.06}] [expr {$x2 - 0.25}] [expr {$y + 0.23}]
 }
 
-# Slot cells: a unit (source 3/1.5 under cascode 4/0.5), the spare slot, and a ring dummy.
-# The source and cascode share one diffusion, and its middle node has no contact.
-# Gate contacts sit in the gap to the right of the slot, so every slot is drawn alike.
+# Draw a slot: a unit, the spare slot or a ring dummy. The gate contacts sit in the gap
+# to the right of the slot, so every slot is drawn alike.
 proc slot_cell {name kind} {
     load $name
     tap_strip 0 5.0 0
     rect m1 0 0 5.0 0.85
 
-    # source device and its AVSS contact
+    # add the source and its AVSS contact
     rect ndiff 1.0 0.56 4.0 2.595
     rect ndiffc 1.06 0.62 3.94 0.79
     rect li 0.98 0.62 4.02 0.79
@@ -56,7 +53,7 @@ proc slot_cell {name kind} {
     rect li 4.835 1.50 5.165 1.69
 
     if {$kind eq "ring"} {
-        # source-sized dummy with its drain, gate and source on AVSS
+        # tie the ring dummy to AVSS
         rect ndiff 1.0 2.595 4.0 2.63
         rect ndiffc 1.06 2.40 3.94 2.57
         rect li 0.98 2.40 4.02 2.57
@@ -66,7 +63,7 @@ proc slot_cell {name kind} {
         return
     }
 
-    # cascode device and its drain contact
+    # add the cascode on the same diffusion
     rect ndiff 0.5 2.595 4.5 3.63
     rect poly 0.37 2.845 5.135 3.345
     rect pc 4.915 3.01 5.085 3.18
@@ -75,7 +72,7 @@ proc slot_cell {name kind} {
     rect li 0.48 3.40 4.52 3.57
 
     if {$kind eq "spare"} {
-        # every terminal of the spare slot on AVSS
+        # tie the spare slot to AVSS
         rect li 4.835 0.62 5.165 3.57
         rect li 4.02 0.62 4.835 0.79
         rect li 4.52 3.40 4.835 3.57
@@ -84,7 +81,7 @@ proc slot_cell {name kind} {
         return
     }
 
-    # gate contacts up to the VBN and VBC straps, drain up to metal2
+    # connect the gates and the drain
     rect mcon 4.915 1.51 5.085 1.68
     rect m1 4.855 1.45 5.145 1.74
     rect mcon 4.915 3.01 5.085 3.18
@@ -95,17 +92,15 @@ proc slot_cell {name kind} {
     rect m2 2.34 3.42 2.66 3.68
 }
 
-# Switch pairs on one diffusion, W vertical from y0. Contact columns
-# alternate drain and common source at 0.58 um, so neighbouring pairs share a drain.
-# Gates are contacted at the bottom only, since the drain and common columns leave no
-# room for a strap over them, and each gate leaves in its own metal2 strap.
+# Draw switch pairs on one diffusion, neighbours sharing a drain. Gates are contacted at
+# the bottom only, because the drain and common columns leave no room for a strap over them.
 proc strip_cell {name width pairs y0} {
     load $name
     set y1 [expr {$y0 + $width}]
     set columns [expr {2 * $pairs}]
     rect ndiff -0.145 $y0 [expr {0.58 * $columns + 0.145}] $y1
 
-    # contact columns, drains at even ones
+    # draw the contact columns, drains at even ones
     for {set column 0} {$column <= $columns} {incr column} {
         set x [expr {0.58 * $column}]
         rect ndiffc [expr {$x - 0.085}] [expr {$y0 + 0.06}] [expr {$x + 0.085}] [expr {$y1 - 0.06}]
@@ -116,7 +111,7 @@ proc strip_cell {name width pairs y0} {
             continue
         }
 
-        # common source up to metal4, where the trunk from the array lands
+        # stack the common source up to metal4
         rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] 24.4
         rect m1 [expr {$x - 0.16}] 24.4 [expr {$x + 0.16}] 24.76
         rect via1 [expr {$x - 0.13}] 24.45 [expr {$x + 0.13}] 24.71
@@ -127,7 +122,7 @@ proc strip_cell {name width pairs y0} {
         rect m4 [expr {$x - 0.2}] 24.3 [expr {$x + 0.2}] 24.86
     }
 
-    # gates and their contacts, each led down in metal2
+    # draw the gates and lead them down
     for {set gate 0} {$gate < $columns} {incr gate} {
         set x [expr {0.58 * $gate + 0.29}]
         rect poly [expr {$x - 0.15}] [expr {$y0 - 0.58}] [expr {$x + 0.15}] [expr {$y1 + 0.13}]
@@ -141,9 +136,8 @@ proc strip_cell {name width pairs y0} {
     }
 }
 
-# Unit grid: the 15 unary cells and the binary group take four rows each, two in the
-# lower half and their point mirrors in the upper half, so every centroid is at the centre.
-# Each row holds four units of a cell, one in every fourth column.
+# Assign the unit grid. Each cell takes rows r and 7 - r of the lower half, four units
+# a row in every fourth column, and the point mirrors of those units in the upper half.
 proc cell_map {} {
     set map [dict create]
     foreach group {0 1 2 3} {
@@ -163,7 +157,7 @@ proc cell_map {} {
                 continue
             }
 
-            # binary cells 18, 17, 16 and 15, and the spare slot opposite the LSB
+            # split the binary group, the spare slot opposite the LSB
             foreach unit $units cell {18 17 18 16 18 17 18 15} {
                 dict set map $unit $cell
             }
@@ -179,6 +173,7 @@ proc cell_map {} {
 }
 
 # Draw the cells
+puts "draw the slot and switch cells"
 slot_cell current_array_unit unit
 slot_cell current_array_spare spare
 slot_cell current_array_ring ring
@@ -190,7 +185,8 @@ foreach cell {15 16 17 18} width {1.5 3 6 12} {
 load current_array
 set map [cell_map]
 
-# Place the slots, the ring of dummies around the 16 x 16 grid
+# Place the slots
+puts "place the unit grid"
 for {set row 0} {$row < $slots} {incr row} {
     for {set column 0} {$column < $slots} {incr column} {
         set x [expr {$column * $pitch_x}]
@@ -206,8 +202,8 @@ for {set row 0} {$row < $slots} {incr row} {
     }
 }
 
-# Place the switch row below the grid: the 15 unary pairs on one diffusion, mirror-symmetric
-# about the array's centre line, with two binary pairs at each end, drawn mirrored on the right
+# Place the switch row, the binary pairs on the right drawn mirrored
+puts "place the switch row"
 set pair_base -27.0
 set array_width [expr {$slots * $pitch_x}]
 set middle [expr {$array_width / 2}]
@@ -235,9 +231,8 @@ foreach cell {18 16 15 17} offset {-14.0 -11.0 11.0 14.0} width {12 3 1.5 6} {
     lappend drains $first $left 8.5 $width $second [expr {$left + 1.16}] 8.5 $width
 }
 
-# Drains up to the output rails in metal3, OUTP at y = 15 and OUTN at y = 9 in the row.
-# The binary pairs start at y = 8.5, so every drain reaches its rail upwards, away from
-# the gate contacts.
+# Connect the drains to the output rails. The binary pairs start at y = 8.5, so each
+# drain reaches its rail upwards, away from the gate contacts.
 foreach {type x bottom width} $drains {
     set y [expr {$pair_base + ($type eq "P" ? 15.0 : 9.0)}]
     set top [expr {$pair_base + $bottom + $width}]
@@ -250,8 +245,8 @@ foreach {type x bottom width} $drains {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# Common source tracks: up to six metal3 tracks a row, a metal2 jumper from each unit's
-# drain, and one metal4 trunk a cell from its tracks down to its switch pair
+# Route the common sources: metal3 tracks, metal4 trunks
+puts "route the common sources"
 set track_pitch 0.665
 set trunk_top [dict create]
 for {set row 0} {$row < 16} {incr row} {
@@ -293,11 +288,11 @@ for {set cell 0} {$cell < 19} {incr cell} {
     rect m4 [expr {$x - 0.2}] [expr {$pair_base + 24.3}] [expr {$x + 0.2}] [dict get $trunk_top $cell]
 }
 
-# Bias and ground straps along each row, fed from both sides
+# Draw the row straps
+puts "route VBN, VBC and AVSS"
 set left_vbc -1.4
 set left_vbn -2.4
 set left_avss -6.0
-set right_edge [expr {$array_width + 6.0}]
 proc mirror_x {x} {
     return [expr {$::array_width - $x}]
 }
@@ -318,7 +313,7 @@ for {set row 0} {$row < $slots} {incr row} {
     }
 }
 
-# Ground taps above and below the switch row
+# Tap the switch row
 set tap_low [expr {$pair_base - 2.0}]
 set tap_high [expr {$pair_base + 25.5}]
 foreach y [list $tap_low $tap_high] {
@@ -326,7 +321,7 @@ foreach y [list $tap_low $tap_high] {
     rect m1 $left_avss [expr {$y - 0.06}] [mirror_x $left_avss] [expr {$y + 0.35}]
 }
 
-# Side feeders: VBN and VBC in metal2, AVSS in metal3 over metal2
+# Draw the side feeders
 set top [expr {$slots * $pitch_y}]
 foreach x [list $left_vbn [mirror_x [expr {$left_vbn + 0.4}]]] {
     rect m2 $x $pitch_y [expr {$x + 0.4}] [expr {$top + 2.0}]
@@ -334,7 +329,7 @@ foreach x [list $left_vbn [mirror_x [expr {$left_vbn + 0.4}]]] {
 foreach x [list $left_vbc [mirror_x [expr {$left_vbc + 0.4}]]] {
     rect m2 $x $pitch_y [expr {$x + 0.4}] [expr {$top + 1.0}]
 }
-set avss_rows [list $tap_low [expr {$tap_high}]]
+set avss_rows [list $tap_low $tap_high]
 for {set row 0} {$row < $slots} {incr row} {
     lappend avss_rows [expr {$row * $pitch_y + 0.06}]
 }
@@ -347,7 +342,7 @@ foreach x [list $left_avss [mirror_x [expr {$left_avss + 3.0}]]] {
     }
 }
 
-# Bars across the top join the two sides of each feeder
+# Join the feeders across the top
 rect m3 $left_vbc [expr {$top + 0.5}] [mirror_x $left_vbc] [expr {$top + 1.0}]
 rect m3 $left_vbn [expr {$top + 1.5}] [mirror_x $left_vbn] [expr {$top + 2.0}]
 rect m3 $left_avss [expr {$top + 2.5}] [mirror_x $left_avss] [expr {$top + 4.5}]
@@ -358,13 +353,13 @@ foreach x [list $left_vbn [mirror_x [expr {$left_vbn + 0.4}]]] {
     rect via2 [expr {$x + 0.06}] [expr {$top + 1.61}] [expr {$x + 0.34}] [expr {$top + 1.89}]
 }
 
-# Output rails across the switch row
+# Draw the output rails
 set rail_low [expr {$middle - 15.0}]
 set rail_high [expr {$middle + 15.0}]
 rect m3 $rail_low [expr {$pair_base + 14.0}] $rail_high [expr {$pair_base + 16.0}]
 rect m3 $rail_low [expr {$pair_base + 8.0}] $rail_high [expr {$pair_base + 10.0}]
 
-# Ports in the schematic's order
+# Label the ports in the schematic's order
 set number 1
 foreach side {P N} {
     for {set cell 0} {$cell < 19} {incr cell} {
@@ -380,7 +375,7 @@ pin OUTP metal3 $middle [expr {$pair_base + 15.0}] 41
 pin OUTN metal3 $middle [expr {$pair_base + 9.0}] 42
 pin AVSS metal3 $middle [expr {$top + 3.5}] 43
 
-# Name the common source of every cell on its trunk
+# Name the common sources
 for {set cell 0} {$cell < 19} {incr cell} {
     set x [dict get $trunk_x $cell]
     box values [format %.3fum $x] [format %.3fum [expr {$pair_base + 24.5}]] [format %.3fum $x] [format %.3fum [expr {$pair_base + 24.5}]]
