@@ -29,7 +29,7 @@ The `.subckt` order is `DP0 ... DP18 DN0 ... DN18 VBN VBC OUTP OUTN AVSS`.
 | MP15 to MP18, MN15 to MN18 | 1.5, 3, 6, 12 / 0.3 | width scaled with the cell current |
 | MDS[68:0], MDC | 3 / 1.5, 4 / 0.5 | ring and spare-slot dummies |
 
-The gate capacitance of a unary switch is about 37 fF when it conducts and 16 fF when it is off (from the model at tt). That is well under the 100 fF that the latch is sized for. The small-signal capacitance of one output pin is 0.22 pF at tt in the zero half, under the 0.3 pF budget.
+The gate capacitance of a unary switch is about 37 fF when it conducts and 16 fF when it is off (from the model at tt). That is well under the 100 fF that the latch is sized for. The output pin capacitance is given under Layout results, for the schematic and the extracted layout alike.
 
 ## Results
 
@@ -51,6 +51,75 @@ Note that Vdsat is read from the one-unit cell, because ngspice cannot address a
 
 A 100 ns transient of the array, the bias generator and 38 gate buffers, with RZ switching at 200 MS/s, takes 15 s of analysis time at tt with a 0.1 ns step limit.
 
+## Layout
+
+The array is drawn by `layout/current_array.tcl`, which Magic runs in batch. It paints the devices and its own straight wires, and `make layout` writes build/layout/current_array.gds. The GDS is never committed. `make layout-picture` renders doc/current_array_layout.png with KLayout.
+
+![Current array layout](../current_array_layout.png)
+
+### Unit grid
+
+The units sit on a grid of 18 x 18 slots, each 5.0 um wide and 4.0 um high. The inner 16 x 16 slots hold the 255 units and the spare slot, and the outer ring holds the 68 source-sized dummies. In every slot the source and its cascode share one diffusion, with the source (3/1.5) below the cascode (4/0.5), and the node between them has no contact. A substrate tap strip runs along the bottom of every slot row and carries the AVSS strap. The gate contacts of a slot sit in the gap on its right, so that every slot is drawn alike and the ring and spare slots differ only in their local interconnect, which ties all of their terminals to AVSS.
+
+The cells are placed as follows, with grid rows counted from the bottom (0 to 15) inside the ring.
+
+| Cells | Rows in the lower half | Rows in the upper half |
+|---|---|---|
+| 0 to 3 | 0 and 7 | 15 and 8 |
+| 4 to 7 | 1 and 6 | 14 and 9 |
+| 8 to 11 | 2 and 5 | 13 and 10 |
+| 12 to 14, and the binary cells | 3 and 4 | 12 and 11 |
+
+In each of its rows a cell holds four units, one in every fourth column, and every unit in the lower half has its point mirror about the array centre in the same cell. The centroid of every unary cell and of the binary cells of 2, 4 and 8 units is therefore exactly at the centre, and a linear gradient in either direction cancels in each of them. The single unit of cell 15 lies opposite the spare slot, so its centroid cannot be at the centre. Because the four rows of a cell are r, 7 - r, 8 + r and 15 - r, every cell sees the same mean distance from the top of the array, where VBN, VBC and AVSS enter.
+
+### Wiring
+
+Each unit's drain rises through a metal2 jumper to its cell's metal3 track over the same row, and a row carries at most six tracks. One metal4 trunk a cell drops from its tracks to the common source of its switch pair. VBN, VBC and AVSS run on metal1 straps along every row. The straps are fed from both sides by metal2 feeders (metal3 for AVSS), and metal3 bars across the top join the two sides and carry the VBN, VBC and AVSS pins at the centre line.
+
+### Switch row
+
+The 15 unary switch pairs share one diffusion below the grid. Contact columns at 0.58 um pitch alternate between drain and common source, each drain is shared by two neighbouring pairs, and the pairs alternate in orientation. The row is therefore mirror-symmetric about the array's centre line: every OUTP drain and DP gate has an OUTN drain and a DN gate at its mirror position. The binary pairs stand at the ends of the row, cells 18 and 16 on the left with OUTP on their left side and cells 15 and 17 on the right, drawn mirrored. Each drain reaches its rail in metal3, OUTP 15 um and OUTN 9 um above the bottom of the unary diffusion, and both rails cross the same columns. The OUTP and OUTN pins are labelled at the centre of their rails, and the DP and DN pins on metal2 at the bottom edge.
+
+Two parts are not exact mirror images. Each rail spans the whole row, since an OUTP net that reaches both halves cannot avoid the centre line, and the binary pairs on the left and right differ in width. The extracted wiring capacitance of OUTP and OUTN differs by 1.8% (see below).
+
+Each switch gate is contacted at its bottom end only, because the drain and common columns leave no room for a strap over the gates. A unary gate is 80 squares of poly (48.2 ohm a square), about 3.9 kohm end to end, so its far end lags the contact by roughly RC/2 = 70 ps with 37 fF of gate. The extraction is capacitance only, so no simulation in this project includes that delay.
+
+## Layout results
+
+The configuration signoff/current_array.toml checks the drawn array alone. Its settling testbench (`benches/array_settling.sp`) is the DAC's settling run without the trim array and sensor: the clock buffer, the 19 RZ latches and the bias generator, all from their schematics, drive the extracted array into the board load, with data stepping between code 255 and code 0 every cycle. The settling time counts from the rising clock edge at the clock buffer's input. You run the whole check with `signoff run signoff/current_array.toml -j 2` and one corner with `signoff sim signoff/current_array.toml settling --corner CORNER -j 1`.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Full-scale step settled to 1 LSB, extracted array (ns) | 0.714 | 0.899 | 0.598 |
+
+| Check or figure | Result |
+|---|---|
+| DRC, Magic full rules and the kit's KLayout deck | no violation |
+| LVS, Magic extraction against the schematic with netgen | 618 devices and 43 ports match |
+| Area of the bounding box (um2) | 10965 (102.0 x 107.5 um) |
+| Wiring capacitance of all nets (fF) | 1617 |
+| Wiring capacitance on OUTP, OUTN (fF) | 67.9, 66.7 |
+| Wiring capacitance between OUTP and OUTN (fF) | 2.6 |
+| Planted fault (one unit wired to its neighbour cell) | caught by LVS |
+
+The area, wiring total and checks come from `signoff run signoff/current_array.toml -j 2`. The per-pin wiring is the sum of the extracted capacitors on each pin, which you get from the netlist that `signoff extract signoff/current_array.toml current_array` writes:
+
+    awk -v pin=OUTP '/^C/ && ($2 == pin || $3 == pin) {sum += $4} END {print sum * 1e15 " fF"}' build/extracted/current_array.spice
+
+The extracted netlist keeps all 70 dummies as devices, each with every terminal on AVSS. LVS matches them against the dummies of the schematic, so the extracted array has exactly the schematic's 618 devices, and every bench that simulates it evaluates the dummies too. The whole-DAC settling run at tt took 63 s of CPU with the extracted array against 55 s with the schematic.
+
+The pin testbench (`benches/array_pins.sp`) holds both pins 0.1 V below AVDD, as in the zero half, with the latches holding both gates of every pair high, and reads each pin's small-signal capacitance at 100 MHz. You run it with `signoff sim signoff/current_array.toml pins --corner tt -j 1`, adding `--schematic` for the schematic.
+
+| Pin capacitance at tt, zero half, data 0 (fF) | Schematic | Extracted |
+|---|---|---|
+| OUTP | 325.5 | 326.1 |
+| OUTN | 309.0 | 306.7 |
+| OUTP to OUTN transfer | 76.0 | 111.1 |
+
+Both views exceed the 0.3 pF budget of the glorz architecture (Blocks). Most of the excess is not wiring. A change of the pin voltage moves the switch gate through its gate-drain capacitance and the latch's output resistance, and the switch's transconductance turns that into a current at the pin. With the 38 gates held at DVDD by ideal sources instead of latches (a copy of the deck edited by hand) the pin capacitance is 243 fF on the schematic and 234 fF extracted. With data 0 the output stage of DP has one pull-up conducting and that of DN two, and OUTP reads the higher. The shared drains of the switch row remove about as much junction capacitance as the wiring adds.
+
+With the array drawn, the whole-DAC benches in signoff/glorz.toml simulate the extracted array. At tt, `signoff sim signoff/glorz.toml settling --corner tt -j 1` gives 0.728 ns (0.663 ns with `--schematic`), and `signoff sim signoff/glorz.toml linearity --corner tt --samples 2 -j 1` gives INL 0.115 and 0.332 LSB and DNL 0.097 and 0.195 LSB for the two samples.
+
 ## Mismatch
 
 A fixed-seed experiment with the kit's tt_mm section, run outside CI on copies of one unary cell (seeds 1 and 2, 48 cells and 128 units in all), gave the figures below.
@@ -67,3 +136,13 @@ The untrimmed offset is 0.03 LSB over its 1.4 LSB budget but well inside the +/-
 ## Design notes
 
 At ss_cold the common source of a switch pair sits near 0.66 V, as planned. With a 2 um wide cascode the cascode and the source shared that room badly, and in an operating-point check at ss with 125 C the cascode went into triode. A 4 um cascode lowers its own Vdsat and Vgs, which gives about 0.07 V more room to share between the two devices.
+
+The first layout left the middle node of the spare slot floating. Its source and cascode dummies were then no longer shorted, so LVS kept them and found 550 devices against 548. The spare slot now contacts its middle diffusion and ties it to AVSS with the other terminals.
+
+The port labels were first placed on the gate straps inside the switch cells, and the match refused them, since a port must be labelled on a shape of the top cell. The top cell now draws a short metal2 stub under each DP and DN label.
+
+The first switch row had one diffusion for each pair, with unshared drains and a gate strap on either side. The extracted OUTP capacitance was 343 fF against 243 fF for the schematic (gates held by ideal sources, 100 MHz). Sharing the drains of neighbouring pairs halved the drain junction area and brought it to 234 fF, below the schematic.
+
+In the shared-drain row the binary pairs first sat centred on the unary pairs, so the OUTN drains of the short pairs ran down past their own gate contacts and broke the metal1 and metal2 spacing. The binary pairs now start 8.5 um up, and each drain reaches its rail upwards.
+
+The output pin capacitance is over its 0.3 pF budget and stays open. With ideal sources holding the gates, the first switch row gave 343 fF extracted and the shared-drain row 234 fF. With the latches driving the gates, as in the DAC, the shared-drain row gives 326 fF extracted against 325 fF on the schematic, so the excess comes from the latch's output resistance and the switch's gate-drain capacitance, not from the wiring. A lower output resistance in the RZ latch would reduce it, and the layout cannot.
