@@ -76,9 +76,10 @@ cwire_zero ZERO DVSS 25f
 * current array and its bias
 xarray DP0 DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15 DP16 DP17 DP18 DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15 DN16 DN17 DN18 VBN VBC OUTP OUTN AVSS current_array
 xbias IREF SENSE_EN VBN VBC IBSENSE AVDD AVSS bias_gen
-* bias lines across the array, about 400 um of met2 each
-cwire_vbn VBN AVSS 60f
-cwire_vbc VBC AVSS 60f
+* bias lines from the generator to the array, about 100 um of met2 each; the lines across the
+* array are in its extracted layout
+cwire_vbn VBN AVSS 15f
+cwire_vbc VBC AVSS 15f
 
 * zero-half trim
 xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF ZERO VBN VBC OUTP OUTN AVDD AVSS DVDD DVSS trim_array
