@@ -15,28 +15,30 @@ set benches {
     sensor_noise {decision_noise_uv}
     settling {settle_ns}
 }
-if {[llength $argv] > 0} {
-    set corners $argv
-}
+set jobs [expr {[llength $argv] > 0 ? [lindex $argv 0] : 2}]
 
 # Run every bench once at every crossing
 file mkdir $out
 set table [dict create]
 foreach {bench names} $benches {
+    set folder [file join $out $bench]
+    puts "crossings: $bench at [join $corners {, }]"
+    if {[catch {exec signoff sim $config $bench --corner [join $corners ,] --samples 0 --out $folder -j $jobs >@ stdout 2>@ stderr} message]} {
+        puts "crossings: $bench did not finish everywhere: $message"
+    }
     foreach corner $corners {
-        set folder [file join $out $bench-$corner]
-        puts "crossings: $bench at $corner"
-        if {[catch {exec signoff sim $config $bench --corner $corner --samples 0 --out $folder -j 1 >@ stdout 2>@ stderr} message]} {
-            puts "crossings: $bench at $corner did not finish: $message"
-        }
-        set logs [glob -nocomplain [file join $folder spec $bench $corner* run.log]]
-        if {[llength $logs] != 1} {
+        set log [file join $folder spec $bench $corner run.log]
+        if {![file exists $log]} {
             foreach name $names {
                 dict set table $bench.$name $corner "no run"
             }
             continue
         }
-        set found [figures::read [lindex $logs 0]]
+        set found [figures::read $log]
+        set post [file join $folder spec $bench $corner post.log]
+        if {[file exists $post]} {
+            set found [dict merge $found [figures::read $post]]
+        }
         foreach name $names {
             if {[dict exists $found $name]} {
                 dict set table $bench.$name $corner [format %.4g [dict get $found $name]]
