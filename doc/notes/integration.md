@@ -25,3 +25,26 @@ The pattern bench missed its row with a worst sample of 0.511 LSB. The per-sampl
 ## Sensor offset over mismatch
 
 With mismatch samples, the sensor bench decided 0 for a +0.2 LSB input in two of five samples at tt, although the StrongARM input then held +12 to +15 mV. Widening the StrongARM's pairs made it worse. The cause was the StrongARM's firing charge, which pulled the second stage's storage nodes down and erased the stored offset before the latch decided. Source followers now drive the StrongARM, and the sensor rows hold over five samples at every corner (the sensor's note has the details).
+
+## CPU time of the whole-circuit benches
+
+The calibration and pattern runs dominate CI. Almost all of their time goes into evaluating about 1,400 transistors at every time point, and the time points cluster in the few hundred picoseconds after each clock edge. Four changes to the decks cut the cost, none of them to the circuit:
+
+- KLU in place of the sparse solver.
+- A maximum step of 200 ps in place of 50 ps.
+- Resistors in place of the 19 kit buffers that hold the data in the calibration runs, and that drive it from the d_source bridges in the pattern run. The buffers only added devices to every time point, and in the pattern run they also added their own switching power to the DVDD figure.
+- A charge tolerance of 1e-13 C for the time step in place of 1e-14 C. The default is met first by the many small gate nodes, so it set about half of the time points. Changing `trtol`, `itl4`, `bypass`, the print step or the integration method made no difference, or a worse one.
+
+The figures before and after, from runs made side by side on one machine with the same circuit (the drawn array, five other blocks as in the previous landing):
+
+| Run | Figure | Old deck | New deck |
+|---|---|---|---|
+| calibration, tt, mismatch seed 1, sparse and 50 ps against KLU, 200 ps and 1e-13 C | offset before (LSB) | -0.67668 | -0.67688 |
+| | offset after (LSB) | -0.05284 | -0.05227 |
+| | trim code | +5 | +5 |
+| | CPU time (s) | 510 | 214 |
+| pattern, tt, all four changes | worst sample (LSB) | 0.1706 | 0.1679 |
+| | power (mW) | 9.56 | 9.52 |
+| | CPU time (s) | 1004 | 303 |
+
+Each figure moves by less than a tenth of its margin. The pattern's power falls by 0.05 mW because the bench's own buffers no longer draw from DVDD. The kit buffers draw mismatch too, so with mismatch on, a deck with and one without them simulate different samples; the driver change is therefore compared on the pattern run, which has no mismatch.
