@@ -1,118 +1,347 @@
-offset sensor decisions, gain, residual, kickback, pin loading and power
+glorz offset sensor with its neighbours
 
-* Supply the rails
+* Supply the sensor from sources of its own, so that its power can be read alone
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vddd}
-vboard board 0 {vdd}
-vbuffer buffer 0 {vddd}
-vbias bias_supply 0 {vdd}
+vsensor_avdd sensor_avdd 0 {vdd}
+vsensor_dvdd sensor_dvdd 0 {vddd}
 
-* Drive the CLK pin through 50 ohm, as the sensor takes its clock ahead of the clock buffer
-vclock clock_source 0 pulse(0 {vddd} 0.5n 60p 60p 2.44n 5n)
-rclock clock_source clk 50
-xclockbuffer clk clkd buffer 0 clock_buffer
-* Load CLKD with the latch array and its wires, 0.3 pF estimate
-cclkd clkd 0 300f
-
-* Drive the search logic outputs 0.3 ns after the source edge, through kit buffers
-vsense sense_source 0 pwl(0 {vddd} 115.8n {vddd} 115.88n 0)
-vautozero autozero_source 0 pwl(0 0 5.8n 0 5.88n {vddd} 25.8n {vddd} 25.88n 0
-+ 60.8n 0 60.88n {vddd} 80.8n {vddd} 80.88n 0)
-vstrobe strobe_source 0 pwl(0 0 45.8n 0 45.88n {vddd} 50.8n {vddd} 50.88n 0
-+ 100.8n 0 100.88n {vddd} 105.8n {vddd} 105.88n 0)
-xsense sense_source 0 0 buffer buffer sense_en sky130_fd_sc_hd__buf_2
-xautozero autozero_source 0 0 buffer buffer autozero sky130_fd_sc_hd__buf_2
-xstrobe strobe_source 0 0 buffer buffer strobe_en sky130_fd_sc_hd__buf_2
-
-* Source 20 uA from the bias generator while SENSE_EN is high
-ibsense bias_supply ibsense pwl(0 20u 115.9n 20u 116n 0)
+* Source the reference current from the analog supply
+iref avdd iref 62.75u
 
 * Load the pins as on the board
-rloadp board outp 50
-rloadn board outn 50
-rdiff outp outn 100
-cloadp outp 0 1p
-cloadn outn 0 1p
+rload_p avdd outp 50
+rload_n avdd outn 50
+rload_d outp outn 100
+cload_p outp 0 1p
+cload_n outn 0 1p
 
-* Sink the array currents, 2 mA a pin, +100 mV of v_od in every data half, +0.2 LSB then -0.2 LSB in the zero half
-* The data swing starts 0.2 ns after the CLK pin edge, the earliest the array can move at any corner.
-* It returns to zero 0.65 ns after the falling CLK edge, later than the array at tt and ff_hot.
-ipdc outp 0 2m
-indc outn 0 2m
-ipdata outp 0 pulse(0 2m 0.73n 100p 450p 2.4n 5n)
-indata outn 0 pulse(0 -2m 0.73n 100p 450p 2.4n 5n)
-ipoffset outp 0 pwl(0 3.135u 55.8n 3.135u 55.9n -3.135u)
-inoffset outn 0 pwl(0 -3.135u 55.8n -3.135u 55.9n 3.135u)
+* Drive CLK from a 50 ohm source with 60 ps edges
+vclock clock_source 0 pulse(0 {vddd} {period/2} 60p 60p {period/2-60p} {period})
+rclock clock_source clk 50
 
-* Connect the sensor with INP on OUTN, INN on OUTP and its clock on the pin
-x1 outn outp clk sense_en autozero strobe_en ibsense decision avdd 0 dvdd 0 offset_sensor
+* Hold the data at code 255 through the front end's output resistance
+vdata data_level 0 {vddd}
+rdata_t0 data_level d_t0 200
+rdata_t1 data_level d_t1 200
+rdata_t2 data_level d_t2 200
+rdata_t3 data_level d_t3 200
+rdata_t4 data_level d_t4 200
+rdata_t5 data_level d_t5 200
+rdata_t6 data_level d_t6 200
+rdata_t7 data_level d_t7 200
+rdata_t8 data_level d_t8 200
+rdata_t9 data_level d_t9 200
+rdata_t10 data_level d_t10 200
+rdata_t11 data_level d_t11 200
+rdata_t12 data_level d_t12 200
+rdata_t13 data_level d_t13 200
+rdata_t14 data_level d_t14 200
+rdata_b0 data_level d_b0 200
+rdata_b1 data_level d_b1 200
+rdata_b2 data_level d_b2 200
+rdata_b3 data_level d_b3 200
 
-* Load DECISION with the logic's input buffer
-xread decision 0 0 buffer buffer decision_read sky130_fd_sc_hd__buf_2
+* Wire the blocks and their wire loads as in the top cell
+xclock clk clkd dvdd 0 clock_buffer
+cwire_clkd clkd 0 120f
+xlatch0 d_t0 clkd dp0 dn0 dvdd 0 rz_latch
+xlatch1 d_t1 clkd dp1 dn1 dvdd 0 rz_latch
+xlatch2 d_t2 clkd dp2 dn2 dvdd 0 rz_latch
+xlatch3 d_t3 clkd dp3 dn3 dvdd 0 rz_latch
+xlatch4 d_t4 clkd dp4 dn4 dvdd 0 rz_latch
+xlatch5 d_t5 clkd dp5 dn5 dvdd 0 rz_latch
+xlatch6 d_t6 clkd dp6 dn6 dvdd 0 rz_latch
+xlatch7 d_t7 clkd dp7 dn7 dvdd 0 rz_latch
+xlatch8 d_t8 clkd dp8 dn8 dvdd 0 rz_latch
+xlatch9 d_t9 clkd dp9 dn9 dvdd 0 rz_latch
+xlatch10 d_t10 clkd dp10 dn10 dvdd 0 rz_latch
+xlatch11 d_t11 clkd dp11 dn11 dvdd 0 rz_latch
+xlatch12 d_t12 clkd dp12 dn12 dvdd 0 rz_latch
+xlatch13 d_t13 clkd dp13 dn13 dvdd 0 rz_latch
+xlatch14 d_t14 clkd dp14 dn14 dvdd 0 rz_latch
+xlatch15 d_b0 clkd dp15 dn15 dvdd 0 rz_latch
+xlatch16 d_b1 clkd dp16 dn16 dvdd 0 rz_latch
+xlatch17 d_b2 clkd dp17 dn17 dvdd 0 rz_latch
+xlatch18 d_b3 clkd dp18 dn18 dvdd 0 rz_latch
+xlatch_zero dvdd clkd zero_high zero dvdd 0 rz_latch
+cwire_dp0 dp0 0 8f
+cwire_dn0 dn0 0 8f
+cwire_dp1 dp1 0 8f
+cwire_dn1 dn1 0 8f
+cwire_dp2 dp2 0 8f
+cwire_dn2 dn2 0 8f
+cwire_dp3 dp3 0 8f
+cwire_dn3 dn3 0 8f
+cwire_dp4 dp4 0 8f
+cwire_dn4 dn4 0 8f
+cwire_dp5 dp5 0 8f
+cwire_dn5 dn5 0 8f
+cwire_dp6 dp6 0 8f
+cwire_dn6 dn6 0 8f
+cwire_dp7 dp7 0 8f
+cwire_dn7 dn7 0 8f
+cwire_dp8 dp8 0 8f
+cwire_dn8 dn8 0 8f
+cwire_dp9 dp9 0 8f
+cwire_dn9 dn9 0 8f
+cwire_dp10 dp10 0 8f
+cwire_dn10 dn10 0 8f
+cwire_dp11 dp11 0 8f
+cwire_dn11 dn11 0 8f
+cwire_dp12 dp12 0 8f
+cwire_dn12 dn12 0 8f
+cwire_dp13 dp13 0 8f
+cwire_dn13 dn13 0 8f
+cwire_dp14 dp14 0 8f
+cwire_dn14 dn14 0 8f
+cwire_dp15 dp15 0 8f
+cwire_dn15 dn15 0 8f
+cwire_dp16 dp16 0 8f
+cwire_dn16 dn16 0 8f
+cwire_dp17 dp17 0 8f
+cwire_dn17 dn17 0 8f
+cwire_dp18 dp18 0 8f
+cwire_dn18 dn18 0 8f
+cwire_zero zero 0 25f
+xarray dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13 dp14 dp15 dp16 dp17 dp18 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16 dn17 dn18 vbn vbc outp outn 0 current_array
+xbias iref sense_en vbn vbc ibsense avdd 0 bias_gen
+cwire_vbn vbn 0 60f
+cwire_vbc vbc 0 60f
+xtrim trim0 trim1 trim2 trim3 trim4 zero vbn vbc outp outn avdd 0 dvdd 0 trim_array
+xsensor outn outp clk sense_en autozero strobe_en ibsense decision sensor_avdd 0 sensor_dvdd 0 offset_sensor
+cwire_outp outp 0 60f
+cwire_outn outn 0 60f
+cwire_sense_p outn 0 15f
+cwire_sense_n outp 0 15f
 
-.save v(decision) i(vavdd) i(vdvdd) v(x1.hold_p) v(x1.hold_n) v(x1.stage2_in_p) v(x1.stage2_in_n)
-+ v(x1.latch_in_p) v(x1.latch_in_n) v(outp) v(outn) v(clk) v(x1.gate_series)
-.tran 10p 136n 0 20p
+* Load CLKD and DECISION with the search logic's input buffers
+xbuffer_clock clkd 0 0 dvdd dvdd clock_logic sky130_fd_sc_hd__clkbuf_2
+xbuffer_decision decision 0 0 dvdd dvdd decision_logic sky130_fd_sc_hd__buf_2
 
-* Read the decisions just before the logic's edge
-.meas tran decision_pos_v find v(decision) at=55.4n
-.meas tran decision_neg_v find v(decision) at=110.4n
-.meas tran decision_pos param='decision_pos_v > 0.5*vddd ? 1 : 0'
-.meas tran decision_neg param='decision_neg_v > 0.5*vddd ? 1 : 0'
+* Sequence: offset storage, a trial just below -0.1 LSB, then one just above +0.1 LSB.
+* The control block sets the trim codes from the array's own offset.
+.param period=5n
+.param logic_delay=0.35n
+.param edge_time=50p
+.param storage_cycles=12
+.param settle_cycles=6
+.param enabled=1
+.param code_pos=0
+.param code_neg=0
+.param start_neg={storage_cycles}
+.param start_pos={start_neg+settle_cycles+2}
+.param stop_time={(start_pos+settle_cycles+2)*period}
+.func edge(k) {(k-0.5)*period+logic_delay}
+.func bit(c, k) {floor(abs(c)/2**k)-2*floor(abs(c)/2**(k+1))}
+.func sign_bit(c) {c > 0 ? 1 : 0}
 
-* Time the hold against the CLK pin, opening at 70% of AVDD and tracking from 50%
-.meas tran hold_open trig v(clk) val={vddd/2} rise=10 targ v(x1.gate_series) val={0.7*vdd} rise=10
-.meas tran track_start trig v(clk) val={vddd/2} fall=10 targ v(x1.gate_series) val={vdd/2} fall=10
-.meas tran hold_open_ps param='1e12*hold_open'
-.meas tran track_start_ns param='1e9*track_start'
+* Drive the logic outputs just after a rising CLK edge, with 50 ps edges, through kit buffers as in the top cell
+vsense_logic sense_logic 0 {vddd*enabled}
+vautozero_logic autozero_logic 0 pwl(0 {vddd*enabled} {edge(start_neg)} {vddd*enabled} {edge(start_neg)+edge_time} 0)
+vstrobe_logic strobe_logic 0 pwl(0 0
++ {edge(start_neg+settle_cycles)} 0 {edge(start_neg+settle_cycles)+edge_time} {vddd*enabled}
++ {edge(start_neg+settle_cycles+1)} {vddd*enabled} {edge(start_neg+settle_cycles+1)+edge_time} 0
++ {edge(start_pos+settle_cycles)} 0 {edge(start_pos+settle_cycles)+edge_time} {vddd*enabled}
++ {edge(start_pos+settle_cycles+1)} {vddd*enabled} {edge(start_pos+settle_cycles+1)+edge_time} 0)
+vtrim4_logic trim4_logic 0 pwl(0 {vddd*sign_bit(code_pos)}
++ {edge(start_neg)} {vddd*sign_bit(code_pos)} {edge(start_neg)+edge_time} {vddd*sign_bit(code_neg)}
++ {edge(start_pos)} {vddd*sign_bit(code_neg)} {edge(start_pos)+edge_time} {vddd*sign_bit(code_pos)})
+vtrim0_logic trim0_logic 0 pwl(0 {vddd*bit(code_pos,0)}
++ {edge(start_neg)} {vddd*bit(code_pos,0)} {edge(start_neg)+edge_time} {vddd*bit(code_neg,0)}
++ {edge(start_pos)} {vddd*bit(code_neg,0)} {edge(start_pos)+edge_time} {vddd*bit(code_pos,0)})
+vtrim1_logic trim1_logic 0 pwl(0 {vddd*bit(code_pos,1)}
++ {edge(start_neg)} {vddd*bit(code_pos,1)} {edge(start_neg)+edge_time} {vddd*bit(code_neg,1)}
++ {edge(start_pos)} {vddd*bit(code_neg,1)} {edge(start_pos)+edge_time} {vddd*bit(code_pos,1)})
+vtrim2_logic trim2_logic 0 pwl(0 {vddd*bit(code_pos,2)}
++ {edge(start_neg)} {vddd*bit(code_pos,2)} {edge(start_neg)+edge_time} {vddd*bit(code_neg,2)}
++ {edge(start_pos)} {vddd*bit(code_neg,2)} {edge(start_pos)+edge_time} {vddd*bit(code_pos,2)})
+vtrim3_logic trim3_logic 0 pwl(0 {vddd*bit(code_pos,3)}
++ {edge(start_neg)} {vddd*bit(code_pos,3)} {edge(start_neg)+edge_time} {vddd*bit(code_neg,3)}
++ {edge(start_pos)} {vddd*bit(code_neg,3)} {edge(start_pos)+edge_time} {vddd*bit(code_pos,3)})
+xbuffer_sense sense_logic 0 0 dvdd dvdd sense_en sky130_fd_sc_hd__buf_2
+xbuffer_autozero autozero_logic 0 0 dvdd dvdd autozero sky130_fd_sc_hd__buf_2
+xbuffer_strobe strobe_logic 0 0 dvdd dvdd strobe_en sky130_fd_sc_hd__buf_2
+xbuffer_trim4 trim4_logic 0 0 dvdd dvdd trim4 sky130_fd_sc_hd__buf_2
+xbuffer_trim3 trim3_logic 0 0 dvdd dvdd trim3 sky130_fd_sc_hd__buf_2
+xbuffer_trim2 trim2_logic 0 0 dvdd dvdd trim2 sky130_fd_sc_hd__buf_2
+xbuffer_trim1 trim1_logic 0 0 dvdd dvdd trim1 sky130_fd_sc_hd__buf_2
+xbuffer_trim0 trim0_logic 0 0 dvdd dvdd trim0 sky130_fd_sc_hd__buf_2
+cwire_strobe_en strobe_en 0 30f
+cwire_autozero autozero 0 30f
+cwire_sense_en sense_en 0 30f
+cwire_trim4 trim4 0 30f
+cwire_trim3 trim3 0 30f
+cwire_trim2 trim2 0 30f
+cwire_trim1 trim1 0 30f
+cwire_trim0 trim0 0 30f
 
-* Take stage gains from the two strobe cycles, just before the hold opens
-.meas tran hold_pos find par('v(x1.hold_p)-v(x1.hold_n)') at=50.45n
-.meas tran hold_neg find par('v(x1.hold_p)-v(x1.hold_n)') at=105.45n
-.meas tran stage2_pos find par('v(x1.stage2_in_p)-v(x1.stage2_in_n)') at=50.45n
-.meas tran stage2_neg find par('v(x1.stage2_in_p)-v(x1.stage2_in_n)') at=105.45n
-.meas tran latch_pos find par('v(x1.latch_in_p)-v(x1.latch_in_n)') at=50.45n
-.meas tran latch_neg find par('v(x1.latch_in_p)-v(x1.latch_in_n)') at=105.45n
-.meas tran gain_stage1 param='(stage2_pos-stage2_neg)/(hold_pos-hold_neg)'
-.meas tran gain_stage2 param='(latch_pos-latch_neg)/(stage2_pos-stage2_neg)'
-.meas tran gain_total param='gain_stage1*gain_stage2'
+* Start the sensor's latches in their reset states, since a static operating point can leave them balanced
+.nodeset v(xsensor.laz_node)={vddd*enabled} v(xsensor.laz_b)={vddd*(1-enabled)} v(xsensor.autozero_sampled)={vddd*enabled}
++ v(xsensor.lalign_node)={vddd*enabled} v(xsensor.lalign_b)={vddd*(1-enabled)} v(xsensor.autozero_aligned)={vddd*enabled}
++ v(xsensor.lstb_node)=0 v(xsensor.lstb_b)={vddd} v(xsensor.strobe_sampled)=0 v(xsensor.lsal_node)=0 v(xsensor.lsal_b)={vddd}
++ v(xsensor.strobe_aligned)=0 v(xsensor.lclr_node)=0 v(xsensor.lclr_b)={vddd} v(xsensor.clear)=0
++ v(xsensor.decision_q)=0 v(xsensor.decision_b)={vddd}
 
-* Compare the held difference with the true zero-half input at the end of tracking
-.meas tran vod_pos avg par('v(outn)-v(outp)') from=49.53n to=50.53n
-.meas tran vod_neg avg par('v(outn)-v(outp)') from=104.53n to=105.53n
-.meas tran hold_error_pos_uv param='1e6*(hold_pos-vod_pos)'
-.meas tran hold_error_neg_uv param='1e6*(hold_neg-vod_neg)'
+.option klu
+.tran 10p {stop_time} 0 50p
 
-* Refer the mean StrongARM input of the two opposite decisions to the input, as the residual with zero input
-.meas tran residual_uv param='1e6*(latch_pos+latch_neg)/2/gain_total'
-.meas tran residual_size_uv param='abs(residual_uv)'
 
-* Measure kickback on the held inputs as the latch fires
-.meas tran kick_max max par('v(x1.hold_p)-v(x1.hold_n)') from=50.5n to=52.5n
-.meas tran kick_min min par('v(x1.hold_p)-v(x1.hold_n)') from=50.5n to=52.5n
-.meas tran kickback_uv param='1e6*max(abs(kick_max-hold_pos),abs(kick_min-hold_pos))'
-.meas tran kick_left find par('v(x1.hold_p)-v(x1.hold_n)') at=52.5n
-.meas tran kickback_left_uv param='1e6*(kick_left-hold_pos)'
+.control
+let lsb = 2*4m/255*25
 
-* Measure hold feedthrough over a data half without firing
-.meas tran hold_ref find par('v(x1.hold_p)-v(x1.hold_n)') at=40.45n
-.meas tran feed_max max par('v(x1.hold_p)-v(x1.hold_n)') from=40.45n to=43n
-.meas tran feed_min min par('v(x1.hold_p)-v(x1.hold_n)') from=40.45n to=43n
-.meas tran feedthrough_uv param='1e6*max(abs(feed_max-hold_ref),abs(feed_min-hold_ref))'
+* Take the 3-sigma offset of the followers and StrongARM from a 30-sample Monte Carlo of that part alone
+let latch_offset_3sigma = 13.3m
 
-* Compare the last 1 ns of zero-half v_od while tracking, while storing and while disabled
-.meas tran vod_track avg par('v(outn)-v(outp)') from=99.53n to=100.53n
-.meas tran vod_storage avg par('v(outn)-v(outp)') from=74.53n to=75.53n
-.meas tran vod_disabled avg par('v(outn)-v(outp)') from=129.53n to=130.53n
-.meas tran loading_track_uv param='1e6*(vod_track-vod_disabled)'
-.meas tran loading_storage_uv param='1e6*(vod_storage-vod_disabled)'
+* Measure the array's own zero-half offset at codes 0, +8 and -8, sensor storing
+alterparam code_pos=0
+reset
+op
+set offset_zero = "$&v(outn)-$&v(outp)"
+alterparam code_pos=8
+reset
+op
+set offset_up = "$&v(outn)-$&v(outp)"
+alterparam code_pos=-8
+reset
+op
+let offset_zero = ($offset_zero)/lsb
+let step_up = (($offset_up)/lsb-offset_zero)/8
+let step_down = (offset_zero-(v(outn)-v(outp))/lsb)/8
+echo array offset $&offset_zero LSB at code 0, trim steps $&step_up and $&step_down LSB
 
-* Average power over whole cycles, enabled and after SENSE_EN falls
-.meas tran iavdd_on avg i(vavdd) from=10.53n to=110.53n
-.meas tran idvdd_on avg i(vdvdd) from=10.53n to=110.53n
-.meas tran iavdd_off avg i(vavdd) from=125.53n to=135.53n
-.meas tran idvdd_off avg i(vdvdd) from=125.53n to=135.53n
-.meas tran power_enabled_mw param='-1e3*(iavdd_on*vdd+idvdd_on*vddd)'
-.meas tran power_disabled_mw param='-1e3*(iavdd_off*vdd+idvdd_off*vddd)'
+* Pick the codes whose trials lie just beyond +0.1 and -0.1 LSB
+let margin = 0.11
+let gap = margin-offset_zero
+if gap > 0
+  let code_p = ceil(gap/step_up)
+else
+  let code_p = -floor(-gap/step_down)
+end
+let gap = -margin-offset_zero
+if gap < 0
+  let code_n = -ceil(-gap/step_down)
+else
+  let code_n = floor(gap/step_up)
+end
+let code_p = code_p*(abs(code_p) le 15)+15*(code_p gt 15)-15*(code_p lt -15)
+let code_n = code_n*(abs(code_n) le 15)+15*(code_n gt 15)-15*(code_n lt -15)
+echo trial codes $&code_n and $&code_p
+set code_p = "$&code_p"
+set code_n = "$&code_n"
+
+* Run three cycles disabled at the positive code, and read the last, after the start-up transient
+echo disabled run
+alterparam enabled=0
+alterparam code_pos=$code_p
+alterparam code_neg=$code_p
+reset
+save v(clk) v(outp) v(outn) v(sensor_avdd) v(sensor_dvdd) i(vsensor_avdd) i(vsensor_dvdd)
+tran 10p 17.5n 0 50p
+linearize
+let step = time[1]-time[0]
+let supply = -i(vsensor_avdd)*v(sensor_avdd)-i(vsensor_dvdd)*v(sensor_dvdd)
+let vod = v(outn)-v(outp)
+let vod_disabled = mean(vod[floor(16.5n/step),floor(17.5n/step)])
+set vod_disabled = "$&vod_disabled"
+let power_disabled_uw = 1e6*mean(supply[floor(12.5n/step),floor(17.5n/step)])
+print power_disabled_uw
+
+* Run storage and both trials
+echo search run
+alterparam enabled=1
+alterparam code_neg=$code_n
+reset
+save v(clk) v(outp) v(outn) v(decision) v(autozero) v(strobe_en) v(sensor_avdd) v(sensor_dvdd) i(vsensor_avdd) i(vsensor_dvdd)
++ v(xsensor.hold_p) v(xsensor.hold_n) v(xsensor.stage1_p) v(xsensor.stage1_n) v(xsensor.stage2_p) v(xsensor.stage2_n)
++ v(xsensor.stage3_p) v(xsensor.stage3_n) v(xsensor.follow_p) v(xsensor.follow_n) v(xsensor.latch_clock) v(xsensor.gate_series)
+run
+linearize
+let half = vecmax(v(clk))/2
+let latch_half = vecmax(v(sensor_avdd))/2
+meas tran clock_first when v(clk)=$&half rise=1
+meas tran clock_second when v(clk)=$&half rise=2
+meas tran storage_end when v(autozero)=$&half fall=1
+meas tran strobe_neg when v(strobe_en)=$&half rise=1
+meas tran strobe_pos when v(strobe_en)=$&half rise=2
+meas tran fire_neg when v(xsensor.latch_clock)=$&latch_half rise=1
+meas tran fire_pos when v(xsensor.latch_clock)=$&latch_half rise=2
+let period = clock_second-clock_first
+meas tran hold_open trig v(clk) val=$&half rise=5 targ v(xsensor.gate_series) val=$&latch_half rise=5
+let fire_neg_edge = clock_first+period*ceil((strobe_neg-clock_first)/period)
+let fire_pos_edge = clock_first+period*ceil((strobe_pos-clock_first)/period)
+let storage_edge = clock_first+period*floor((storage_end-clock_first)/period)
+let step = time[1]-time[0]
+let vod = v(outn)-v(outp)
+let held = v(xsensor.hold_p)-v(xsensor.hold_n)
+let first = v(xsensor.stage1_p)-v(xsensor.stage1_n)
+let second = v(xsensor.stage2_p)-v(xsensor.stage2_n)
+let third = v(xsensor.stage3_p)-v(xsensor.stage3_n)
+let latch = v(xsensor.follow_p)-v(xsensor.follow_n)
+let supply = -i(vsensor_avdd)*v(sensor_avdd)-i(vsensor_dvdd)*v(sensor_dvdd)
+let cycle = floor(period/step+0.5)
+let ns = floor(1n/step+0.5)
+
+* Read each trial one edge after it fires, and its input over the last 1 ns of the zero half before
+let i_neg = floor(fire_neg_edge/step+0.5)
+let i_pos = floor(fire_pos_edge/step+0.5)
+let decision_neg = v(decision)[i_neg+cycle-20] gt half
+let decision_pos = v(decision)[i_pos+cycle-20] gt half
+let first_neg = mean(vod[i_neg-ns,i_neg])
+let first_pos = mean(vod[i_pos-ns,i_pos])
+let input_neg_lsb = first_neg/lsb
+let input_pos_lsb = first_pos/lsb
+let input_neg_size_lsb = -input_neg_lsb
+
+* Take gains and the residual offset at each trial's firing
+let gain_stage1 = (first[i_pos]-first[i_neg])/(held[i_pos-2]-held[i_neg-2])
+let gain_stage2 = (second[i_pos]-second[i_neg])/(first[i_pos]-first[i_neg])
+let gain_stage3 = (third[i_pos]-third[i_neg])/(second[i_pos]-second[i_neg])
+let gain_total = (latch[i_pos]-latch[i_neg])/(first_pos-first_neg)
+let residual_uv = 1e6*((latch[i_pos]+latch[i_neg])/2/gain_total-(first_pos+first_neg)/2)
+let residual_size_uv = abs(residual_uv)
+let latch_input_pos_mv = 1e3*latch[i_pos]
+let latch_input_neg_mv = 1e3*latch[i_neg]
+
+* Refer the growth of the StrongARM input over the last cycle before firing to the input
+let settling_neg = abs(latch[i_neg]-latch[i_neg-cycle])
+let settling_pos = abs(latch[i_pos]-latch[i_pos-cycle])
+let settling_uv = 1e6*(settling_neg+(settling_pos-settling_neg)*(settling_pos gt settling_neg))/gain_total
+
+* Measure the pedestal as the hold opens and the part of it that storage missed (the same edge two cycles
+* before storage ends), the kickback while the StrongARM fires, and the feedthrough over a data half without firing
+let i_store = floor(storage_edge/step+0.5)
+let i_stored = i_store-2*cycle
+let j_neg = floor(fire_neg/step)
+let j_pos = floor(fire_pos/step)
+let pedestal_neg = held[j_neg]-held[i_neg-2]
+let pedestal_pos = held[j_pos]-held[i_pos-2]
+let pedestal_uv = 1e6*(abs(pedestal_neg)+(abs(pedestal_pos)-abs(pedestal_neg))*(abs(pedestal_pos) gt abs(pedestal_neg)))
+let pedestal_stored = held[i_stored+j_neg-i_neg]-held[i_stored-2]
+let error_neg = abs(pedestal_neg-pedestal_stored)
+let error_pos = abs(pedestal_pos-pedestal_stored)
+let pedestal_error_uv = 1e6*(error_neg+(error_pos-error_neg)*(error_pos gt error_neg))
+let kick_neg = vecmax(abs(held[j_neg,j_neg+2*ns]-held[j_neg]))
+let kick_pos = vecmax(abs(held[j_pos,j_pos+2*ns]-held[j_pos]))
+let kickback_uv = 1e6*(kick_neg+(kick_pos-kick_neg)*(kick_pos gt kick_neg))
+let quiet = i_pos-cycle
+let feedthrough_uv = 1e6*vecmax(abs(held[quiet+floor(0.5n/step),quiet+floor(2.45n/step)]-held[quiet+floor(0.5n/step)]))
+
+* Compare the zero-half v_od while storing and while tracking with the disabled sensor's, all at the positive code
+let loading_storage_uv = 1e6*(mean(vod[i_store-ns,i_store])-($vod_disabled))
+let loading_track_uv = 1e6*(first_pos-($vod_disabled))
+
+* Average the sensor's power over whole cycles from the end of storage to the last answer
+let power_enabled_mw = 1e3*mean(supply[i_store,i_pos+cycle])
+let hold_open_ps = 1e12*hold_open
+
+* Refer the StrongARM offset to the input through the gain at the strobe
+let latch_offset_uv = 1e6*latch_offset_3sigma/gain_total
+
+print input_neg_lsb input_neg_size_lsb input_pos_lsb decision_neg decision_pos latch_input_neg_mv latch_input_pos_mv
+print gain_stage1 gain_stage2 gain_stage3 gain_total residual_uv residual_size_uv settling_uv
+print latch_offset_uv pedestal_uv pedestal_error_uv kickback_uv feedthrough_uv
+print loading_storage_uv loading_track_uv power_enabled_mw hold_open_ps
+.endc
 
 .end
