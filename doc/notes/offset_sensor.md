@@ -1,6 +1,6 @@
 # Offset sensor
 
-The offset sensor decides the sign of the DAC's zero-half differential offset. Its hold capacitors track the output pins late in each zero half, two resistively loaded nfet stages amplify the held difference, and a StrongARM latch fires on the rising clock edge that ends a strobe cycle. An SR latch keeps the answer on DECISION until the next firing. Every part is in one schematic, `cells/offset_sensor.sch`.
+The offset sensor decides the sign of the DAC's zero-half differential offset. Two 2 pF capacitors track OUTN and OUTP late in each zero half and hold them through the data half. Three resistively loaded nfet stages amplify the held difference, and each stage's output offset is stored on a series capacitor during offset storage. Source followers drive a StrongARM latch that fires on the rising clock edge that ends a strobe cycle, and an SR latch keeps the answer on DECISION until the next firing. After each firing the sensor clears its hold and its two slow stages, so every trial starts from zero whatever the previous trial's input was. Every part is in one schematic, `cells/offset_sensor.sch`.
 
 ## Ports
 
@@ -19,86 +19,128 @@ The offset sensor decides the sign of the DAC's zero-half differential offset. I
 
 ## Track and hold
 
-Each side holds on a 1 pF cap_mim_m3_1 returned to AVDD. The pins sit near AVDD - 0.1 V, so every switch is a 20 um pfet with its gate driven from AVDD. Each side has a select switch from its pin to a midpoint and a series switch from the midpoint to the hold capacitor. While the series switch is open, a clamp switch ties the midpoint to `clamp_reference`, a 10 kohm replica of the pin level (AVDD - 0.1 V). The off series switch then has almost no voltage across it, so it neither leaks nor passes the data-half swing.
+Each side has a select switch from its pin to a midpoint, a series switch from the midpoint to the hold capacitor, and a clamp switch that ties the midpoint to `clamp_reference`, a 10 kohm replica of the pin level, while the side is not tracking. All are pfets with L = 0.15 um, because the pins sit near AVDD - 0.1 V. The select and series switches are 30 um wide, so the hold leaves about 0.2 of its error per cycle at tt and 0.35 at ss_cold. The hold capacitors are returned to AVDD.
 
-The sensor's clock must come from the CLK pin, ahead of the clock buffer, because the array moves the output 0.2 to 0.35 ns after that pin. A NAND of CLKD and SENSE_EN feeds one NAND that drives both series gates, so the hold is open about 0.11 ns after the pin edge at tt (0.15 ns at ss_cold). Tracking starts when a current ramp from the bias crosses an inverter threshold, 0.95 ns after the falling pin edge at tt, 1.34 ns at ss_cold and 0.81 ns at ff_hot. At ss_cold the array has returned to zero about 0.8 ns after the pin edge. When SENSE_EN is low, the ramp is held at AVSS and every switch stays open.
+Tracking starts when a current ramp from the bias crosses an inverter threshold, 1.12 ns after the falling CLK edge at tt and 1.54 ns at ss_cold. The clamp switches open one gate ahead of the select switches. Had they closed together, the midpoint would divide the pin difference for a moment and the held difference would lose part of itself at every tracking start. The hold opens through two gates from the CLK pin, 115 ps after the pin edge at tt, 152 ps at ss_cold and 103 ps at ff_hot.
 
 ## Preamplifier and offset storage
 
-Both stages are nfet pairs in weak inversion with res_high_po loads. A pfet mirror supplies part of each branch current (30 of 80 uA in stage 1, 20 of 40 uA in stage 2), so the resistors can be larger for the same 0.55 V drop and each stage keeps a gain above 8 at ff_hot. The stage 2 inputs are reset to a 0.1 V replica of the input common mode, and the follower inputs ahead of the StrongARM are reset to AVDD.
+Stage 1 is a 160/0.5 nfet pair in weak inversion (gm/Id near 22 at tt) under two lvt cascodes whose gates sit at AVDD. The cascodes keep the Miller charge of the wide pair off the hold capacitors. Each branch carries 80 uA, 50 uA of it from pfet bleeders, so the 13 kohm loads drop 0.4 V and the stage gain is 15 to 25.
 
-During offset storage the select switches stay open and the clamp switches stay closed, so both hold capacitors track `clamp_reference` through the same series switches as in normal tracking. Both pins then see exactly the same load, and the series-switch pedestal is stored with the preamplifier offsets. The clamp switches are as wide as the select switches, so the held difference settles as fast during storage as during tracking.
+Stages 2 and 3 are 10/0.5 nfet pairs at 40 uA with bleeders. Stage 2 has 52 kohm loads and 0.25 pF on each output, and this node sets the noise bandwidth of the chain (about 15 MHz). Stage 3 has 26 kohm loads and a gain of 4.6 to 7.5, and its small load drop limits the swing that reaches the followers.
 
-The sensor retimes AUTOZERO on falling clock edges and again on the following rising edge. Stage 2 input storage ends on the falling edge, and the StrongARM input storage and the change from clamp to pins end on the next rising edge, while the hold is open.
+The storage capacitors are 1 pF after stage 1 and 0.2 pF after stages 2 and 3. The inputs of stages 2 and 3 are reset to `reference`, 0.25 V below AVDD. The follower inputs are reset through nfets to `latch_reference`, an lvt nfet diode near 0.4 V. At these levels no storage node swings past a rail during a large trial, which matters at ff_hot, where a node above AVDD loses charge through the junction of its reset switch.
+
+While AUTOZERO is high, the select switches stay open and the clamp switches stay closed, so both hold capacitors track `clamp_reference` through the series switches with the same clocking as in normal tracking. The pedestal that the series switches leave when they open is therefore stored with the offsets. The stage 2 inputs are released on a falling edge, and the stage 3 and follower inputs on the next rising edge.
 
 ## StrongARM and DECISION
 
-The StrongARM is driven through a pair of nfet source followers (8/1, 10 uA each from IBSENSE units, 0.1 pF on each output), so its inputs sit near 0.95 V at tt and 1.15 V at ff_hot. The followers isolate the storage nodes from the latch. When the StrongARM fires, its input pair draws its channel charge from whatever drives the gates. Without the followers, that charge came through CSTORE2 from the stage 2 outputs, pulled both of them down by about 0.6 V and changed the stored stage 2 offset. The input pair is 8/1, so the followers and the pair together give about 2 mV (1 sigma).
+The StrongARM is driven through lvt pfet source followers (32/1, 10 uA each), so its nfet input pair (16/1) sits near 1.0 to 1.2 V at every corner and regenerates well within a data half. When the StrongARM fires, its pair draws its channel charge from the followers, not from the storage nodes. Equal inverters separate the StrongARM from a NOR latch that drives DECISION.
 
-STROBE_EN is sampled by a latch that is transparent while the clock is low. The StrongARM clock is the clock gated by that sample, delayed by a few gates so that it fires after the hold has opened. Inverters isolate the StrongARM outputs from the SR latch, so both outputs see the same load whatever the stored state.
+The followers and the StrongARM together have an offset of 4.1 mV at tt, 4.4 mV at ss_cold and 4.0 mV at ff_hot, at 1 sigma. These figures come from a 30-sample fixed-seed Monte Carlo of that part of the schematic alone, run by hand at each corner with a bisection on its input and not run in CI. The sensor testbench refers the 3-sigma value, 13.3 mV, to the input through the gain it measures at the strobe.
 
-When SENSE_EN is low the clock is stopped, IBSENSE is pulled to AVSS and the pfet bias is pulled to AVDD, so no bias current flows, the followers' included.
+## Clearing between trials
+
+The sensor samples STROBE_EN on a falling edge, fires on the next rising edge, and carries the request to the following rising edge and then to the following falling edge. From that falling edge, 2.5 ns after the firing, to the falling edge after the read edge, the hold capacitors are shorted and do not track, and the outputs of stages 1 and 2 are shorted. The next trial's code reaches the pins after the read edge, so the hold first tracks it in the zero half just after the clear ends. The clear makes every trial independent of the one before, so the settling time does not grow with the step between trial codes. It also means that a trial takes exactly one strobe.
+
+When SENSE_EN is low, the clock is stopped, IBSENSE is pulled to AVSS and the pfet bias is pulled to AVDD, so no bias current flows.
+
+## Sequence for the search logic
+
+| Step | Cycles | Reason |
+|---|---|---|
+| AUTOZERO high from SENSE_EN rising, through the 16-cycle wait and A cycles more | A = 8 | the storage time constant is near 20 ns, and 24 cycles give six of them from the bias turn-on |
+| Settling after each trial code, S | 6 | the chain builds up from zero after the clear with a time constant of 13 to 18 ns, and the hold leaves about 0.35 of its error per cycle at ss_cold |
+| Strobes per trial, N | 1 | strobes one cycle apart see noise correlated by about 0.8, so a majority of three would lower the noise by 6%, and the clear follows every firing |
+| Read | 1 | DECISION is read one rising edge after the firing |
+
+A trial therefore takes S + N + 1 = 8 cycles. The trial code changes just after edge e0, STROBE_EN is high from just after e0 + 6 to just after e0 + 7, the StrongARM fires at e0 + 7, and the logic reads DECISION and applies the next code at e0 + 8. With six trials after 24 cycles of storage, CAL_DONE rises about 73 cycles after reset release.
 
 ## Results
 
-The `sensor` testbench drives the clock pin through 50 ohm and loads it with the project's clock buffer. The data-half swing of +100 mV starts 0.2 ns after the pin edge at every corner and returns to zero 0.65 ns after the falling edge. It runs one decision at +0.2 LSB and one at -0.2 LSB. You run it, and the noise testbench, from the project root with `signoff sim signoff/glorz.toml sensor --corner tt --samples 5` (then `ss_cold` and `ff_hot`). The nominal run and five fixed-seed mismatch samples are made at each corner. The noise figures are estimates from `.noise` with the preamplifier in its amplify state, integrated from 1 MHz to 10 GHz at the StrongARM input and divided by the 1 MHz gain, plus sqrt(2kT/C) of the hold capacitors.
+The `sensor` testbench runs the sensor with its neighbours as wired in the top cell: the current array, the bias generator, the clock buffer, the 19 RZ latches, the trim array's latch and the trim array, with the top cell's wire loads and the board load on the pins. CLK comes from a 50 ohm source with 60 ps edges, the data sit at code 255 behind 200 ohm, and the logic outputs come from bench sources through sky130_fd_sc_hd__buf_2 as in the top cell. Its control block first finds the array's own zero-half offset at codes 0, +8 and -8 from three operating points and picks the trim codes whose trials lie just beyond -0.1 and +0.1 LSB. It then runs three cycles with the sensor disabled and reads power and v_od in the last one. The main run starts from a settled operating point with AUTOZERO high, stores for 12 clocked cycles, and runs a negative trial and then a positive one with S = 6 and N = 1. The runs add up to 157.5 ns, and a run takes about 70 s of CPU.
+
+You run it from the project root with `signoff sim signoff/glorz.toml sensor --corner tt --samples 5 -j 2` (then `ss_cold` and `ff_hot`). The table gives the nominal run and the worst of five fixed-seed mismatch samples, all on the schematic.
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
-| decision at +0.2 LSB, 5 samples | 1 | 1 | 1 | 1 |
-| decision at -0.2 LSB, 5 samples | 0 | 0 | 0 | 0 |
-| StrongARM input at +0.2 LSB, smallest of 5 samples (mV) | 14.6 | 16.4 | 7.2 | |
-| hold open after the pin edge (ps) | 113 | 147 | 103 | 200 |
-| tracking start after the falling pin edge (ns) | 0.95 | 1.34 | 0.81 | 0.8 at ss_cold |
-| gain of stage 1 | 10.4 | 10.4 | 8.8 | 8 |
-| gain of stage 2 | 12.7 | 15.9 | 9.5 | 8 |
-| residual offset, nominal (uV) | -4.7 | -14.5 | -1.5 | |
-| residual offset, largest of 5 samples (uV) | 42.8 | 34.0 | 67.5 | 100 |
-| held error at the strobe, +0.2 LSB input (uV) | -6.2 | -20.5 | -3.2 | |
-| kickback peak on held inputs, nominal (uV) | 4.1 | 5.1 | 17.5 | 39 |
-| kickback peak on held inputs, largest of 5 samples (uV) | 156 | 149 | 170 | 39 |
-| kickback left 2 ns after firing, nominal (uV) | 0.7 | 2.8 | 1.1 | 39 |
-| hold feedthrough over a data half, nominal (uV) | 3.3 | 6.9 | 15.6 | 39 |
-| zero-half v_od shift, tracking (uV) | 1.0 | 2.4 | 0.6 | 39 |
-| zero-half v_od shift, storage (uV) | 0.0 | 0.0 | 0.0 | 39 |
-| power enabled (mW) | 0.78 | 0.66 | 0.96 | 1 |
-| power disabled (uW) | 6.8 | 6.7 | 12 | 1 |
-| preamplifier noise estimate (uV rms) | 70 | 55 | 95 | |
-| hold kT/C (uV rms) | 91 | 80 | 105 | |
-| total noise estimate (uV rms) | 115 | 97 | 142 | 60 |
+| positive trial input, smallest (LSB) | 0.116 | 0.127 | 0.118 | at least 0.1 |
+| negative trial input, smallest size (LSB) | 0.128 | 0.133 | 0.120 | at least 0.1 |
+| decisions, positive and negative, all samples | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
+| StrongARM input at the trials, smallest size (mV) | 143 | 97 | 61 | |
+| gain of stage 1, nominal | 21.4 | 23.6 | 15.9 | 8 |
+| gain of stage 2, nominal | 11.8 | 11.4 | 10.4 | 8 |
+| gain of stage 3, nominal | 6.4 | 7.2 | 5.0 | |
+| gain from the pins to the StrongARM at the strobe, smallest | 1251 | 1479 | 647 | |
+| residual input offset, largest (uV) | 7.9 | 48.0 | 13.8 | 100 |
+| StrongARM offset referred to the input, 3 sigma, largest (uV) | 10.6 | 9.0 | 20.5 | 39 |
+| growth of the StrongARM input over the last cycle, referred (uV) | 18.5 | 26.1 | 17.1 | |
+| hold pedestal, largest (uV) | 46.2 | 37.9 | 60.7 | |
+| hold pedestal not removed by storage, largest (uV) | 20.5 | 13.5 | 31.0 | 39 |
+| kickback while the StrongARM fires, largest (uV) | 6.4 | 2.4 | 21.3 | 39 |
+| hold feedthrough over a data half, largest (uV) | 3.8 | 1.7 | 12.0 | 39 |
+| zero-half v_od shift while tracking, largest (uV) | 2.6 | 7.0 | 1.8 | |
+| zero-half v_od shift while storing, largest (uV) | 0.16 | 0.19 | 0.15 | |
+| power enabled, nominal (mW) | 0.86 | 0.66 | 1.10 | 1 at tt |
+| power disabled, nominal (uW) | 0.32 | 0.06 | 7.5 | 1 at tt |
 
-The residual is the mean StrongARM input of the two opposite decisions divided by the chain gain. The held error is a loss of gain of a few percent (13% at ss_cold, where the tracking window is shortest), not an offset.
+The residual is the input at which the StrongARM input would be zero, from the two trials. The pedestal not removed by storage compares the pedestal at each trial's hold opening with the one at an opening two cycles before storage ends. The growth over the last cycle shows that the trial is still building up after the clear (to about 85% at ss_cold), which lowers the gain at the strobe but not the sign.
 
-In the whole DAC at tt (calibration at code 255, one mismatch sample), the held difference at the end of tracking is -576 uV against a zero-half v_od of -587 uV, it moves by 40 uV over a data half, and the sign decision at 145 ns is correct. Tracking moves the zero-half v_od by 4 uV and storage by less than 1 uV, compared with the sensor disabled.
+## Noise estimate
+
+Transient runs are silent, so the noise is an estimate from `.noise` and kT/C. The `sensor_noise` testbench holds the same circuit still and prints `decision_noise_uv`, the rms noise that one decision sees, referred to the input. It counts the following.
+
+- The preamplifier's noise at the StrongARM input with the hold open (CLK high), integrated from 1 MHz to 10 GHz and divided by the low-frequency gain from the pins. Noise below 1 MHz changes little between storage and a decision and is left out.
+- The hold's kT/C, 2kT/C per sample for the pair, held for a cycle and filtered by the chain. A held sequence of independent samples passed through a chain of noise bandwidth B keeps at most a fraction 2BT of its variance, T being the clock period, and B comes from an `.ac` run with the hold tracking.
+- The noise stored during offset storage, common to every trial of a search. It is stage 1's noise as the storage capacitors keep it (the output noise times the transfer from stage 1's output to the stored voltage, from an `.ac` run in storage), the hold's kT/C filtered by that same storage bandwidth, and kT/C of the 1 pF storage capacitors divided by the stage 1 gain.
+- The build-up after the clear. Signal and fresh noise grow from zero with the chain's time constant tau = 1/(4B), so at the strobe, (S + 0.5)T after the clear ends, the fresh noise is scaled by sqrt(1 - exp(-2x)) / (1 - exp(-x)) with x = (S + 0.5)T/tau.
+
+The decision noise is the root sum of squares of the stored noise and the scaled fresh noise. No majority is taken. The sparse solver is used for `.noise`, because KLU breaks it. You run it with `signoff sim signoff/glorz.toml sensor_noise --corner tt` (then `ss_cold` and `ff_hot`). The figures are estimates from `.noise` on the schematic.
+
+| Figure (uV rms) | tt | ss_cold | ff_hot | Budget |
+|---|---|---|---|---|
+| preamplifier, per strobe | 25.4 | 15.3 | 34.8 | |
+| hold kT/C, per strobe | 24.9 | 20.0 | 30.6 | |
+| build-up factor | 1.16 | 1.22 | 1.12 | |
+| stored, preamplifier | 27.3 | 21.6 | 37.2 | |
+| stored, hold kT/C | 22.1 | 16.4 | 29.2 | |
+| stored, storage capacitor kT/C | 4.2 | 3.4 | 6.3 | |
+| decision noise | 54.2 | 41.2 | 70.4 | 60 |
 
 ## Known limits
 
-The noise estimate misses its budget at every corner. The kT/C of two 1 pF hold capacitors alone is 91 uV rms at tt, and the `.noise` figure also counts part of the same switch noise, so the sum is pessimistic. Reaching 60 uV needs about 2.5 pF per side, which slows tracking through the pin switches.
+The decision noise misses its budget at ff_hot (70.4 uV against 60 uV). Three attempts were recorded, each run by hand on the noise testbench of its day.
 
-With mismatch, the kickback figure exceeds 39 uV in every sample (23 to 170 uV). Most of it is not kickback. It is the differential pedestal that the series switches leave on the hold capacitors when they open, just before the StrongARM fires, and it ends up in the figure because the figure is referred to the held value before the hold opens. The pedestal also appears during offset storage, so most of it is stored with the preamplifier offsets. The part that is not stored, because stage 1 is still settling when stage 2 storage ends on a falling edge, appears to be most of the residual offset, which reaches 67 uV at ff_hot in the sample with the largest pedestal.
+| Attempt | Circuit | Decision noise |
+|---|---|---|
+| 1 | 2 pF hold, cascoded 160/0.5 stage 1, 55 MHz chain, majority of three strobes one cycle apart | 64 uV at tt; the strobes correlate by 0.37 and the majority lowers the fresh noise only by a factor 1.24 |
+| 2 | as 1 with 0.5 pF on the stage 2 outputs (16 MHz chain) and 2 pF storage capacitors | 43 uV at tt (other corners not run), but by its time constants a trial then needs about 11 settling cycles after a 1 LSB step and storage about 30 cycles, so the search would pass 120 cycles and the sensor testbench could not show storage within its time budget |
+| 3 | the present circuit: clear between trials, 16 MHz chain, 1 pF storage capacitors, one strobe | 54.2, 41.2 and 70.4 uV at tt, ss_cold and ff_hot |
 
-Power when disabled exceeds 1 uW from leakage (6.8 uW at tt, 12 uW at ff_hot). The followers add 20 uA when enabled, 0.04 mW at tt and 0.05 mW at ff_hot.
+Stage 1's thermal noise and the hold's kT/C share the noise about equally at ff_hot. By the same accounting, 60 uV there would need about 3 pF hold capacitors and 2 pF storage capacitors, with longer storage and wider switches to match, or more current in stage 1, for which the power budget leaves no room.
+
+The raw hold pedestal reaches 61 uV with mismatch at ff_hot, and most of it is stored. The part that storage leaves is at most 31 uV.
+
+Power is within budget at tt. At ff_hot the sensor takes 1.10 mW enabled and 7.5 uW disabled, the latter from the leakage of about 70 minimum-size gates at 125 C. The disabled power is read in the third cycle after a static start. In one ss_cold sample that cycle still carries a start-up transient of the DVDD logic (4.4 uW), which falls to the 0.1 uW level by the sixth cycle in a hand rerun.
+
+The testbench starts offset storage from a settled operating point, which stands for the storage during the 16-cycle wait, and then stores for 12 clocked cycles so that the clocked pedestal settles. It does not simulate the bias turning on.
 
 ## Design notes
 
-**Preamplifier offset storage did not settle.** The stage 1 output drives the storage capacitor directly while stage 2 is reset, so its time constant was R x C = 18 kohm x 0.8 pF, about 15 ns, against 20 ns of storage. The stored value kept drifting after release. The stage currents were doubled with the resistors halved, and the storage capacitors were reduced to 0.5 pF and 0.2 pF, which gives about 5 ns.
+**A pfet-input StrongARM did not fire.** The first cut of a StrongARM for the low follower outputs used pfet_01v8 inputs, whose threshold is near 1 V. With its gates near 1 V the pair carried 70 nA, and the latch never left its reset state. The StrongARM is now the nfet latch behind lvt pfet followers.
 
-**The SR latch made the StrongARM remember its last answer.** With NAND gates on the StrongARM outputs, one output saw a conducting stack and more gate capacitance depending on the stored state. The -0.2 LSB decision came out as 1. Equal inverters now separate the StrongARM from a NOR latch.
+**The StrongARM was too slow at ss_cold.** With nfet followers its inputs sat near 0.75 V at ss_cold, and a 10 mV input took more than 2 ns to regenerate. The data half ended first, the latch was reset half-way, and DECISION kept the previous answer. The lvt pfet followers now lift the inputs above 1 V.
 
-**The inverter delay line spread too far over corners.** Long-channel inverter chains gave 2 ns at tt and would close the tracking window at ss_cold. A bias-current ramp on a small capacitor now sets the delay, and an nfet sinks the ramp current while the clock is high. A wider ramp source does not shorten the delay, because the ramp capacitance grows with it.
+**Storage nodes lost charge at ff_hot.** The follower inputs were reset to AVDD. During a 1 LSB trial stage 3 lifted them 0.2 V above AVDD, and the reset switch's junction leaked. The stored stage 3 offset moved by 40 mV, a residual of -78 uV. The follower inputs are now reset to 0.4 V through nfets, and the stage 2 and 3 inputs to 0.25 V below AVDD.
 
-**The pin switches had different gate edges.** The first cut drove the INN side from a two-input NAND and the INP side from three-input NANDs, which left a differential pedestal on the hold capacitors. Both select switches now share one gate net, as do both series switches.
+**The clamp still conducted when the select switch closed.** At ss_cold a weak inverter turned the clamp off 0.3 ns after the select switch turned on, and in that time the midpoint divided the pin difference. The hold lost 15% of its difference at every tracking start and settled at only half of its error per cycle. A NOR gate now opens the clamp one gate ahead of the select.
 
-**The held inputs drifted in the data half.** In the whole DAC the held difference moved from +0.5 mV to +3.9 mV while the data half showed +100 mV. The midpoints were pulled to AVDD, 0.1 V above the hold nodes, so the off series pfets conducted in subthreshold, and a 1 um clamp could not hold the midpoints against the select switches. The midpoints are now clamped by 20 um switches to a replica of the pin level, and the drift in the whole DAC is 40 uV.
+**The wide stage 1 pair slowed the hold.** Without cascodes, the Miller charge of the 160 um pair pulled the held difference back as stage 1 responded, and the hold settled no faster than stage 1. The lvt cascodes remove it.
 
-**The hold did not settle between data halves.** Every data half left an error of a few mV, and tracking removed only 80 to 90% of it. With the drift removed, the held value now starts each window within a few percent of the pin difference.
+**Closing the select before the series switch started tracking too late.** Two extra inverter delays held the series switch open for 0.45 ns of a 1.1 ns window at ss_cold. The select and series switches close together again.
 
-**The hold opened after the array had moved.** The switch gates were driven from the buffered clock and opened 0.2 ns after it, while the array moves the output about 0.2 ns after the pin. The sensor's clock now comes from the CLK pin, and two gates drive the series switches, which open 0.10 to 0.15 ns after the pin edge.
+**A trial inherited the one before.** With the 16 MHz chain, the -0.1 LSB trial that followed a +1 LSB trial still read 1 at ss_cold. The clear was added. Its first cut shorted the hold and stage 2 only, and stage 1's remaining output made stage 2 start the next trial with the wrong sign. Stage 1 is now cleared too, and the hold short is 16 um wide.
 
-**Offset storage loaded INN only.** Both hold capacitors tracked INN during storage, which moved the zero-half v_od by 0.45 mV, and asymmetric pin loading during tracking moved it by 0.11 mV. During storage the select switches now stay open and the hold capacitors track the clamp reference, so both pins see the same load in every phase.
+**Disabled power was read during the turn-off.** The 6.8 uW first recorded at tt came from the cycles just after SENSE_EN fell, while the internal nodes were still moving. Read in the third cycle after a static start, the steady power is 0.2 to 0.3 uW at tt.
 
-**The clock kept toggling when disabled.** The first hold driver was an inverter on the clock pin, which switched 40 um of gate every cycle after calibration. It is now a NAND with SENSE_EN.
-
-**Storage left 20 uV of input on the hold.** With 4 um clamp switches the hold capacitors settled toward the clamp reference with a 3 ns time constant, so storage ended with part of the last trial's input still held. The clamp switches are now as wide as the select switches.
-
-**The StrongARM's firing charge erased the stored stage 2 offset.** With mismatch, two of five samples at tt decided 0 for +0.2 LSB although the StrongARM input read +12 to +15 mV. The inner nodes of a failing sample showed why. When the tail switch closed, the 16/1 input pair drew about 0.18 pC of channel charge through CSTORE2. That charge pulled the StrongARM inputs down by 0.8 V and the stage 2 outputs down by 0.6 V, which pushed stage 2 out of its operating point. The 45 mV output offset that stage 2 had stored on CSTORE2 collapsed to 4 mV, and the StrongARM input went from +16 mV to -18 mV before the latch had decided. Source followers now drive the StrongARM, with 0.1 pF on their outputs, and the input pair is 8/1. The disturbance at the StrongARM input during firing is now 2 to 4 mV in the worst samples, and every sample decides correctly at every corner.
+**Operating points left latches balanced.** With CLK held still, some retiming latches are opaque, and at ss_cold the noise testbench's operating point settled them in storage, which reset the chain and hid its noise. Both testbenches now set those latches with `.nodeset`.
