@@ -1,11 +1,9 @@
 // Trim code search
 
 module trim_search #(
-    parameter int unsigned WaitCycles        = 16,
-    parameter int unsigned AutozeroCycles    = 4,
-    parameter int unsigned FirstSettleCycles = 3,
-    parameter int unsigned SettleCycles      = 3,
-    parameter int unsigned Strobes           = 5
+    parameter int unsigned AutozeroCycles = 24,
+    parameter int unsigned SettleCycles   = 6,
+    parameter int unsigned Strobes        = 1
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -21,8 +19,7 @@ module trim_search #(
   localparam int unsigned Decisions = 6;
   localparam int unsigned RoundIndex = Decisions - 1;
 
-  typedef enum logic [1:0] {
-    Waiting,
+  typedef enum logic {
     Storing,
     Deciding
   } phase_t;
@@ -36,7 +33,6 @@ module trim_search #(
   logic       first_decision;
 
   logic [7:0] next_count;
-  logic [7:0] settle;
   logic [7:0] strobe_first;
   logic [7:0] read_first;
   logic [7:0] closing_step;
@@ -51,10 +47,9 @@ module trim_search #(
 
   // Decision schedule, counted in rising edges since the trial code changed
   assign next_count   = count + 8'd1;
-  assign settle       = (index == 0) ? 8'(FirstSettleCycles) : 8'(SettleCycles);
-  assign strobe_first = settle;
-  assign read_first   = settle + 8'd2;
-  assign closing_step = settle + 8'(Strobes) + 8'd1;
+  assign strobe_first = 8'(SettleCycles);
+  assign read_first   = 8'(SettleCycles) + 8'd2;
+  assign closing_step = 8'(SettleCycles) + 8'(Strobes) + 8'd1;
   assign reading      = (next_count >= read_first) && (next_count <= closing_step);
   assign closing      = (next_count == closing_step);
 
@@ -70,7 +65,7 @@ module trim_search #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase          <= Waiting;
+      phase          <= Storing;
       count          <= '0;
       index          <= '0;
       ones           <= '0;
@@ -88,18 +83,10 @@ module trim_search #(
       count        <= next_count;
 
       case (phase)
-        // Wait for the bias and the sensor
-        Waiting: begin
-          if (next_count == 8'(WaitCycles)) begin
-            phase    <= Storing;
-            count    <= '0;
-            autozero <= 1'b1;
-          end
-        end
-
-        // Store the preamplifier offsets once, with the trim code at zero
+        // Store the preamplifier offsets once, from reset release until the bias has long settled
         Storing: begin
-          if (next_count == 8'(AutozeroCycles)) begin
+          autozero <= 1'b1;
+          if (next_count == 8'(AutozeroCycles + 1)) begin
             phase    <= Deciding;
             count    <= '0;
             autozero <= 1'b0;

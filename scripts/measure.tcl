@@ -137,17 +137,29 @@ proc measure::calibration {table} {
     set edges [wave::crossings $times [wave::column $table v(clk)] $level rise]
     set reset [measure::first_rise $times [wave::column $table v(rst_n)] $level RST_N]
     set done [measure::first_rise $times [wave::column $table v(cal_done)] $level CAL_DONE]
-    set storage [measure::first_rise $times [wave::column $table v(xdut.autozero)] $level AUTOZERO]
+    set autozero [wave::column $table v(xdut.autozero)]
+    set storage [measure::first_rise $times $autozero $level AUTOZERO]
+    set storage_end {}
+    foreach fall [wave::crossings $times $autozero $level fall] {
+        if {$fall > $storage} {
+            set storage_end $fall
+            break
+        }
+    }
+    if {$storage_end eq ""} {
+        error "offset storage never ends"
+    }
 
     # Count rising edges from reset release to CAL_DONE
     set first [measure::edge_after $edges $reset]
     set after_done [measure::edge_after $edges $done]
     set cycles [expr {$after_done - $first}]
 
-    # Five zero halves before offset storage starts and five after the search ends
-    set start [expr {[measure::edge_after $edges $storage] - 1}]
-    if {$start - 4 < $first} {
-        error "offset storage starts less than five cycles after reset release"
+    # The last five zero halves of offset storage, where the trim code is still zero and the
+    # bias has settled, and five after the search ends
+    set start [expr {[measure::edge_after $edges $storage_end] - 1}]
+    if {$start - 4 <= [measure::edge_after $edges $storage]} {
+        error "offset storage lasts less than five cycles"
     }
     set before [measure::zero_offset $times $vod $edges [list [expr {$start - 4}] [expr {$start - 3}] [expr {$start - 2}] [expr {$start - 1}] $start]]
     set after [measure::zero_offset $times $vod $edges [list [expr {$after_done + 1}] [expr {$after_done + 2}] [expr {$after_done + 3}] [expr {$after_done + 4}] [expr {$after_done + 5}]]]

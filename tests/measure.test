@@ -15,7 +15,7 @@ proc synthetic {args} {
     array set option {
         cycles 150 step 20e-12 gain 1.0 offset_lsb 0.0 zero_lsb 0.0 zero_after_lsb 0.0
         done_edge 77 reset_time 12.5e-9 lag 0.3e-9 swap 0 power 0.01 tau 0.0 tau_fall 0.0 code_of pattern trim 0
-        storage_edge 17 zero_search_lsb {} autozero 1
+        storage_edge 2 storage_cycles 24 zero_search_lsb {} autozero 1
     }
     array set option $args
     set lsb [dac::lsb]
@@ -23,6 +23,7 @@ proc synthetic {args} {
     set table [dict create time {} v(clk) {} v(outp) {} v(outn) {} v(dvdd) {} v(rst_n) {} v(cal_done) {} energy {}]
     set done_time [expr {5.04e-9 + ($option(done_edge) - 1) * $period + 0.3e-9}]
     set storage_time [expr {5.04e-9 + ($option(storage_edge) - 1) * $period + 0.3e-9}]
+    set storage_end [expr {$storage_time + $option(storage_cycles) * $period}]
     if {$option(zero_search_lsb) eq ""} {
         set option(zero_search_lsb) $option(zero_lsb)
     }
@@ -49,7 +50,7 @@ proc synthetic {args} {
                 set target [expr {$target * (1.0 - exp(-$phase / $tau))}]
             }
         } else {
-            if {$time < $storage_time} {
+            if {$time < $storage_end} {
                 set target [expr {$option(zero_lsb) * $lsb}]
             } elseif {$time < $done_time} {
                 set target [expr {$option(zero_search_lsb) * $lsb}]
@@ -69,7 +70,7 @@ proc synthetic {args} {
         dict lappend table v(cal_done) [expr {$time < $done_time ? 0.0 : 1.8}]
         dict lappend table energy [expr {$option(power) * $time}]
         if {$option(autozero)} {
-            dict lappend table v(xdut.autozero) [expr {$time >= $storage_time && $time < $storage_time + 4 * $period ? 1.8 : 0.0}]
+            dict lappend table v(xdut.autozero) [expr {$time >= $storage_time && $time < $storage_end ? 1.8 : 0.0}]
         }
         for {set bit 0} {$bit < 5} {incr bit} {
             dict lappend table v(xdut.trim$bit) [expr {($option(trim) >> $bit) & 1 ? 1.8 : 0.0}]
@@ -189,8 +190,8 @@ test calibration-5 {trim code with the sign bit low counts down} {
     list [dict get [measure::calibration [synthetic trim 5 cycles 90]] trim_code] [dict get [measure::calibration [synthetic trim 21 cycles 90]] trim_code]
 } {-5 5}
 
-test calibration-6 {the offset before calibration comes from the zero halves ahead of offset storage} {
-    set result [measure::calibration [synthetic zero_lsb 1.2 zero_search_lsb 0.4 storage_edge 30]]
+test calibration-6 {the offset before calibration comes from the zero halves at the end of offset storage} {
+    set result [measure::calibration [synthetic zero_lsb 1.2 zero_search_lsb 0.4 storage_edge 10]]
     format %.3f [dict get $result offset_before_signed_lsb]
 } {1.200}
 
@@ -198,9 +199,13 @@ test calibration-7 {a run without the AUTOZERO record fails} -body {
     measure::calibration [synthetic autozero 0]
 } -returnCodes error -match glob -result {*v(xdut.autozero)*}
 
-test calibration-8 {offset storage right after reset release leaves no zero halves to read, and fails} -body {
-    measure::calibration [synthetic storage_edge 3]
+test calibration-8 {offset storage too short to read five zero halves fails} -body {
+    measure::calibration [synthetic storage_cycles 3]
 } -returnCodes error -match glob -result {*less than five cycles*}
+
+test calibration-9 {offset storage that never ends fails} -body {
+    measure::calibration [synthetic storage_cycles 500]
+} -returnCodes error -match glob -result {*never ends*}
 
 test figures-1 {figure lines are read with their values and signs, trailing text dropped} {
     set found [figures::read [file join $cases run_figures.log]]
