@@ -240,7 +240,7 @@ T {2:1, drives 4 um of DN gates} 170 900 0 0 0.2 0.2 {}
 T {DP stage, NAND of CLK and QB} 520 660 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 580 760 0 0 {name=MP1
 L=0.15
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -256,7 +256,7 @@ C {devices/lab_pin.sym} 600 730 0 1 {name=l49 sig_type=std_logic lab=DVDD}
 C {devices/lab_pin.sym} 560 760 0 0 {name=l50 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 600 790 0 1 {name=l51 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 600 760 0 1 {name=l52 sig_type=std_logic lab=DVDD}
-T {raises 110 fF in 0.14 ns at ss_cold} 690 750 0 0 0.2 0.2 {}
+T {8 um so the held gate keeps the pin capacitance near 0.3 pF} 690 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 580 910 0 0 {name=MPD1
 L=0.15
 W=1
@@ -317,7 +317,7 @@ T {same width as the series CLK device} 690 1200 0 0 0.2 0.2 {}
 T {DN stage, NAND of CLK and Q} 1040 660 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 760 0 0 {name=MP2
 L=0.15
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -333,7 +333,7 @@ C {devices/lab_pin.sym} 1120 730 0 1 {name=l65 sig_type=std_logic lab=DVDD}
 C {devices/lab_pin.sym} 1080 760 0 0 {name=l66 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 1120 790 0 1 {name=l67 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 1120 760 0 1 {name=l68 sig_type=std_logic lab=DVDD}
-T {raises 110 fF in 0.14 ns at ss_cold} 1210 750 0 0 0.2 0.2 {}
+T {8 um so the held gate keeps the pin capacitance near 0.3 pF} 1210 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 910 0 0 {name=MPD2
 L=0.15
 W=1

@@ -145,4 +145,4 @@ The first switch row had one diffusion for each pair, with unshared drains and a
 
 In the shared-drain row the binary pairs first sat centred on the unary pairs, so the OUTN drains of the short pairs ran down past their own gate contacts and broke the metal1 and metal2 spacing. The binary pairs now start 8.5 um up, and each drain reaches its rail upwards.
 
-The output pin capacitance is over its 0.3 pF budget and stays open. With ideal sources holding the gates, the first switch row gave 343 fF extracted and the shared-drain row 234 fF. With the latches driving the gates, as in the DAC, the shared-drain row gives 326 fF extracted against 325 fF on the schematic, so the excess comes from the latch's output resistance and the switch's gate-drain capacitance, not from the wiring. A lower output resistance in the RZ latch would reduce it, and the layout cannot.
+The output pin capacitance missed its 0.3 pF budget in three attempts and stays open at ss_cold. With ideal sources holding the gates, the first switch row gave 343 fF extracted and the shared-drain row 234 fF. With the latches driving the gates, as in the DAC, the shared-drain row gave 326 fF extracted against 325 fF on the schematic, so the excess came from the latch's output resistance and the switch's gate-drain capacitance, not from the wiring. The third attempt doubled the RZ latch's zero-half pull-ups to 8 um, which brought the pins to 278 and 273 fF at tt, 307 and 300 fF at ss_cold and 255 and 250 fF at ff_hot (`signoff sim signoff/current_array.toml pins --corner tt,ss_cold,ff_hot -j 2`). A wider pull-up would load the clock buffer past its 0.15 ns delay budget at tt.

@@ -30,7 +30,7 @@ The symbol's pin order is the `.subckt` order `D CLK DP DN DVDD DVSS`.
 | MSP, MSN | 2 / 0.15, 1 / 0.15 | makes QB, drives 8 um of gates |
 | MKP1, MKP2, MKN1, MKN2 | 0.42 / 0.15 | keeper, holds STORE only |
 | MQP, MQN | 2 / 0.15, 1 / 0.15 | makes Q, drives 4 um of gates |
-| MP1, MP2 | 4 / 0.15 | zero-half pull-up of DP and DN |
+| MP1, MP2 | 8 / 0.15 | zero-half pull-up of DP and DN, low enough in resistance to hold the switch gates against the pins (see Design notes) |
 | MPD1, MPD2 | 1 / 0.15 | hold the high output in the data half |
 | MN1, MN2 | 3 / 0.15 | zero-half cut, placed next to the output |
 | MND1, MND2 | 3 / 0.15 | data pull-down, in series with MN1 and MN2 |
@@ -94,3 +94,6 @@ The latch at the setup limit switches with the same delay as the one at the hold
 A first zero-half reading at ss_cold gave 1.47 V, because its window opened while DP was still rising after the falling clock edge. The window now opens 1 ns after the clock pin falls, where the sensor starts tracking.
 
 A scratch run of the stopped clock, outside the testbench, stopped with "timestep too small" at a data edge of a pulse source with 75 ps edges. Moving the edge and making it 80 ps cleared it. The cause was not investigated. The testbench uses PWL sources and has not shown it.
+
+**The switch gates let the output pins move them.** With 4 um zero-half pull-ups, the extracted array's output pins read 326 fF at tt (the array's `pins` bench), against a 0.3 pF budget. A change of the pin voltage moved each switch gate through the switch's gate-drain capacitance and the pull-up's resistance, and the switch turned that into a current at the pin. With 8 um pull-ups the pins read 278 and 273 fF at tt, 307 and 300 fF at ss_cold and 255 and 250 fF at ff_hot. The clock buffer's delay grows from 0.132 to 0.144 ns at tt and its power from 0.49 to 0.60 mW, both inside their budgets, and the clock-to-output delay of the latch stays at 0.09 ns (0.12 ns at ss_cold).
+
