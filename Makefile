@@ -71,7 +71,7 @@ test: build check-scripts
 
 # runs outside CI; their results are recorded in doc/design_review.rst
 crossings: build
-	@tclsh scripts/crossings.tcl $(JOBS)
+	@tclsh scripts/crossings.tcl
 
 mismatch-30: build
 	signoff sim signoff/extra/mismatch30.toml linearity trim --samples 30 --corner tt,ss_cold,ff_hot --out build/mismatch-30 -j $(JOBS)

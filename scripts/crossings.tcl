@@ -15,18 +15,17 @@ set benches {
     sensor_noise {decision_noise_uv}
     settling {settle_ns}
 }
-set jobs [expr {[llength $argv] > 0 ? [lindex $argv 0] : 2}]
-
-# Run every bench once at every crossing
+# Run every bench once at every crossing, one corner at a time because the block benches
+# that draw on one supply only refuse a list of corners that differ in the other
 file mkdir $out
 set table [dict create]
 foreach {bench names} $benches {
-    set folder [file join $out $bench]
-    puts "crossings: $bench at [join $corners {, }]"
-    if {[catch {exec signoff sim $config $bench --corner [join $corners ,] --samples 0 --out $folder -j $jobs >@ stdout 2>@ stderr} message]} {
-        puts "crossings: $bench did not finish everywhere: $message"
-    }
     foreach corner $corners {
+        set folder [file join $out $bench-$corner]
+        puts "crossings: $bench at $corner"
+        if {[catch {exec signoff sim $config $bench --corner $corner --samples 0 --out $folder -j 1 >@ stdout 2>@ stderr} message]} {
+            puts "crossings: $bench at $corner did not finish: $message"
+        }
         set log [file join $folder spec $bench $corner run.log]
         if {![file exists $log]} {
             foreach name $names {
