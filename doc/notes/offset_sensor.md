@@ -49,7 +49,7 @@ When SENSE_EN is low, the clock is stopped, IBSENSE is pulled to AVSS and the pf
 
 | Step | Cycles | Reason |
 |---|---|---|
-| AUTOZERO high from SENSE_EN rising, through the 16-cycle wait and A cycles more | A = 8 | the storage time constant is near 20 ns, and 24 cycles give six of them from the bias turn-on |
+| AUTOZERO high from SENSE_EN rising, which is the first edge after reset release | 24 | the storage time constant is near 20 ns, and 24 cycles give six of them from the bias turn-on |
 | Settling after each trial code, S | 6 | the chain builds up from zero after the clear with a time constant of 13 to 18 ns, and the hold leaves about 0.35 of its error per cycle at ss_cold |
 | Strobes per trial, N | 1 | strobes one cycle apart see noise correlated by about 0.8, so a majority of three would lower the noise by 6%, and the clear follows every firing |
 | Read | 1 | DECISION is read one rising edge after the firing |
