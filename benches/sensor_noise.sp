@@ -106,9 +106,9 @@ cwire_dn18 dn18 0 8f
 cwire_zero zero 0 25f
 xarray dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13 dp14 dp15 dp16 dp17 dp18 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16 dn17 dn18 vbn vbc outp outn 0 current_array
 xbias iref sense_en vbn vbc ibsense avdd 0 bias_gen
-cwire_vbn vbn 0 60f
-cwire_vbc vbc 0 60f
-xtrim trim0 trim1 trim2 trim3 trim4 zero vbn vbc outp outn avdd 0 dvdd 0 trim_array
+cwire_vbn vbn 0 15f
+cwire_vbc vbc 0 15f
+xtrim trim0 trim1 trim2 trim3 trim4 trim_half zero vbn vbc outp outn avdd 0 dvdd 0 trim_array
 xsensor probe outp clk sense_en autozero strobe_en ibsense decision sensor_avdd 0 sensor_dvdd 0 offset_sensor
 cwire_outp outp 0 60f
 cwire_outn outn 0 60f
@@ -128,6 +128,7 @@ vautozero_logic autozero_logic 0 {vddd*autozero_level}
 xbuffer_sense sense_logic 0 0 dvdd dvdd sense_en sky130_fd_sc_hd__buf_2
 xbuffer_autozero autozero_logic 0 0 dvdd dvdd autozero sky130_fd_sc_hd__buf_2
 xbuffer_strobe 0 0 0 dvdd dvdd strobe_en sky130_fd_sc_hd__buf_2
+xbuffer_half 0 0 0 dvdd dvdd trim_half sky130_fd_sc_hd__buf_2
 xbuffer_trim4 0 0 0 dvdd dvdd trim4 sky130_fd_sc_hd__buf_2
 xbuffer_trim3 0 0 0 dvdd dvdd trim3 sky130_fd_sc_hd__buf_2
 xbuffer_trim2 0 0 0 dvdd dvdd trim2 sky130_fd_sc_hd__buf_2
@@ -207,6 +208,10 @@ echo gain $gain, noise bandwidth $bandwidth Hz, storage bandwidth $storage_bandw
 echo strobe noise in uV: preamplifier $&preamp_uv, hold $&strobe_hold_uv, build-up factor $&buildup
 echo stored noise in uV: preamplifier $&stored_preamp_uv, hold $&stored_hold_uv, reset $&stored_reset_uv
 print decision_noise_uv
+
+* Size a noise that changes every cycle at the pins, so that the chain passes the decision noise
+let pin_noise_uv = decision_noise_uv/(sqrt(2*$bandwidth*period)*buildup)
+print pin_noise_uv
 .endc
 
 .end

@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] figures.tcl]
 
 set jobs [expr {[llength $argv] > 0 ? [lindex $argv 0] : 2}]
-set figure strobe_noise_uv
+set figure pin_noise_uv
 
 foreach corner {ss_cold ff_hot} {
     # Size the injected noise from the noise estimate at this corner
