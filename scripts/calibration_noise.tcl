@@ -4,6 +4,7 @@ source [file join [file dirname [info script]] figures.tcl]
 
 set jobs [expr {[llength $argv] > 0 ? [lindex $argv 0] : 2}]
 set figure pin_noise_uv
+set missed 0
 
 foreach corner {ss_cold ff_hot} {
     # Size the injected noise from the noise estimate at this corner
@@ -20,8 +21,14 @@ foreach corner {ss_cold ff_hot} {
     }
     set noise [dict get $found $figure]
 
-    # Calibrate five samples with that noise
+    # Calibrate five samples with that noise, going on to the next corner after a missed row
     puts "calibration-noise: $noise uV rms at $corner, five samples"
-    exec signoff sim signoff/extra/calibration_noise.toml calibration_noise --corner $corner --samples 5 \
-        --at noise_uv=$noise --out build/calibration-noise/calibration-$corner -j $jobs >@ stdout 2>@ stderr
+    if {[catch {exec signoff sim signoff/extra/calibration_noise.toml calibration_noise --corner $corner --samples 5 \
+            --at noise_uv=$noise --out build/calibration-noise/calibration-$corner -j $jobs >@ stdout 2>@ stderr}]} {
+        puts "calibration-noise: a row missed or a run failed at $corner"
+        incr missed
+    }
+}
+if {$missed > 0} {
+    exit 1
 }
