@@ -1,16 +1,32 @@
 # Bias generator
 
-The bias generator makes the two gate voltages of the current array from the reference current, and the switched bias current of the offset sensor. IREF (62.75 uA) is sourced into the IREF pin and flows through a diode of four units. Each unit is the array's source device under a copy of the array's cascode, whose gate is VBC, so the source drains sit at the same voltage as in the array. The diode node is IREF itself, and it reaches the array's VBN line through a 1 kohm res_high_po resistor that keeps the kickback of the array off the diode.
+The bias generator makes the two gate voltages of the current array from the reference current, and the switched bias current of the offset sensor. IREF (62.75 uA) is sourced into the IREF pin and flows through a diode of four units. Each unit is the array's source device under a copy of the array's cascode, so the source drains sit at the same voltage as in the array. The diode node drives the array's VBN line through a 50 ohm res_high_po resistor, which only keeps the two pins apart. The array gates load VBN with about 7 pF.
 
-One more unit copy at VBN feeds a pmos diode of 15.7 uA. Its mirror puts four units (62.75 uA) into four diode-connected nfets of W/L 0.8 / 2, and their gate voltage is VBC. The large overdrive of these diodes places the array's source drains about 0.15 V above Vdsat at tt and at ss_cold. The reference branch of the pmos mirror has no cascode, because a cascode at VBC there would let the circuit rest with all currents at zero. Two nfet_01v8 capacitors of 10 x 10 um decouple VBC.
+One more unit copy at the diode node feeds a pmos diode of 15.7 uA, and half a unit of its mirror flows into the VBC reference diode (nfet, W/L 0.8 / 3.8). That small node, vbc_ref, sets VBC. Its overdrive places the array's source drains 0.12 V above Vdsat at ss_cold and 0.15 V at tt. The cascode copies in the reference diode take their gate from vbc_ref, so VBN does not wait for the large VBC node.
 
-The sensor bias is switched in its nmos branch. A unit copy at VBN and a series nfet, whose gate is SENSE_EN, feed a second pmos diode, and its mirror sources 20 uA out of IBSENSE. The series nfet sits near AVSS, so it switches fully whether DVDD is above or below AVDD. A long pmos, also gated by SENSE_EN, pulls the pmos diode up when SENSE_EN is low, so the mirror stops within a few ns instead of leaking for microseconds.
+A regulator copies vbc_ref onto VBC. It is a five-transistor amplifier with an nfet pair and an lvt pmos mirror, whose output drives an lvt pmos pass device against a pull-down of three units. A 140 kohm res_high_po between the two load nodes limits the gain for phase margin. VBC carries 36 nfet_01v8 capacitors of 20 x 5 um (30 pF), which hold the ripple from the switch pairs under 2 mV. The common source of every switch pair moves by about 45 mV at each clock edge and couples into VBC through the cascodes. The regulator is far too slow for the clock edges, so only the capacitance on VBC holds that ripple.
+
+The sensor bias is switched in its nmos branch. A unit copy at the diode node and a series nfet, whose gate is SENSE_EN, feed an lvt pmos diode of L = 2 um, and its mirror sources 20 uA out of IBSENSE. The lvt devices and the long channel keep the mirror saturated at 1.62 V. A long pmos, also gated by SENSE_EN, pulls the pmos diode up when SENSE_EN is low, so the mirror stops within a few ns instead of leaking for microseconds.
+
+pfet_01v8 needs 1.2 to 1.4 V of Vsg for 15.7 uA at W/L 4, so every pmos that carries bias current is pfet_01v8_lvt.
 
 ## Start-up
 
-The array gates load VBN with about 10 pF, which IREF alone would charge in well over 100 ns. Two detectors speed up the start. Each is a weak pull-up pmos (2 to 7 uA over the corners) against two copies, in series, of the device that sets the node (two units for VBN, two VBC diodes for VBC). While the node is low, the detector output is high and a kick device charges the node from AVDD. An nfet follower kicks VBN, and a pmos behind a minimum inverter kicks VBC, since a follower cannot reach VBC at low AVDD. The series pair carries half of the node's final current, and the pull-up is always below that, so the kick stops short of the final value at every corner and then draws no current. In steady state the two pull-ups draw a few uA.
+Two kicks speed up the start. Each is a weak pull-up pmos (about 1 to 3 uA over the corners) against two copies, in series, of the device that sets the node. While the node is low, the detector output is high and a kick device charges the node from AVDD. An lvt nfet follower kicks VBN, since a standard follower stalls below VBN at ss_cold. A pmos behind a minimum inverter kicks VBC. The kicks stop short of the final values and then draw no current. The regulator finishes VBC, and a small nfet from AVDD lifts vbc_ref while the diode node overshoots during the IREF ramp.
 
-VBN and VBC depend on each other only through the cascode replica, whose effect on VBN is the source's output conductance over its transconductance. That loop gain is far below one, so the bias has no stability concern.
+The last part of the approach is the VBN diode itself, whose time constant is about 15 ns (7 pF against the transconductance of four units). VBC follows vbc_ref, which follows the diode node, so VBC settles a little after VBN.
+
+## VBC loop
+
+The regulator is the only feedback loop in the block. Its dominant pole is VBC, and the resistor between the load nodes keeps the pole at the pass device's gate above the crossover. You check it with the loop testbench (`benches/bias_loop.sp`), which holds the bias at its operating point with the array at code 255 and the board load, and draws 20 uA from VBC between 100 ns and 200 ns. It prints the VBC dip and the overshoot past the final value on the way back, as a share of the excursion, for both edges. The `bias_loop_ringing` row limits that overshoot to 25%. Start-up at every corner is covered by the `bias_startup` row.
+
+You run it with `signoff sim signoff/glorz.toml bias_loop --corner CORNER --out build/sim -j 1`. The figures below come from the schematic.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| VBC dip for the 20 uA step (mV) | 5.6 | 4.3 | 8.1 | |
+| Overshoot on the way back (%) | 12.0 | 18.0 | 12.7 | 25 |
+| Analysis time of the run (s) | 11.5 | 13.0 | 13.0 | |
 
 ## Ports
 
@@ -30,48 +46,75 @@ The `.subckt` order is `IREF SENSE_EN VBN VBC IBSENSE AVDD AVSS`.
 | Devices | W/L (um) | Reason |
 |---|---|---|
 | MSR[3:0], MCR[3:0] | 3 / 1.5, 4 / 0.5 | array source and cascode, four units |
-| RVBN | res_high_po 1 / 3 | about 1 kohm between the diode and the array line |
-| MNR, MPD | 3 / 1.5, 4 / 1 | one unit into the pmos diode |
-| MPB[3:0] | 4 / 1 | four units for the VBC slew |
-| MB[3:0] | 0.8 / 2 | overdrive sets the source margin |
-| MCAP[1:0] | 10 / 10 | VBC decoupling, 1.7 pF |
-| MNE, MSW, MPE, MPS | 3 / 1.5, 1 / 1, 4 / 1, 5.1 / 1 | switched sensor bias, 20 uA |
+| RVBN | res_high_po 5.73 / 0.9 | about 50 ohm between the IREF and VBN pins |
+| MNR, MPD | 3 / 1.5, 4 / 1 (lvt) | one unit into the pmos diode |
+| MPR, MBR | 2 / 1 (lvt), 0.8 / 3.8 | half a unit into the VBC reference diode |
+| MRPU | 1 / 0.5 | lifts vbc_ref while the diode node overshoots |
+| MT, MI1, MI2 | 3 / 1.5, 8 / 0.5 | one unit tail, low Vgs keeps the tail saturated |
+| ML1, ML2, RXD | 12 / 0.5 (lvt), res_high_po 0.35 / 150 | mirror load, the resistor sets the gain |
+| MPO, MSK | 36 / 0.5 (lvt), 9 / 1.5 | three units at the load density |
+| MCAP[35:0] | 20 / 5, two fingers | 30 pF on VBC |
+| MNE, MSW, MPE, MPS | 3 / 1.5, 1 / 1, 4 / 2 (lvt), 5.2 / 2 (lvt) | switched sensor bias, 20 uA |
 | MPOFF | 0.42 / 2 (pmos) | turns the sensor mirror off, leaks little at 0.36 V of Vsg |
-| MPU, MPU2 | 0.42 / 3 (pmos) | detector pull-ups, 2 to 7 uA |
+| MPU, MPU2 | 0.42 / 6 (pmos) | detector pull-ups |
 | MDET0, MDET1 | 3 / 1.5 | VBN detector, trips below the final VBN |
-| MDET2, MDET3 | 0.8 / 2 | VBC detector, trips below the final VBC |
-| MK1 | 4 / 0.15 | VBN kick |
-| MIP, MIN, MK2 | 0.42 / 0.15, 0.42 / 0.15, 4 / 0.15 (pmos) | VBC kick |
+| MDET2, MDET3 | 0.8 / 2 | VBC detector, trips well below the final VBC |
+| MK1 | 1.2 / 0.15 (nfet lvt) | VBN kick |
+| MIP, MIN, MK2 | 0.42 / 0.35 (lvt), 0.42 / 0.15, 20 / 0.5 (lvt) | VBC kick |
 
 ## Results
 
-The bias testbench (`benches/bias.sp`) ramps AVDD, DVDD and IREF from zero in 10 ns, with the array and the board load connected and the gates held at code 255. It then switches the array through RZ cycles of codes 255 and 0 from 150 ns, and enables the sensor bias from 200 ns to 250 ns. Settling is the last time that VBN is more than 1 mV, or VBC more than 2 mV, away from a second bias generator that sits at its operating point. Power includes IREF. You run it with `signoff sim signoff/glorz.toml bias --corner CORNER --out build/sim -j 1`.
+The bias testbench (`benches/bias.sp`) ramps AVDD, DVDD and IREF from zero in 10 ns, with the array and the board load connected and the gates held at code 255. It then switches the array through RZ cycles of codes 255 and 0 from 150 ns, and enables the sensor bias from 200 ns to 250 ns. Settling is the last time that VBN is more than 1 mV, or VBC more than 2 mV, away from a second bias generator that sits at its operating point. Ripple is the peak to peak of VBC from 170 ns to 200 ns. Power includes IREF. You run it with `signoff sim signoff/glorz.toml bias --corner CORNER --out build/sim -j 1`. The figures come from the schematic.
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
-| VBN (V) | 0.826 | 0.860 | 0.788 | |
-| VBC (V) | 1.180 | 1.158 | 1.208 | |
-| Settling after power-up (ns) | 103 | 140 | 137 | 100 |
-| VBC ripple while switching, peak to peak (mV) | 12.5 | 10.3 | 15.6 | 2 |
-| VBN ripple while switching, peak to peak (mV) | 0.48 | 0.58 | 0.56 | |
-| IBSENSE enabled (uA) | 19.3 | 17.1 | 19.7 | 20 |
-| IBSENSE 30 ns after disable (nA) | 3.1 | 2.9 | 3.4 | |
-| Power, sensor bias off (mW) | 0.267 | 0.227 | 0.306 | |
-| Power, sensor bias on (mW) | 0.330 | 0.278 | 0.376 | 0.4 |
-| CPU time of the run (s) | 75 | 64 | 78 | |
+| VBN (V) | 0.826 | 0.861 | 0.787 | |
+| VBC (V) | 1.184 | 1.155 | 1.231 | |
+| Settling after power-up (ns) | 91.4 | 97.0 | 84.1 | 100 |
+| VBC ripple while switching, peak to peak (mV) | 1.24 | 1.05 | 1.53 | 2 |
+| VBN ripple while switching, peak to peak (mV) | 0.08 | 0.10 | 0.09 | |
+| IBSENSE enabled (uA) | 20.8 | 20.3 | 21.2 | 20 to 22 |
+| IBSENSE 30 ns after disable (nA) | 2.9 | 2.8 | 14.6 | |
+| Power, sensor bias off (mW) | 0.292 | 0.263 | 0.323 | |
+| Power, sensor bias on (mW) | 0.358 | 0.321 | 0.396 | 0.4 |
+| Analysis time of the run (s) | 47 | 44 | 43 | |
+
+The unit testbench (`signoff sim signoff/glorz.toml unit --corner CORNER`) reads a smallest source margin above Vdsat of 151 mV at tt and 122 mV at ss_cold with this generator.
+
+The bias bench was also run once at three crossings, with `--corner ss_cold --at temp=125`, `--corner ff_hot --at temp=-40` and `--corner ff_hot --at vdd=1.62` (DVDD stays at 1.98 V there). No mismatch samples were run.
+
+| Point | Settling (ns) | VBC ripple (mV) | IBSENSE (uA) | Power (mW) |
+|---|---|---|---|---|
+| ss, 1.62 V, 125 C | 121.5 | 1.62 | 20.0 | 0.316 |
+| ff, 1.98 V, -40 C | 56.0 | 1.32 | 21.4 | 0.403 |
+| ff, AVDD 1.62 V, DVDD 1.98 V, 125 C | 107.7 | 1.49 | 20.8 | 0.317 |
 
 ## Unmet budgets
 
-The VBC ripple and the settling time are both missed. The ripple comes from the common source of every switch pair, which moves by about 45 mV at every clock edge and dips further while a gate falls. It couples into VBC through the cascodes. About 25 pF on VBC would hold it to 2 mV, but VBC is driven by diodes of about 5 kohm, so the settling tail would then last several hundred ns. The ripple is the same in every cycle and for every code, so it acts as a small gain error rather than a code-dependent one. A low-impedance VBC driver, or a relaxed settling budget with a large cap_mim_m3_1, is needed to meet both.
+Settling meets the 100 ns budget at the three corners but not the 70 ns aim, so the search logic's first offset storage, 80 ns after reset release, still comes before the bias has settled when reset is released at power-up. It also misses 100 ns at ss with 125 C (121.5 ns) and at ff with AVDD at 1.62 V (107.7 ns). The logic must wait at least 25 cycles (125 ns) after reset release to cover these points. The diode's own time constant of 15 ns sets the tail, and the kicks land 20 to 100 mV short, depending on the corner. Three attempts at a faster start are recorded under Design notes.
 
-The settling at ss_cold and ff_hot is limited by the tails of VBN (about 10 pF behind the four-unit diode) and of VBC. Both kicks stop short of the final values by design, so the last part of the approach runs at the diode time constants of 20 to 35 ns.
-
-IBSENSE is 15% low at ss_cold, where the 1.62 V supply leaves little drain voltage on the pmos mirror.
+Power with the sensor bias on is 0.403 mW at ff with -40 C, 3 uW over the budget.
 
 ## Design notes
 
-The first version had no start-up help. VBN took about 80 ns to slew on IREF alone, overshot to 0.95 V because VBC was still near zero and the cascode replicas could not conduct, and settled after 150 ns. The VBN and VBC kicks fixed the slew. Their detectors were first single copies, which tripped far below the final voltages, and then series pairs, which trip closer while still tripping at every corner.
+The first regulator took the gate of the reference diode's cascode copies from VBC and its pull-down from the diode node. At ss_cold the second generator of the bias bench then solved to a false operating point, with the diode node at 8 V, VBC at 0.67 V and the pull-down fully on. The cascode copies now take vbc_ref, which does not depend on VBC.
 
-An nfet follower first kicked VBC as well. It stalled near 0.63 V because its own threshold, raised by body effect, left too little gate drive. It was replaced by a pmos behind a minimum inverter.
+Broken-loop .ac runs on an edited copy of the netlist, which is not a testbench of the project, gave the regulator 17 deg of phase margin at tt without the resistor between the load nodes. With 140 kohm they gave crossovers of 19, 26 and 13 MHz and margins of 52, 46 and 63 deg at tt, ss_cold and ff_hot.
 
-With the sensor switch at minimum length, IBSENSE still carried 67 nA 30 ns after SENSE_EN fell. The cause was the pmos diode of the sensor mirror, which discharges only through its own subthreshold current once its branch opens. MPOFF now pulls that diode up while SENSE_EN is low, and the residual is 3 nA.
+A dead-zone pull-down on VBC (a copy of the amplifier's load current against a fixed sink) was tried for faster recovery from overshoot. At ff_hot channel-length modulation made the copy larger than the sink, and the pull-down fought the pass device with 37 uA in steady state. It was replaced by a pull-down of three units.
+
+The VBC kick was first an lvt pmos of L = 0.35 um, which leaked 5.6 uA at ff_hot with its gate at AVDD. L = 0.5 um brings that under 1 uA.
+
+The VBC reference diode at half a unit was first 0.8 / 4, which sits on a bin edge of the nfet model and raised VBC by 20 to 36 mV against 0.8 / 2 at a full unit. 0.8 / 3.8 stays within 15 mV at the three corners. An nfet of 0.42 / 20, tried in a detector, gave NaN at ss_cold for the same reason.
+
+The 1 kohm resistor between the diode and the array line doubled the time constant of the VBN tail at ss_cold. It is now 50 ohm.
+
+Three attempts at settling within 70 ns were made on copies of the bias bench run by hand on netlist variants, which are not kept.
+
+1. The diode node was isolated from VBN by a switch during start-up, and a current-mode servo pushed VBN until a quarter unit at VBN carried 95% of one at the diode node. The servo's error node ran at a few uA against tens of fF, so it stopped several ns late, and VBN overshot by 100 to 400 mV at every corner.
+2. With the same switch, a start-up diode of 32 units fed with eight times IREF held VBN at the diode node's voltage with a 2 ns time constant, and handed over to the switch once a detector saw VBN ready. VBN settled in 33 to 42 ns at tt, but the design failed elsewhere. The switches at 0.86 V had too little gate drive at ss_cold with a 1.62 V supply, the start-up diode's voltage differed from the diode node by 10 to 30 mV through channel-length modulation, turning the large start-up diode off moved VBN by 8 to 16 mV, and the ready latch could power up set.
+3. The design above, with kicks and the VBC regulator, settles in 91.4, 97.0 and 84.1 ns at tt, ss_cold and ff_hot.
+
+An nfet follower first kicked VBN and stalled near 0.75 V at ss_cold, so it is now an lvt device. Its width trades the tail at ss_cold against an overshoot at ff_hot, which VBC then follows through vbc_ref. VBC can only fall at 1.6 mV/ns, so W = 1.2 um keeps ff_hot at 84 ns where 1.8 um gave 111 ns.
+
+With the sensor switch at minimum length, IBSENSE still carried 67 nA 30 ns after SENSE_EN fell. The cause was the pmos diode of the sensor mirror, which discharges only through its own subthreshold current once its branch opens. MPOFF now pulls that diode up while SENSE_EN is low.
