@@ -1,7 +1,7 @@
 // Trim code search
 
 module trim_search #(
-    parameter int unsigned AutozeroCycles = 24,
+    parameter int unsigned AutozeroCycles = 36,
     parameter int unsigned SettleCycles   = 6,
     parameter int unsigned Strobes        = 1
 ) (

@@ -49,12 +49,12 @@ When SENSE_EN is low, the clock is stopped, IBSENSE is pulled to AVSS and the pf
 
 | Step | Cycles | Reason |
 |---|---|---|
-| AUTOZERO high from SENSE_EN rising, which is the first edge after reset release | 24 | the storage time constant is near 20 ns, and 24 cycles give six of them from the bias turn-on |
+| AUTOZERO high from SENSE_EN rising, which is the first edge after reset release | 36 | the storage time constant is near 20 ns, and storage must go on for about four of them after the bias has settled (97 ns after power-up at ss_cold) |
 | Settling after each trial code, S | 6 | the chain builds up from zero after the clear with a time constant of 13 to 18 ns, and the hold leaves about 0.35 of its error per cycle at ss_cold |
 | Strobes per trial, N | 1 | strobes one cycle apart see noise correlated by about 0.8, so a majority of three would lower the noise by 6%, and the clear follows every firing |
 | Read | 1 | DECISION is read one rising edge after the firing |
 
-A trial therefore takes S + N + 1 = 8 cycles. The trial code changes just after edge e0, STROBE_EN is high from just after e0 + 6 to just after e0 + 7, the StrongARM fires at e0 + 7, and the logic reads DECISION and applies the next code at e0 + 8. With six trials after 24 cycles of storage, CAL_DONE rises about 73 cycles after reset release.
+A trial therefore takes S + N + 1 = 8 cycles. The trial code changes just after edge e0, STROBE_EN is high from just after e0 + 6 to just after e0 + 7, the StrongARM fires at e0 + 7, and the logic reads DECISION and applies the next code at e0 + 8. With six trials after 36 cycles of storage, CAL_DONE rises 85 cycles after reset release.
 
 ## Results
 
@@ -144,3 +144,6 @@ The testbench starts offset storage from a settled operating point, which stands
 **Disabled power was read during the turn-off.** The 6.8 uW first recorded at tt came from the cycles just after SENSE_EN fell, while the internal nodes were still moving. Read in the third cycle after a static start, the steady power is 0.2 to 0.3 uW at tt.
 
 **Operating points left latches balanced.** With CLK held still, some retiming latches are opaque, and at ss_cold the noise testbench's operating point settled them in storage, which reset the chain and hid its noise. Both testbenches now set those latches with `.nodeset`.
+
+**Storage ended before the bias had settled.** With 24 cycles of storage from reset release, the calibration bench at ss_cold lost the sign of a -0.19 LSB offset in one of five mismatch samples and ended one step off in another. The bias generator settles 97 ns after power-up at ss_cold, so storage ended only one storage time constant later, and the stored offsets kept part of the bias's own approach. With 36 cycles (180 ns) the same three samples end at 0.043, 0.089 and 0.073 LSB, and the sensor bench, which starts from a settled operating point, could not show the fault.
+
