@@ -91,7 +91,7 @@ The bias bench was also run once at three crossings, with `--corner ss_cold --at
 
 ## Unmet budgets
 
-Settling meets the 100 ns budget at the three corners but not the 70 ns aim, so the search logic's first offset storage, 80 ns after reset release, still comes before the bias has settled when reset is released at power-up. It also misses 100 ns at ss with 125 C (121.5 ns) and at ff with AVDD at 1.62 V (107.7 ns). The logic must wait at least 25 cycles (125 ns) after reset release to cover these points. The diode's own time constant of 15 ns sets the tail, and the kicks land 20 to 100 mV short, depending on the corner. Three attempts at a faster start are recorded under Design notes.
+Settling meets the 100 ns budget at the three corners but not the 70 ns aim. It also misses 100 ns at ss with 125 C (121.5 ns) and at ff with AVDD at 1.62 V (107.7 ns). The search logic therefore keeps the sensor in offset storage for 36 cycles (180 ns) from reset release, so that storage ends well after the bias has settled even where reset is released at power-up, at every corner and at these two points. The diode's own time constant of 15 ns sets the tail, and the kicks land 20 to 100 mV short, depending on the corner. Three attempts at a faster start are recorded under Design notes.
 
 Power with the sensor bias on is 0.403 mW at ff with -40 C, 3 uW over the budget.
 
