@@ -15,6 +15,22 @@ set benches {
     sensor_noise {decision_noise_uv}
     settling {settle_ns}
 }
+
+# The unit bench probes the drains inside the array, which only the schematic names
+set options {unit --schematic}
+
+# Run only the benches named on the command line, if any
+if {[llength $argv] > 0} {
+    set chosen {}
+    foreach {bench names} $benches {
+        if {$bench in $argv} {
+            lappend chosen $bench $names
+        }
+    }
+    set benches $chosen
+    set out [file join $out [join $argv -]]
+}
+
 # Run every bench once at every crossing, one corner at a time because the block benches
 # that draw on one supply only refuse a list of corners that differ in the other
 file mkdir $out
@@ -23,7 +39,8 @@ foreach {bench names} $benches {
     foreach corner $corners {
         set folder [file join $out $bench-$corner]
         puts "crossings: $bench at $corner"
-        if {[catch {exec signoff sim $config $bench --corner $corner --samples 0 --out $folder -j 1 >@ stdout 2>@ stderr} message]} {
+        set extra [expr {[dict exists $options $bench] ? [dict get $options $bench] : ""}]
+        if {[catch {exec signoff sim $config $bench --corner $corner --samples 0 {*}$extra --out $folder -j 1 >@ stdout 2>@ stderr} message]} {
             puts "crossings: $bench at $corner did not finish: $message"
         }
         set log [file join $folder spec $bench $corner run.log]
