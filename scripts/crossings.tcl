@@ -41,7 +41,7 @@ foreach {bench names} $benches {
         puts "crossings: $bench at $corner"
         set extra [expr {[dict exists $options $bench] ? [dict get $options $bench] : ""}]
         if {[catch {exec signoff sim $config $bench --corner $corner --samples 0 {*}$extra --out $folder -j 1 >@ stdout 2>@ stderr} message]} {
-            puts "crossings: $bench at $corner did not finish: $message"
+            puts "crossings: $bench at $corner missed a row or failed: $message"
         }
         set log [file join $folder spec $bench $corner run.log]
         if {![file exists $log]} {
