@@ -11,7 +11,7 @@ set benches {
     unit {lsb_ua source_margin_mv rout_unit_mohm}
     bias {settle_ns vbc_ripple_mv ibsense_on_ua power_mw}
     trim {step_plus_lsb step_minus_lsb half_plus0_lsb}
-    sensor {decision_pos decision_neg input_pos_lsb input_neg_lsb power_enabled_mw power_disabled_mw}
+    sensor {decision_pos decision_neg input_pos_lsb input_neg_lsb power_enabled_mw power_disabled_uw}
     sensor_noise {decision_noise_uv}
     settling {settle_ns}
 }
