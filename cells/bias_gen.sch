@@ -302,10 +302,10 @@ C {devices/lab_pin.sym} 1780 200 0 0 {name=l60 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l61 sig_type=std_logic lab=AVSS}
 C {devices/lab_pin.sym} 1820 200 0 1 {name=l62 sig_type=std_logic lab=AVSS}
 T {three units, 1.6 mV/ns down} 1870 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MCAP[35:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MCAP[5:0]
 L=5
-W=20
-nf=2
+W=120
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -320,7 +320,7 @@ C {devices/lab_pin.sym} 1820 370 0 1 {name=l63 sig_type=std_logic lab=AVSS}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l64 sig_type=std_logic lab=VBC}
 C {devices/lab_pin.sym} 1820 430 0 1 {name=l65 sig_type=std_logic lab=AVSS}
 C {devices/lab_pin.sym} 1820 400 0 1 {name=l66 sig_type=std_logic lab=AVSS}
-T {30 pF holds the ripple under 2 mV} 1870 390 0 0 0.2 0.2 {}
+T {30 pF, 10 um fingers; the regulator settles slowly with more} 1870 390 0 0 0.2 0.2 {}
 T {sensor bias} 2400 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MPE
 L=2
