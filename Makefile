@@ -10,7 +10,7 @@ CORNER ?= tt
 JOBS ?= 2
 
 .PHONY: all build netlists logic stimulus check-scripts logic-bench test signoff clean \
-	crossings mismatch-30 calibration-zero recalibration calibration-noise
+	crossings mismatch-30 calibration-zero recalibration calibration-noise power-up
 
 # main job: the pattern bench at one corner
 all: build
@@ -81,6 +81,9 @@ recalibration: build
 
 calibration-noise: build
 	@tclsh scripts/calibration_noise.tcl $(JOBS)
+
+power-up: build
+	signoff sim signoff/extra/powerup.toml calibration_powerup --corner ss_cold,ss_hot_low --samples 5 --out build/power-up -j $(JOBS)
 
 calibration-zero: build
 	signoff sim signoff/extra/calibration_zero.toml calibration_zero --corner tt --samples 2 --out build/calibration-zero -j $(JOBS)

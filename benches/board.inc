@@ -2,12 +2,12 @@
 
 .include ../top/glorz.spice
 
-* supplies
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {vddd}
-
-* reference current, taken from the analog supply
-iref avdd iref 62.75u
+* supplies and the reference current, taken from the analog supply, at their levels from
+* the start unless a deck sets power_start = 0 to ramp them up from zero
+.param power_start=1 power_ramp=10n
+vavdd avdd 0 pwl(0 {vdd*power_start} {power_ramp} {vdd})
+vdvdd dvdd 0 pwl(0 {vddd*power_start} {power_ramp} {vddd})
+iref avdd iref pwl(0 {62.75u*power_start} {power_ramp} 62.75u)
 
 * board load: 50 ohm to AVDD on each pin, 1 pF of pad and trace, and the transformer's 100 ohm
 rload_p avdd outp 50

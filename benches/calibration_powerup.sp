@@ -1,0 +1,12 @@
+glorz calibration at code 255 from power-up
+
+* every data bit high, rising with DVDD
+vdata data_level 0 pwl(0 0 10n {vddd})
+
+.include calibration.inc
+
+* Ramp the supplies and IREF from zero in 10 ns, and release reset 150 ns later, the least
+* delay that a chip must give glorz after power-up
+.param power_start=0
+.param reset_time=160n
+.end
