@@ -49,7 +49,7 @@ Findings of the first review
      - Minimum-length switches exceed the untrimmed offset budget.
      - moderate
      - Switch pairs are 0.3 um long.
-     - ``make mismatch-30``: the untrimmed offset (DC, every gate high) has a standard deviation of 0.51, 0.58 and 0.44 LSB at tt, ss_cold and ff_hot over 30 samples, so 3 sigma is 1.53, 1.74 and 1.32 LSB against the 1.4 LSB budget; the largest of the 90 samples is 1.23 LSB, inside the 1.875 LSB trim range. The budget miss is in ``signoff/pending``.
+     - ``make mismatch-30``: the untrimmed offset (DC, every gate high) has a standard deviation of 0.51, 0.58 and 0.44 LSB at tt, ss_cold and ff_hot over 30 samples, so 3 sigma is 1.53, 1.74 and 1.32 LSB against the 1.4 LSB budget; the largest of the 90 samples is 1.55 LSB (ss_cold, sample 10), inside the 1.875 LSB trim range. The budget miss is in ``signoff/pending``.
    * - 8
      - CI runs past its 30-minute aim.
      - moderate
@@ -163,3 +163,423 @@ Findings of the review of the changes
      - minor
      - not mended: the settling row keeps 0.5 ns of margin at ss_cold. Contacting the gates at both ends is the layout's next change.
      - the array's ``pins`` bench
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest testbench once, without mismatch, at seven crossings of the specification's ranges (``signoff/extra/crossings.toml``). Every bench uses the extracted array except the unit bench, whose probes on the drains inside the array exist only in the schematic. Supplies are AVDD and DVDD, passives are the kit's resistor and capacitor corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 9 9 9 9 9 9 9
+
+   * - Figure
+     - Budget
+     - ss, 125 C, 1.62 V
+     - ff, -40 C, 1.98 V
+     - ff, 125 C, 1.62 V
+     - AVDD 1.62, DVDD 1.98
+     - AVDD 1.98, DVDD 1.62
+     - ss, low passives
+     - ff, high passives
+   * - clock delay (ns)
+     - 0.15 at tt
+     - 0.183
+     - 0.112
+     - 0.150
+     - 0.128
+     - 0.167
+     - 0.193
+     - 0.122
+   * - clock duty error (%)
+     - 2.5
+     - 0.01
+     - 0.07
+     - 0.05
+     - 0.03
+     - 0.05
+     - 0.13
+     - 0.04
+   * - clock power (mW)
+     - 1.2
+     - 0.49
+     - 0.73
+     - 0.52
+     - 0.74
+     - 0.48
+     - 0.46
+     - 0.79
+   * - latch clock to output (ns)
+     - 0.45 at ss_cold
+     - 0.144
+     - 0.066
+     - 0.113
+     - 0.080
+     - 0.116
+     - 0.125
+     - 0.084
+   * - latch power (mW)
+     - 0.06
+     - 0.031
+     - 0.045
+     - 0.033
+     - 0.045
+     - 0.030
+     - 0.030
+     - 0.051
+   * - unit current (uA), schematic
+     - 15.69
+     - 15.65
+     - 15.68
+     - 15.65
+     - 15.67
+     - 15.67
+     - 15.65
+     - 15.68
+   * - source margin (mV), schematic
+     - 100
+     - 148
+     - 135
+     - 141
+     - 137
+     - 159
+     - 121
+     - 190
+   * - unit output resistance (Mohm), schematic
+     - 10
+     - 166
+     - 145
+     - 228
+     - 191
+     - 148
+     - 142
+     - 230
+   * - bias settling (ns)
+     - 100
+     - **126.7**
+     - 46.9
+     - **113.0**
+     - **106.0**
+     - 62.4
+     - **102.4**
+     - 77.5
+   * - VBC ripple (mV)
+     - 2
+     - **2.15**
+     - **2.13**
+     - **2.26**
+     - **2.16**
+     - **2.06**
+     - 1.69
+     - **2.38**
+   * - IBSENSE (uA)
+     - 20 to 22
+     - 20.01
+     - 21.37
+     - 20.57
+     - 20.55
+     - 20.77
+     - 20.31
+     - 21.22
+   * - bias power (mW)
+     - 0.4
+     - 0.316
+     - **0.403**
+     - 0.317
+     - 0.319
+     - 0.397
+     - 0.321
+     - 0.395
+   * - trim step (LSB)
+     - 0.125
+     - 0.121
+     - 0.132
+     - 0.119
+     - 0.125
+     - 0.126
+     - 0.134
+     - 0.119
+   * - half-step cell (LSB)
+     - 0.0625
+     - 0.056
+     - 0.064
+     - 0.055
+     - 0.060
+     - 0.060
+     - 0.065
+     - 0.055
+   * - sensor decisions at +0.1 and -0.1 LSB
+     - 1 and 0
+     - 1, 0
+     - 1, 0
+     - 1, 0
+     - 1, 0
+     - 1, 0
+     - 1, 0
+     - 1, 0
+   * - sensor power enabled (mW)
+     - 1 at tt
+     - 0.77
+     - 1.05
+     - 0.81
+     - 0.78
+     - 1.04
+     - 0.74
+     - 1.14
+   * - sensor power disabled (uW)
+     - 1 at tt
+     - 0.34
+     - -0.14
+     - 3.39
+     - 0.65
+     - 0.81
+     - 0.12
+     - 7.39
+   * - sensor noise (uV rms, estimate)
+     - 60
+     - 58.9
+     - 50.6
+     - **69.2**
+     - 53.2
+     - 53.9
+     - 46.8
+     - **60.9**
+   * - settling, full-scale step (ns)
+     - 1.5
+     - 0.98
+     - 0.55
+     - 0.72
+     - 0.67
+     - 0.81
+     - 0.92
+     - 0.58
+
+Every block works at every crossing. The misses, in bold, are the bias generator's settling and VBC ripple, its power at ff with -40 C and 1.98 V, and the sensor noise at the fast hot crossings. These have the same causes as the corner misses in ``signoff/pending`` and stand there as rows of their own (bias_gen-crossings, offset_sensor-crossings). The power budgets of the glorz architecture (Budgets) are set at tt, so the sensor's enabled power at a 1.98 V supply and its leakage at 125 C are shown for the datasheet, not judged. The sensor's disabled power of -0.14 uW at ff with -40 C is printed as the bench measured it, as a mean over 5 ns of the supply power, and its sign was not looked into.
+
+Calibration with the sensor's noise
+-----------------------------------
+
+ngspice's devices are silent in a transient, so ``make calibration-noise`` first runs the ``sensor_noise`` bench at the corner and reads the noise per cycle at the pins that the chain filters down to the decision noise. It then runs the calibration bench with that noise added as a differential current at the pins, a new Gaussian value each clock cycle (trrandom), five mismatch samples a corner with the noise seeds 1 to 5. The pin noise was 90.2 uV rms at ss_cold, for a decision noise of 39.7 uV, and 149.7 uV rms at ff_hot, for 69.2 uV, which misses its 60 uV row and was injected as it is. The run was made on the design of this review, before the drawn array's bias straps or the sensor were changed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 18 14 22
+
+   * - Corner
+     - Sample
+     - Untrimmed (LSB)
+     - Trim code
+     - After calibration (LSB)
+   * - ss_cold
+     - 1
+     - -0.742
+     - +6
+     - +0.164
+   * - ss_cold
+     - 2
+     - +1.154
+     - -10
+     - +0.006
+   * - ss_cold
+     - 3
+     - -0.362
+     - +3
+     - +0.040
+   * - ss_cold
+     - 4
+     - -0.239
+     - 0
+     - -0.314
+   * - ss_cold
+     - 5
+     - -0.110
+     - +1
+     - +0.033
+   * - ff_hot
+     - 1
+     - -0.541
+     - +5
+     - +0.228
+   * - ff_hot
+     - 2
+     - +0.822
+     - -8
+     - +0.178
+   * - ff_hot
+     - 3
+     - -0.280
+     - +3
+     - +0.082
+   * - ff_hot
+     - 4
+     - -0.197
+     - +1
+     - -0.202
+   * - ff_hot
+     - 5
+     - -0.009
+     - +1
+     - +0.126
+
+Every sample stays within the specification's 0.5 LSB, and three of the ten exceed the 0.2 LSB that every noise-free run meets, the worst by 0.31 LSB. Sample 4 at ss_cold ended at trim 0 for an untrimmed -0.239 LSB, so its sign decision went the wrong way. The offsets after calibration are averages over zero halves that carry the injected noise as well.
+
+Recalibration
+-------------
+
+``make recalibration`` calibrates five mismatch samples at tt and -40 C, then holds each sample's trim code and measures the zero-half offset with it at 27 C and 125 C, beside a fresh calibration at each temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 16 12 16 12 18
+
+   * - Sample
+     - Temperature (C)
+     - Untrimmed (LSB)
+     - Own code
+     - Own result (LSB)
+     - Cold code
+     - Cold code held (LSB)
+   * - 1
+     - -40
+     - -0.781
+     - +6
+     - +0.017
+     - +6
+     - +0.017
+   * - 2
+     - -40
+     - +1.233
+     - -9
+     - +0.045
+     - -9
+     - +0.045
+   * - 3
+     - -40
+     - -0.362
+     - +3
+     - +0.035
+     - +3
+     - +0.035
+   * - 4
+     - -40
+     - -0.227
+     - +2
+     - +0.038
+     - +2
+     - +0.038
+   * - 5
+     - -40
+     - -0.198
+     - +2
+     - +0.070
+     - +2
+     - +0.070
+   * - 1
+     - 27
+     - -0.677
+     - +5
+     - -0.050
+     - +6
+     - +0.075
+   * - 2
+     - 27
+     - +1.070
+     - -9
+     - -0.052
+     - -9
+     - -0.052
+   * - 3
+     - 27
+     - -0.313
+     - +3
+     - +0.061
+     - +3
+     - +0.061
+   * - 4
+     - 27
+     - -0.196
+     - +2
+     - +0.054
+     - +2
+     - +0.054
+   * - 5
+     - 27
+     - -0.171
+     - +2
+     - +0.081
+     - +2
+     - +0.081
+   * - 1
+     - 125
+     - -0.571
+     - +5
+     - +0.028
+     - +6
+     - +0.148
+   * - 2
+     - 125
+     - +0.901
+     - -8
+     - -0.051
+     - -9
+     - -0.170
+   * - 3
+     - 125
+     - -0.264
+     - +2
+     - -0.024
+     - +3
+     - +0.095
+   * - 4
+     - 125
+     - -0.167
+     - +1
+     - -0.046
+     - +2
+     - +0.075
+   * - 5
+     - 125
+     - -0.145
+     - +2
+     - +0.095
+     - +2
+     - +0.095
+
+The untrimmed offset shrinks by about a quarter from -40 C to 125 C, so a held code over-corrects as the chip warms. With the code found at -40 C, the offset stays within 0.170 LSB up to 125 C, inside the 0.2 LSB that calibration itself aims at. A code held over the whole 165 C range of the specification therefore stays within 0.5 LSB, and RST_N need not restart calibration after a temperature step. The run covers tt only, so a step at the slow or fast corner is not measured.
+
+Thirty mismatch samples
+-----------------------
+
+``make mismatch-30`` runs the linearity bench and the trim bench over 30 mismatch samples at each corner, with the extracted array. The trim bench's untrimmed offset is the zero-half v_od at DC with every switch gate high and the trim code at zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 16
+
+   * - Figure, 30 samples
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - INL, worst sample (LSB)
+     - 0.328
+     - 0.380
+     - 0.279
+     - 1
+   * - DNL, worst sample (LSB)
+     - 0.231
+     - 0.268
+     - 0.196
+     - 0.75
+   * - untrimmed offset, largest (LSB)
+     - 1.370
+     - 1.552
+     - 1.176
+     - 1.875 (trim range)
+   * - untrimmed offset, standard deviation (LSB)
+     - 0.514
+     - 0.583
+     - 0.442
+     - 0.467 (1.4 LSB at 3 sigma)
+
+INL and DNL keep more than half their limits over the 90 samples. The untrimmed offset's spread misses the 1.4 LSB (3 sigma) budget of the glorz architecture (Blocks) at tt and ss_cold, so 3 sigma at ss_cold reaches 1.75 LSB, close to the trim range. That miss is in ``signoff/pending`` (current_array-untrimmed-offset).
