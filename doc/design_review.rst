@@ -547,6 +547,73 @@ Recalibration
 
 The untrimmed offset shrinks by about a quarter from -40 C to 125 C, so a held code over-corrects as the chip warms. With the code found at -40 C, the offset stays within 0.170 LSB up to 125 C, inside the 0.2 LSB that calibration itself aims at. A code held over the whole 165 C range of the specification therefore stays within 0.5 LSB, and RST_N need not restart calibration after a temperature step. The run covers tt only, so a step at the slow or fast corner is not measured.
 
+From power-up
+-------------
+
+``make power-up`` ramps the supplies and IREF from zero in 10 ns and releases reset 152.5 ns later, between two clock edges and past the 150 ns that a chip must wait after power-up. It runs the calibration bench at code 255 with the extracted array at ss_cold and at ss with 125 C and 1.62 V (ss_hot_low), the two corners where the bias settles last, five mismatch samples each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 18 18 18
+
+   * - Corner
+     - Sample
+     - Trim code
+     - After calibration (LSB)
+     - Cycles to CAL_DONE
+   * - ss_cold
+     - 1
+     - +7
+     - 0.160
+     - 85
+   * - ss_cold
+     - 2
+     - -8
+     - 0.145
+     - 85
+   * - ss_cold
+     - 3
+     - +3
+     - 0.040
+     - 85
+   * - ss_cold
+     - 4
+     - +3
+     - 0.179
+     - 85
+   * - ss_cold
+     - 5
+     - +1
+     - 0.061
+     - 85
+   * - ss_hot_low
+     - 1
+     - +6
+     - 0.160
+     - 85
+   * - ss_hot_low
+     - 2
+     - -7
+     - 0.045
+     - 85
+   * - ss_hot_low
+     - 3
+     - +2
+     - 0.019
+     - 85
+   * - ss_hot_low
+     - 4
+     - +2
+     - 0.080
+     - 85
+   * - ss_hot_low
+     - 5
+     - +1
+     - 0.021
+     - 85
+
+Every sample trims to 0.179 LSB or less, inside the 0.2 LSB of the row zero_offset_from_power_up, so a chip that waits 150 ns after power-up before it releases reset gets the same accuracy as the benches that start with the supplies settled. The untrimmed offsets of these samples lie between -0.77 and +1.21 LSB at ss_cold and between -0.56 and +0.88 LSB at ss_hot_low.
+
 Thirty mismatch samples
 -----------------------
 
