@@ -78,19 +78,21 @@ The bias testbench (`benches/bias.sp`) ramps AVDD, DVDD and IREF from zero in 10
 | Power, sensor bias off (mW) | 0.292 | 0.263 | 0.323 | |
 | Power, sensor bias on (mW) | 0.358 | 0.321 | 0.396 | 0.4 |
 
-The unit testbench (`signoff sim signoff/glorz.toml unit --corner CORNER`) reads a smallest source margin above Vdsat of 151 mV at tt and 122 mV at ss_cold with this generator.
+The unit testbench (`signoff sim signoff/glorz.toml unit --corner CORNER --schematic`) reads a smallest source margin above Vdsat of 151 mV at tt and 122 mV at ss_cold with this generator.
 
 The bias bench also runs at the seven crossings of `make crossings`, whose table is in the design review.
 
 ## Unmet budgets
 
-With the drawn array, the VBC ripple is over its 2 mV budget at tt and ff_hot (2.07 and 2.36 mV), and the settling at ss_cold is 101.1 ns against 100 ns. On the schematic array both are met (1.05 to 1.53 mV, 84 to 97 ns). Settling also misses 100 ns at four of the seven crossings (the design review has the table). The search logic keeps the sensor in offset storage for 36 cycles (180 ns) from reset release, so that storage still ends about 80 ns after the bias has settled even where reset is released at power-up. The diode's own time constant of 15 ns sets the VBN tail, and the VBC tail is the regulator's recovery from the overshoot that VBC takes from vbc_ref. Three attempts at a faster start are recorded under Design notes, and one at the ripple with the drawn array.
+With the drawn array, the VBC ripple is over its 2 mV budget at tt and ff_hot (2.07 and 2.36 mV), and the settling at ss_cold is 101.1 ns against 100 ns. On the schematic array both are met (1.05 to 1.53 mV, 84 to 97 ns). Settling also misses 100 ns at four of the seven crossings (the design review has the table). The search logic keeps the sensor in offset storage for 36 cycles (180 ns) from reset release, so that storage still ends about 80 ns after the bias has settled even where reset is released at power-up. The diode's own time constant of 15 ns sets the VBN tail, and the VBC tail is the regulator's recovery from the overshoot that VBC takes from vbc_ref. Three attempts at a faster start are recorded under Design notes.
+
+Three attempts at the ripple with the drawn array are recorded under Design notes, and none is kept. The ripple is almost all a spike about 150 ps wide at every edge into the data half, which only the capacitance on VBC can hold, so every attempt that met 2 mV at ff_hot added capacitance and lost settling time at ss_cold. The best, 36 pF with a larger gain resistor, read 1.78, 1.46 and 2.00 mV at tt, ss_cold and ff_hot, but settled in 103.1 ns at ss_cold.
 
 ## Design notes
 
 The first regulator took the gate of the reference diode's cascode copies from VBC and its pull-down from the diode node. At ss_cold the second generator of the bias bench then solved to a false operating point, with the diode node at 8 V, VBC at 0.67 V and the pull-down fully on. The cascode copies now take vbc_ref, which does not depend on VBC.
 
-Broken-loop .ac runs on an edited copy of the netlist, which is not a testbench of the project, gave the regulator 17 deg of phase margin at tt without the resistor between the load nodes. With 140 kohm and 30 pF on VBC they gave crossovers of 19, 26 and 13 MHz and margins of 52, 46 and 63 deg at tt, ss_cold and ff_hot. The 40 pF now on VBC lowers the crossover further, and these runs were not repeated.
+Broken-loop .ac runs on an edited copy of the netlist, which is not a testbench of the project, gave the regulator 17 deg of phase margin at tt without the resistor between the load nodes. With 140 kohm and 30 pF on VBC they gave crossovers of 19, 26 and 13 MHz and margins of 52, 46 and 63 deg at tt, ss_cold and ff_hot. They were not repeated with the drawn array.
 
 A dead-zone pull-down on VBC (a copy of the amplifier's load current against a fixed sink) was tried for faster recovery from overshoot. At ff_hot channel-length modulation made the copy larger than the sink, and the pull-down fought the pass device with 37 uA in steady state. It was replaced by a pull-down of three units.
 
@@ -110,4 +112,14 @@ An nfet follower first kicked VBN and stalled near 0.75 V at ss_cold, so it is n
 
 With the sensor switch at minimum length, IBSENSE still carried 67 nA 30 ns after SENSE_EN fell. The cause was the pmos diode of the sensor mirror, which discharges only through its own subthreshold current once its branch opens. MPOFF now pulls that diode up while SENSE_EN is low.
 
-With the drawn array in place of the schematic, the switch pairs' common sources couple into VBC and VBN through the extracted wiring as well as through the cascodes. The VBC ripple rose from 1.05 to 1.53 mV to 1.69 to 2.36 mV over the three corners, the VBN ripple from under 0.1 mV to 1.3 to 1.9 mV, and the settling at ss_cold from 97.0 to 101.1 ns (`signoff sim signoff/glorz.toml bias --corner tt,ss_cold,ff_hot`, against the same with `--schematic`). 40 pF on VBC brought the ripple down to 1.34 to 1.76 mV, but the settling grew to 105 and 108 ns at ss_cold and ff_hot, and at ff_hot the loop bench's VBC had not recovered from the 20 uA step within 100 ns, so its overshoot figure read 325%. VBC is back at 30 pF, and both misses stay open. The capacitors are now six devices of 12 fingers in place of 36 devices of two, the same gate area, which the simulator evaluates as six.
+With the drawn array in place of the schematic, the switch pairs' common sources couple into VBC and VBN through the extracted wiring as well as through the cascodes. The VBC ripple rose from 1.05 to 1.53 mV to 1.69 to 2.36 mV over the three corners, the VBN ripple from under 0.1 mV to 1.3 to 1.9 mV, and the settling at ss_cold from 97.0 to 101.1 ns (`signoff sim signoff/glorz.toml bias --corner tt,ss_cold,ff_hot`, against the same with `--schematic`). The capacitors are now six devices of 12 fingers in place of 36 devices of two, the same gate area, which the simulator evaluates as six.
+
+The VBC waveform of that run has three parts. At each edge into the data half, VBC dips by 1.5 mV (ss_cold) to 2.1 mV (ff_hot) for about 150 ps, and then sits about 0.6 mV low until the next zero half. The spike is far faster than any loop, so only the capacitance on VBC acts on it. Over the 30 ns window VBC also drifts down by about 0.25 mV, because vbc_ref follows the diode node, whose average rises by about 0.5 mV when the array starts to switch and then decays with the diode's 15 ns time constant. The regulator copies that drift faithfully, so more loop gain cannot remove it.
+
+Three attempts at the ripple were made on copies of the bias and loop benches run by hand on netlist variants, which are not kept. Each was run at tt, ss_cold and ff_hot. The unit testbench was run with `--schematic`, because it reads internal nodes of the array that the extracted netlist does not have.
+
+1. 40 pF on VBC brought the ripple down to 1.34 to 1.76 mV, but the settling grew to 105 and 108 ns at ss_cold and ff_hot, and at ff_hot the loop bench's VBC had not recovered from the 20 uA step within 100 ns, so its overshoot figure read 325%.
+2. 36 pF on VBC (MCAP at W = 144 um), with RXD lengthened from 150 to 180 um so that the crossover stays near that of 30 pF. The ripple was 1.78, 1.46 and 2.00 mV at tt, ss_cold and ff_hot, the overshoot on the loop bench 12.5, 18.8 and 24.7% (9.7, 15.9 and 14.4% with 30 pF and the drawn array), the power 0.357, 0.321 and 0.395 mW, and the source margin of the unit testbench at ss_cold 122.9 mV. Settling was 97.2, 103.1 and 93.9 ns, so it missed at ss_cold by more than before, and ff_hot met the ripple by 4 uV and the overshoot by 0.3%. Keeping RXD at 150 um gave 103.6 ns at ss_cold, 220 um gave 103.3 ns, and MI1 and MI2 at twice the width gave 107.3 ns. The tail at ss_cold is a sag of VBC below vbc_ref after the loop first reaches it, and a larger capacitor deepens it. The attempt was dropped for the settling.
+3. The 36 pF stayed on the VBC pin, and a 100 ohm res_high_po (W = 2.87 um, L = 0.9 um) was put between it and the regulator's own output, which carries the pass device, the pull-down, MI2, the kick and its detector. The series resistor was meant to add a zero below the pole at the pass device's gate. The regulator did not ring, but it became much slower. After the 20 uA step VBC was still falling 40 ns later and settled 9 mV low, against 4 mV without the resistor, so the loop bench's overshoot figure, taken from 115 ns, read several thousand percent at every corner. Settling after power-up was 128.6, 132.0 and 148.1 ns, and the ripple 1.80, 1.58 and 2.40 mV, so the resistor also kept part of the 36 pF from the spike. The source margin at ss_cold stayed at 122.2 mV. 200 ohm was worse at ss_cold (141.8 ns, 1.83 mV). The attempt was dropped.
+
+VBC stays at 30 pF, and both misses stay open. The power leaves no room for a stronger pull-down or pass device, since ff_hot draws 0.396 mW against 0.4 mW, which is 2 uA at 1.98 V.
