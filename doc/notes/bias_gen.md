@@ -119,7 +119,7 @@ The VBC waveform of that run has three parts. At each edge into the data half, V
 Three attempts at the ripple were made on copies of the bias and loop benches run by hand on netlist variants, which are not kept. Each was run at tt, ss_cold and ff_hot. The unit testbench was run with `--schematic`, because it reads internal nodes of the array that the extracted netlist does not have.
 
 1. 40 pF on VBC brought the ripple down to 1.34 to 1.76 mV, but the settling grew to 105 and 108 ns at ss_cold and ff_hot, and at ff_hot the loop bench's VBC had not recovered from the 20 uA step within 100 ns, so its overshoot figure read 325%.
-2. 36 pF on VBC (MCAP at W = 144 um), with RXD lengthened from 150 to 180 um so that the crossover stays near that of 30 pF. The ripple was 1.78, 1.46 and 2.00 mV at tt, ss_cold and ff_hot, the overshoot on the loop bench 12.5, 18.8 and 24.7% (9.7, 15.9 and 14.4% with 30 pF and the drawn array), the power 0.357, 0.321 and 0.395 mW, and the source margin of the unit testbench at ss_cold 122.9 mV. Settling was 97.2, 103.1 and 93.9 ns, so it missed at ss_cold by more than before, and ff_hot met the ripple by 4 uV and the overshoot by 0.3%. Keeping RXD at 150 um gave 103.6 ns at ss_cold, 220 um gave 103.3 ns, and MI1 and MI2 at twice the width gave 107.3 ns. The tail at ss_cold is a sag of VBC below vbc_ref after the loop first reaches it, and a larger capacitor deepens it. The attempt was dropped for the settling.
+2. 36 pF on VBC (MCAP at W = 144 um), with RXD lengthened from 150 to 180 um so that the crossover stays near that of 30 pF. The ripple was 1.78, 1.46 and 2.00 mV at tt, ss_cold and ff_hot, the overshoot on the loop bench 12.5, 18.8 and 24.7% (9.7, 15.9 and 14.4% with 30 pF and the drawn array), the power 0.357, 0.321 and 0.395 mW, and the source margin of the unit testbench at ss_cold 122.9 mV. Settling was 97.2, 103.1 and 93.9 ns, so it missed at ss_cold by more than before, and ff_hot met the ripple by 4 uV and the overshoot by 0.3%. Keeping RXD at 150 um gave 103.6 ns at ss_cold, 220 um gave 103.3 ns, and MI1 and MI2 at twice the width gave 107.3 ns. A stronger VBN kick (MK1 at W = 1.4 um) brought ss_cold to 101.4 ns but ff_hot to 107.3 ns, through the overshoot that VBC then follows. The tail at ss_cold is a sag of VBC below vbc_ref after the loop first reaches it, and a larger capacitor deepens it. The attempt was dropped for the settling.
 3. The 36 pF stayed on the VBC pin, and a 100 ohm res_high_po (W = 2.87 um, L = 0.9 um) was put between it and the regulator's own output, which carries the pass device, the pull-down, MI2, the kick and its detector. The series resistor was meant to add a zero below the pole at the pass device's gate. The regulator did not ring, but it became much slower. After the 20 uA step VBC was still falling 40 ns later and settled 9 mV low, against 4 mV without the resistor, so the loop bench's overshoot figure, taken from 115 ns, read several thousand percent at every corner. Settling after power-up was 128.6, 132.0 and 148.1 ns, and the ripple 1.80, 1.58 and 2.40 mV, so the resistor also kept part of the 36 pF from the spike. The source margin at ss_cold stayed at 122.2 mV. 200 ohm was worse at ss_cold (141.8 ns, 1.83 mV). The attempt was dropped.
 
 VBC stays at 30 pF, and both misses stay open. The power leaves no room for a stronger pull-down or pass device, since ff_hot draws 0.396 mW against 0.4 mW, which is 2 uA at 1.98 V.
