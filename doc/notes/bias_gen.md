@@ -20,13 +20,12 @@ The last part of the approach is the VBN diode itself, whose time constant is ab
 
 The regulator is the only feedback loop in the block. Its dominant pole is VBC, and the resistor between the load nodes keeps the pole at the pass device's gate above the crossover. You check it with the loop testbench (`benches/bias_loop.sp`), which holds the bias at its operating point with the array at code 255 and the board load, and draws 20 uA from VBC between 100 ns and 200 ns. It prints the VBC dip and the overshoot past the final value on the way back, as a share of the excursion, for both edges. The `bias_loop_ringing` row limits that overshoot to 25%. Start-up at every corner is covered by the `bias_startup` row.
 
-You run it with `signoff sim signoff/glorz.toml bias_loop --corner CORNER --out build/sim -j 1`. The figures below come from the schematic.
+You run it with `signoff sim signoff/glorz.toml bias_loop --corner CORNER --out build/sim -j 1`. The figures below come from the bias generator's schematic with the extracted array.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| VBC dip for the 20 uA step (mV) | 5.6 | 4.3 | 8.1 | |
-| Overshoot on the way back (%) | 12.0 | 18.0 | 12.7 | 25 |
-| Analysis time of the run (s) | 11.5 | 13.0 | 13.0 | |
+| VBC dip for the 20 uA step (mV) | 5.6 | 4.3 | 8.2 | |
+| Overshoot on the way back (%) | 9.7 | 15.9 | 14.4 | 25 |
 
 ## Ports
 
