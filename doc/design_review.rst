@@ -151,7 +151,7 @@ Findings of the review of the changes
    * - 16
      - With the drawn array, the VBC ripple is 2.07 and 2.36 mV at tt and ff_hot and the bias settles in 101.1 ns at ss_cold, over their rows. The switch pairs' common sources couple 84 fF into VBN and 136 fF into VBC through the extracted wiring.
      - moderate
-     - not mended: 40 pF on VBC met the ripple but left the regulator unsettled after a load step at ff_hot (bias generator note). Shielding the bias straps from the common-source trunks in the layout is the next attempt.
+     - not mended after three attempts (bias generator note). Most of the ripple is a spike about 150 ps wide at each edge into the data half, too fast for any loop, so only capacitance on VBC lowers it. 40 pF, and 36 pF with a longer gain resistor, met the ripple but slowed the start-up at ss_cold to 103 to 105 ns, and a series resistor between the regulator and the VBC pin slowed the loop. Shielding the bias straps from the common-source trunks in the layout is not tried.
      - rows bias_ripple and bias_startup, in ``signoff/pending``
    * - 17
      - In the whole DAC the sensor's residual offset, inferred from the codes and the zero-half v_od at each trial, lies between -116 and -72 uV at tt and 125 C (sample 5) and between +69 and +124 uV at ss_cold (sample 4), 2 to 15 times the sensor bench's figures. With 3 sigma of noise at ff_hot the offset budget reaches 0.53 LSB.
