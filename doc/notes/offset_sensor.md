@@ -183,4 +183,4 @@ Most of the residual comes from the hold path, which storage cannot see because 
 
 **Attempt 3, sensor testbench with trials near zero.** The testbench deck of ss_cold sample 4 was rerun by hand with `margin = 0.03`, which put its trials at -0.085 and +0.051 LSB. It read -59.5 uV against -53.3 uV with the usual margin of 0.11, and its positive trial decided 0, as the whole DAC does at +40 uV. At tt and 125 C, sample 5, the same margin gave trials at -0.148 and +0.090 LSB and a residual of -23.3 uV against -22.3 uV. The usual margin is kept, because the decision rows need inputs of at least 0.1 LSB.
 
-No circuit change was tried. The residual is inside 100 uV at both points in the whole DAC, and a change would have to be shown on the calibration rows at three corners over five samples before it could be adopted. The probe decks are the calibration and sensor decks with extra saves and seeds 4 and 5, run by hand outside CI. The ss_cold testbench figure comes from `signoff sim signoff/glorz.toml sensor --corner ss_cold --samples 4 -j 2`, and the one at tt and 125 C from the same deck run by hand with the tt models, 125 C and seed 5, which is what `signoff sim signoff/glorz.toml sensor --corner tt --at temp=125 --samples 5 -j 2` runs as its fifth sample. Note that sample 4 at ss_cold now reads 53.3 uV, above the 48.0 uV in the results table, which was not rerun in full here.
+No circuit change was tried. The residual is inside 100 uV at both points in the whole DAC, and a change would have to be shown on the calibration rows at three corners over five samples before it could be adopted. The probe decks are the calibration and sensor decks with extra saves and seeds 4 and 5, run by hand outside CI. The probe run at ss_cold reached the same result as `signoff sim signoff/glorz.toml calibration --corner ss_cold --samples 4 -j 2`, whose sample 4 ends at code +2 with +0.0463 LSB (36.4 uV in the probe run). The ss_cold testbench figure comes from `signoff sim signoff/glorz.toml sensor --corner ss_cold --samples 4 -j 2`, and the one at tt and 125 C from the same deck run by hand with the tt models, 125 C and seed 5, which is what `signoff sim signoff/glorz.toml sensor --corner tt --at temp=125 --samples 5 -j 2` runs as its fifth sample. Note that sample 4 at ss_cold now reads 53.3 uV, above the 48.0 uV in the results table, which was not rerun in full here.
