@@ -156,8 +156,8 @@ Findings of the review of the changes
    * - 17
      - In the whole DAC the sensor's residual offset, inferred from the codes and the zero-half v_od at each trial, lies between -116 and -72 uV at tt and 125 C (sample 5) and between +69 and +124 uV at ss_cold (sample 4), 2 to 15 times the sensor bench's figures. With 3 sigma of noise at ff_hot the offset budget reaches 0.53 LSB.
      - moderate
-     - not found yet; the calibration rows hold in every noise-free run, and in the noise runs the worst offset is 0.31 LSB
-     - ``signoff/pending`` (offset_sensor-residual-in-dac)
+     - none needed: these figures could not be reproduced. Read at the StrongARM's input between the two trials nearest zero, the sensor in the whole DAC switches at a residual of -58.5 uV at ss_cold (sample 4) and -25.9 uV at tt and 125 C (sample 5), within 6 uV of the sensor bench at the same samples. Most of it comes from the hold path, which offset storage cannot see (offset sensor note, Design notes).
+     - the calibration deck rerun by hand at those two points with the sensor's nodes saved; ``sensor`` bench, row sensor_residual
    * - 18
      - The unary switch gates are 3.9 kohm of poly contacted at one end, which no simulation includes, because the array is extracted for capacitance only. The zero-half pin capacitance grows with the resistance that holds the gate.
      - minor

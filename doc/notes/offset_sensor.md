@@ -147,7 +147,6 @@ The testbench starts offset storage from a settled operating point, which stands
 
 **Storage ended before the bias had settled.** With 24 cycles of storage from reset release, the calibration bench at ss_cold lost the sign of a -0.19 LSB offset in one of five mismatch samples and ended one step off in another. The bias generator settles 97 ns after power-up at ss_cold, so storage ended only one storage time constant later, and the stored offsets kept part of the bias's own approach. With 36 cycles (180 ns) the same three samples end at 0.043, 0.089 and 0.073 LSB, and the sensor bench, which starts from a settled operating point, could not show the fault.
 
-
 **The residual in the whole DAC is the sensor's own.** Finding 17 of the design review puts the residual that the calibration runs imply at -116 to -72 uV (tt at 125 C, sample 5) and +69 to +124 uV (ss_cold, sample 4). To find where this came from, the calibration deck was rerun by hand at those two points with the hold capacitors, stage 1 and the follower outputs saved, and every trial was read at its firing. The table gives the trials. The settled v_od is the mean over the last 1 ns of the zero half that the hold captured, and the StrongARM input is read 10 ps before the firing.
 
 | Point | Trial code | Settled v_od (uV) | Hold at the edge minus settled (uV) | StrongARM input (mV) | DECISION |
@@ -177,10 +176,10 @@ The other suspects were measured in the same runs and ruled out:
 
 Most of the residual comes from the hold path, which storage cannot see because the select switches stay open while storing. The hold sits 32 uV (ss_cold) and 10 uV (tt, 125 C) below the pins at the opening edge, whatever the trial input, and the step across the hold opening is -78 uV in a trial against -100 uV in storage at ss_cold (+84 against +95 uV at tt and 125 C). Referred to the held difference averaged over a cycle, less the same average in storage, the preamplifier and StrongARM switch at +23 uV (ss_cold) and +0.6 uV (tt, 125 C).
 
-**Attempt 1, inference from the decisions.** Taking each trial's settled v_od and DECISION as a bound gives +40 to +91 uV and +22 to +71 uV. The bound can never be narrower than the last trial step (about 50 uV with the half-step cell), so it cannot show a residual below 100 uV with margin. Kept as the check that the sensor switches where the testbench says.
+**Inference from the decisions.** Taking each trial's settled v_od and DECISION as a bound gives +40 to +91 uV and +22 to +71 uV. The bound can never be narrower than the last trial step (about 50 uV with the half-step cell), so it cannot show a residual below 100 uV with margin. Kept as the check that the sensor switches where the testbench says.
 
-**Attempt 2, interpolation of the StrongARM input.** The two trials whose StrongARM inputs lie nearest zero give +58.5 uV (gain 2824 from the pins) and +25.9 uV (gain 1091), with the chain linear there. The two-point formula of the sensor testbench, applied to trials of its own size in the same run (-170.8 and +144.5 uV at ss_cold), gives -44.9 uV, because the chain compresses at StrongARM inputs of several hundred millivolts. The testbench therefore reads up to 14 uV low at ss_cold. Kept as the way to infer the residual from a calibration run.
+**Interpolation of the StrongARM input.** The two trials whose StrongARM inputs lie nearest zero give +58.5 uV (gain 2824 from the pins) and +25.9 uV (gain 1091), with the chain linear there. The two-point formula of the sensor testbench, applied to trials of its own size in the same run (-170.8 and +144.5 uV at ss_cold), gives -44.9 uV, because the chain compresses at StrongARM inputs of several hundred millivolts. The testbench therefore reads up to 14 uV low at ss_cold. Kept as the way to infer the residual from a calibration run.
 
-**Attempt 3, sensor testbench with trials near zero.** The testbench deck of ss_cold sample 4 was rerun by hand with `margin = 0.03`, which put its trials at -0.085 and +0.051 LSB. It read -59.5 uV against -53.3 uV with the usual margin of 0.11, and its positive trial decided 0, as the whole DAC does at +40 uV. At tt and 125 C, sample 5, the same margin gave trials at -0.148 and +0.090 LSB and a residual of -23.3 uV against -22.3 uV. The usual margin is kept, because the decision rows need inputs of at least 0.1 LSB.
+**Sensor testbench with trials near zero.** The testbench deck of ss_cold sample 4 was rerun by hand with `margin = 0.03`, which put its trials at -0.085 and +0.051 LSB. It read -59.5 uV against -53.3 uV with the usual margin of 0.11, and its positive trial decided 0, as the whole DAC does at +40 uV. At tt and 125 C, sample 5, the same margin gave trials at -0.148 and +0.090 LSB and a residual of -23.3 uV against -22.3 uV. The usual margin is kept, because the decision rows need inputs of at least 0.1 LSB.
 
 No circuit change was tried. The residual is inside 100 uV at both points in the whole DAC, and a change would have to be shown on the calibration rows at three corners over five samples before it could be adopted. The probe decks are the calibration and sensor decks with extra saves and seeds 4 and 5, run by hand outside CI. The probe run at ss_cold reached the same result as `signoff sim signoff/glorz.toml calibration --corner ss_cold --samples 4 -j 2`, whose sample 4 ends at code +2 with +0.0463 LSB (36.4 uV in the probe run). The ss_cold testbench figure comes from `signoff sim signoff/glorz.toml sensor --corner ss_cold --samples 4 -j 2`, and the one at tt and 125 C from the same deck run by hand with the tt models, 125 C and seed 5, which is what `signoff sim signoff/glorz.toml sensor --corner tt --at temp=125 --samples 5 -j 2` runs as its fifth sample. Note that sample 4 at ss_cold now reads 53.3 uV, above the 48.0 uV in the results table, which was not rerun in full here.
