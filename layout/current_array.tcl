@@ -28,6 +28,10 @@ set pitch_x 5.0
 set pitch_y 4.0
 set slots 18
 
+# Set the switch gate length; the contact columns sit 0.28 um further apart than it
+set switch_length 0.45
+set switch_pitch [expr {$switch_length + 0.28}]
+
 # Draw a substrate tap strip
 proc tap_strip {x1 x2 y} {
     rect psubdiff $x1 $y $x2 [expr {$y + 0.29}]
@@ -95,14 +99,15 @@ proc slot_cell {name kind} {
 # Draw switch pairs on one diffusion, neighbours sharing a drain. Gates are contacted at
 # the bottom only, because the drain and common columns leave no room for a strap over them.
 proc strip_cell {name width pairs y0} {
+    global switch_length switch_pitch
     load $name
     set y1 [expr {$y0 + $width}]
     set columns [expr {2 * $pairs}]
-    rect ndiff -0.145 $y0 [expr {0.58 * $columns + 0.145}] $y1
+    rect ndiff -0.145 $y0 [expr {$switch_pitch * $columns + 0.145}] $y1
 
     # draw the contact columns, drains at even ones
     for {set column 0} {$column <= $columns} {incr column} {
-        set x [expr {0.58 * $column}]
+        set x [expr {$switch_pitch * $column}]
         rect ndiffc [expr {$x - 0.085}] [expr {$y0 + 0.06}] [expr {$x + 0.085}] [expr {$y1 - 0.06}]
         rect li [expr {$x - 0.085}] [expr {$y0 - 0.02}] [expr {$x + 0.085}] [expr {$y1 + 0.02}]
         rect mcon [expr {$x - 0.085}] [expr {$y0 + 0.06}] [expr {$x + 0.085}] [expr {$y1 - 0.06}]
@@ -124,8 +129,8 @@ proc strip_cell {name width pairs y0} {
 
     # draw the gates and lead them down
     for {set gate 0} {$gate < $columns} {incr gate} {
-        set x [expr {0.58 * $gate + 0.29}]
-        rect poly [expr {$x - 0.15}] [expr {$y0 - 0.58}] [expr {$x + 0.15}] [expr {$y1 + 0.13}]
+        set x [expr {$switch_pitch * ($gate + 0.5)}]
+        rect poly [expr {$x - $switch_length / 2}] [expr {$y0 - 0.58}] [expr {$x + $switch_length / 2}] [expr {$y1 + 0.13}]
         rect pc [expr {$x - 0.085}] [expr {$y0 - 0.50}] [expr {$x + 0.085}] [expr {$y0 - 0.33}]
         rect li [expr {$x - 0.085}] [expr {$y0 - 0.58}] [expr {$x + 0.085}] [expr {$y0 - 0.25}]
         rect mcon [expr {$x - 0.085}] [expr {$y0 - 0.50}] [expr {$x + 0.085}] [expr {$y0 - 0.33}]
@@ -207,28 +212,31 @@ puts "place the switch row"
 set pair_base -27.0
 set array_width [expr {$slots * $pitch_x}]
 set middle [expr {$array_width / 2}]
-set strip_x [expr {$middle - 0.58 * 15}]
+set strip_x [expr {$middle - $switch_pitch * 15}]
 place current_array_switches $strip_x $pair_base
 set drains {}
 for {set cell 0} {$cell < 15} {incr cell} {
-    set left [expr {$strip_x + 1.16 * $cell}]
+    set left [expr {$strip_x + 2 * $switch_pitch * $cell}]
     set first [expr {$cell % 2 == 0 ? "P" : "N"}]
     set second [expr {$cell % 2 == 0 ? "N" : "P"}]
-    dict set trunk_x $cell [expr {$left + 0.58}]
-    dict set gate_x $cell D$first [expr {$left + 0.29}]
-    dict set gate_x $cell D$second [expr {$left + 0.87}]
+    dict set trunk_x $cell [expr {$left + $switch_pitch}]
+    dict set gate_x $cell D$first [expr {$left + 0.5 * $switch_pitch}]
+    dict set gate_x $cell D$second [expr {$left + 1.5 * $switch_pitch}]
     lappend drains $first $left 0 24
 }
-lappend drains N [expr {$strip_x + 17.4}] 0 24
+lappend drains N [expr {$strip_x + 30 * $switch_pitch}] 0 24
+# Move the binary pairs and the rails out as the unary row grows with the pitch
+set spread [expr {15 * ($switch_pitch - 0.58)}]
 foreach cell {18 16 15 17} offset {-14.0 -11.0 11.0 14.0} width {12 3 1.5 6} {
-    set left [expr {$middle + $offset - 0.58}]
+    set offset [expr {$offset + ($offset < 0 ? -$spread : $spread)}]
+    set left [expr {$middle + $offset - $switch_pitch}]
     place current_array_switch$cell $left $pair_base
     set first [expr {$offset < 0 ? "P" : "N"}]
     set second [expr {$offset < 0 ? "N" : "P"}]
-    dict set trunk_x $cell [expr {$left + 0.58}]
-    dict set gate_x $cell D$first [expr {$left + 0.29}]
-    dict set gate_x $cell D$second [expr {$left + 0.87}]
-    lappend drains $first $left 8.5 $width $second [expr {$left + 1.16}] 8.5 $width
+    dict set trunk_x $cell [expr {$left + $switch_pitch}]
+    dict set gate_x $cell D$first [expr {$left + 0.5 * $switch_pitch}]
+    dict set gate_x $cell D$second [expr {$left + 1.5 * $switch_pitch}]
+    lappend drains $first $left 8.5 $width $second [expr {$left + 2 * $switch_pitch}] 8.5 $width
 }
 
 # Connect the drains to the output rails. The binary pairs start at y = 8.5, so each
@@ -354,8 +362,8 @@ foreach x [list $left_vbn [mirror_x [expr {$left_vbn + 0.4}]]] {
 }
 
 # Draw the output rails
-set rail_low [expr {$middle - 15.0}]
-set rail_high [expr {$middle + 15.0}]
+set rail_low [expr {$middle - 15.0 - $spread}]
+set rail_high [expr {$middle + 15.0 + $spread}]
 rect m3 $rail_low [expr {$pair_base + 14.0}] $rail_high [expr {$pair_base + 16.0}]
 rect m3 $rail_low [expr {$pair_base + 8.0}] $rail_high [expr {$pair_base + 10.0}]
 

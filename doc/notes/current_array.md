@@ -25,11 +25,11 @@ The `.subckt` order is `DP0 ... DP18 DN0 ... DN18 VBN VBC OUTP OUTN AVSS`.
 |---|---|---|
 | MS0 to MS18, 255 in all | 3 / 1.5 | 4.5 um2 of gate for about 1.3% sigma(I)/I |
 | MC0 to MC18, 255 in all | 4 / 0.5 | low Vdsat, leaves room for the source margin |
-| MP0 to MP14, MN0 to MN14 | 24 / 0.3 | 0.3 um long for the zero-half offset, about 0.15 V overdrive |
-| MP15 to MP18, MN15 to MN18 | 1.5, 3, 6, 12 / 0.3 | width scaled with the cell current |
+| MP0 to MP14, MN0 to MN14 | 24 / 0.45 | 0.45 um long for the untrimmed zero-half offset budget of 1.4 LSB (3 sigma) |
+| MP15 to MP18, MN15 to MN18 | 1.5, 3, 6, 12 / 0.45 | width scaled with the cell current |
 | MDS[68:0], MDC | 3 / 1.5, 4 / 0.5 | ring and spare-slot dummies |
 
-The gate capacitance of a unary switch is about 37 fF when it conducts and 16 fF when it is off (from the model at tt). That is well under the 100 fF that the latch is sized for. The output pin capacitance is given under Layout results, for the schematic and the extracted layout alike.
+At 0.3 um length the gate capacitance of a unary switch was 37 fF when it conducts and 16 fF when it is off (from the model at tt). The 0.45 um gate has 1.5 times the area, so it conducts with about 55 fF by scaling, which is still under the 100 fF that the latch is sized for. The output pin capacitance is given under Layout results, for the schematic and the extracted layout alike.
 
 ## Results
 
@@ -78,11 +78,11 @@ Each unit's drain rises through a metal2 jumper to its cell's metal3 track over 
 
 ### Switch row
 
-The 15 unary switch pairs share one diffusion below the grid. Contact columns at 0.58 um pitch alternate between drain and common source, each drain is shared by two neighbouring pairs, and the pairs alternate in orientation. The row is therefore mirror-symmetric about the array's centre line: every OUTP drain and DP gate has an OUTN drain and a DN gate at its mirror position. The binary pairs stand at the ends of the row, cells 18 and 16 on the left with OUTP on their left side and cells 15 and 17 on the right, drawn mirrored. Each drain reaches its rail in metal3, OUTP 15 um and OUTN 9 um above the bottom of the unary diffusion, and both rails cross the same columns. The OUTP and OUTN pins are labelled at the centre of their rails, and the DP and DN pins on metal2 at the bottom edge.
+The 15 unary switch pairs share one diffusion below the grid. Contact columns at 0.73 um pitch (the gate length plus 0.28 um) alternate between drain and common source, each drain is shared by two neighbouring pairs, and the pairs alternate in orientation. The row is therefore mirror-symmetric about the array's centre line: every OUTP drain and DP gate has an OUTN drain and a DN gate at its mirror position. The binary pairs stand at the ends of the row, cells 18 and 16 on the left with OUTP on their left side and cells 15 and 17 on the right, drawn mirrored. Each drain reaches its rail in metal3, OUTP 15 um and OUTN 9 um above the bottom of the unary diffusion, and both rails cross the same columns. The OUTP and OUTN pins are labelled at the centre of their rails, and the DP and DN pins on metal2 at the bottom edge.
 
 Two parts are not exact mirror images. Each rail spans the whole row, since an OUTP net that reaches both halves cannot avoid the centre line, and the binary pairs on the left and right differ in width. The extracted wiring capacitance of OUTP and OUTN differs by 1.8% (see below).
 
-Each switch gate is contacted at its bottom end only, because the drain and common columns leave no room for a strap over the gates. A unary gate is 80 squares of poly (48.2 ohm a square), about 3.9 kohm end to end, so its far end lags the contact by roughly RC/2 = 70 ps with 37 fF of gate. The extraction is capacitance only, so no simulation in this project includes that delay.
+Each switch gate is contacted at its bottom end only, because the drain and common columns leave no room for a strap over the gates. A unary gate is 53 squares of poly (48.2 ohm a square), about 2.6 kohm end to end, so its far end lags the contact by roughly RC/2 = 70 ps with about 55 fF of gate. The extraction is capacitance only, so no simulation in this project includes that delay.
 
 ## Layout results
 
@@ -90,7 +90,7 @@ The configuration signoff/current_array.toml checks the drawn array alone. Its s
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Full-scale step settled to 1 LSB, extracted array (ns) | 0.714 | 0.899 | 0.598 |
+| Full-scale step settled to 1 LSB, extracted array (ns) | 0.769 | 0.964 | 0.658 |
 
 | Check or figure | Result |
 |---|---|
@@ -129,9 +129,21 @@ A fixed-seed experiment with the kit's tt_mm section, run outside CI on copies o
 | Unit sigma(I)/I | 1.07% and 1.18% (64 units per seed) |
 | Unit sigma(I)/I, 150 devices at 0.5 V drain | 1.29% tt, 1.51% ss at -40 C, 1.08% ff at 125 C |
 | Zero-half offset of one unary cell, 1 sigma | 0.12 LSB |
-| Untrimmed offset of 19 cells, 3 sigma | 1.43 LSB |
+| Untrimmed offset of 19 cells, 3 sigma, 0.3 um switches | 1.43 LSB |
 
-The untrimmed offset is 0.03 LSB over its 1.4 LSB budget but well inside the +/-1.875 LSB trim range. A longer or wider switch would close it, at the cost of gate capacitance that the latch would have to drive.
+The whole-DAC figure comes from 30 fixed-seed samples of the extracted array at each corner. With 0.45 um switches the untrimmed zero-half offset is as follows.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Untrimmed zero-half offset, 1 sigma (LSB) | 0.263 | 0.304 | 0.223 |
+| Untrimmed zero-half offset, 3 sigma (LSB) | 0.79 | 0.91 | 0.67 |
+| Largest sample (LSB) | 0.59 | 0.68 | 0.50 |
+
+You get these from the single-point copy of the trim deck (`benches/zero_offset.sp`), which holds the trim bench's circuit unchanged, so each seed gives exactly the trim bench's `zero_offset_lsb` in about 5 s instead of 90 s:
+
+    signoff sim signoff/extra/mismatch30.toml zero_offset --samples 30 --corner tt,ss_cold,ff_hot -j 2 --out build/offset-zero
+
+Note that a seed does not draw the same devices once the switch size changes, because the extracted netlist is reordered, so two sizes are never compared sample by sample. A sigma from 30 samples carries a sampling error of about 13% (1 sigma).
 
 ## Design notes
 
@@ -146,3 +158,18 @@ The first switch row had one diffusion for each pair, with unshared drains and a
 In the shared-drain row the binary pairs first sat centred on the unary pairs, so the OUTN drains of the short pairs ran down past their own gate contacts and broke the metal1 and metal2 spacing. The binary pairs now start 8.5 um up, and each drain reaches its rail upwards.
 
 The output pin capacitance missed its 0.3 pF budget in three attempts and stays open at ss_cold. With ideal sources holding the gates, the first switch row gave 343 fF extracted and the shared-drain row 234 fF. With the latches driving the gates, as in the DAC, the shared-drain row gave 326 fF extracted against 325 fF on the schematic, so the excess came from the latch's output resistance and the switch's gate-drain capacitance, not from the wiring. The third attempt doubled the RZ latch's zero-half pull-ups to 8 um, which brought the pins to 278 and 273 fF at tt, 307 and 300 fF at ss_cold and 255 and 250 fF at ff_hot (`signoff sim signoff/current_array.toml pins --corner tt,ss_cold,ff_hot -j 2`). A wider pull-up would load the clock buffer past its 0.15 ns delay budget at tt.
+
+The untrimmed zero-half offset missed its 1.4 LSB (3 sigma) budget with 0.3 um switches. The 30-sample run gave a sigma of 0.514, 0.583 and 0.442 LSB at tt, ss_cold and ff_hot (3 sigma 1.54, 1.75 and 1.33 LSB, largest sample 1.55 LSB). At a fixed current the split error of a pair falls as 1/L in the square law, so three switch lengths were tried with the widths unchanged, in the schematic and the layout together. Each was run with the single-point deck given under Mismatch, the pins and settling benches of signoff/current_array.toml, the glorz settling bench, and the unit bench with `--schematic`, all at the three corners. The table holds the figures, with ss_cold for the costs.
+
+| Switch length (um) | 0.3 | 0.35 | 0.4 | 0.45 |
+|---|---|---|---|---|
+| Offset sigma at tt, ss_cold, ff_hot (LSB) | 0.514, 0.583, 0.442 | 0.502, 0.573, 0.430 | 0.346, 0.398, 0.296 | 0.263, 0.304, 0.223 |
+| Offset 3 sigma at tt, ss_cold, ff_hot (LSB) | 1.54, 1.75, 1.33 | 1.51, 1.72, 1.29 | 1.04, 1.19, 0.89 | 0.79, 0.91, 0.67 |
+| Largest sample (LSB) | 1.55 | 1.41 | 0.86 | 0.68 |
+| OUTP and OUTN pin capacitance, extracted (fF) | 306.8, 299.7 | 304.6, 297.7 | 302.9, 296.2 | 301.6, 295.0 |
+| Array settling, extracted (ns) | 0.904 | 0.924 | 0.939 | 0.964 |
+| glorz settling, extracted array (ns) | 0.923 | 0.943 | 0.958 | 0.978 |
+| Smallest source margin above Vdsat (mV) | 122.2 | 122.2 | 122.1 | 122.1 |
+| Unit output resistance (Mohm) | 131 | 123 | 116 | 111 |
+
+At 0.35 um the offset barely moved and stayed over the budget at tt and ss_cold, so that length was dropped. The 0.4 um and 0.45 um switches both met it at every corner. The 0.45 um switch is kept, because the 1/L estimate from the 0.3 um run (1.17 LSB at ss_cold) meets the budget as well, whereas at 0.4 um it gives 1.31 LSB, too close to 1.4 LSB for a figure with 13% sampling error. The switch Vov rises with L at a fixed width, but the cascode absorbs it, so the source margin does not change. The pin capacitance falls by 5 fF, most likely because the longer gate lowers the switch transconductance that turns gate movement into pin current. Settling at ss_cold loses 60 ps and keeps 0.52 ns of margin. A spot check of the glorz linearity bench with two samples at each corner (`signoff sim signoff/glorz.toml linearity --corner tt,ss_cold,ff_hot --samples 2 -j 2`) gave INL of at most 0.31 LSB and DNL of at most 0.21 LSB, and the ten-sample rows were not run. The switch row stays in the same model bin (0.25 to 0.5 um), and its contact pitch follows the gate length in `layout/current_array.tcl`. DRC, LVS, extraction, the settling row and the planted fault give the same verdict as at 0.3 um (`signoff run signoff/current_array.toml -j 2`).
