@@ -74,7 +74,7 @@ crossings: build
 	@tclsh scripts/crossings.tcl
 
 mismatch-30: build
-	signoff sim signoff/extra/mismatch30.toml linearity trim --samples 30 --corner tt,ss_cold,ff_hot --out build/mismatch-30 -j $(JOBS)
+	signoff sim signoff/extra/mismatch30.toml linearity zero_offset --samples 30 --corner tt,ss_cold,ff_hot --out build/mismatch-30 -j $(JOBS)
 
 recalibration: build
 	@tclsh scripts/recalibration.tcl $(JOBS)

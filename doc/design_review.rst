@@ -48,8 +48,8 @@ Findings of the first review
    * - 7
      - Minimum-length switches exceed the untrimmed offset budget.
      - moderate
-     - Switch pairs are 0.3 um long.
-     - ``make mismatch-30``: the untrimmed offset (DC, every gate high) has a standard deviation of 0.51, 0.58 and 0.44 LSB at tt, ss_cold and ff_hot over 30 samples, so 3 sigma is 1.53, 1.74 and 1.32 LSB against the 1.4 LSB budget; the largest of the 90 samples is 1.55 LSB (ss_cold, sample 10), inside the 1.875 LSB trim range. The budget miss is in ``signoff/pending``.
+     - Switch pairs are 0.45 um long. At 0.3 um the untrimmed offset's 3 sigma was 1.54, 1.75 and 1.33 LSB at tt, ss_cold and ff_hot over 30 samples, against the 1.4 LSB budget, and 0.35 um was not enough (current array note, Design notes).
+     - ``make mismatch-30``: the untrimmed offset (DC, every gate high) has a standard deviation of 0.263, 0.304 and 0.223 LSB at tt, ss_cold and ff_hot over 30 samples, so 3 sigma is 0.79, 0.91 and 0.67 LSB; the largest of the 90 samples is 0.68 LSB (ss_cold, sample 8).
    * - 8
      - CI runs past its 30-minute aim.
      - moderate
@@ -617,7 +617,7 @@ Every sample trims to 0.179 LSB or less, inside the 0.2 LSB of the row zero_offs
 Thirty mismatch samples
 -----------------------
 
-``make mismatch-30`` runs the linearity bench and the trim bench over 30 mismatch samples at each corner, with the extracted array. The trim bench's untrimmed offset is the zero-half v_od at DC with every switch gate high and the trim code at zero.
+``make mismatch-30`` runs the linearity bench and the single-point offset bench over 30 mismatch samples at each corner, with the extracted array and 0.45 um switch pairs. The offset bench holds the trim bench's circuit at trim code zero, so its untrimmed offset is the zero-half v_od at DC with every switch gate high.
 
 .. list-table::
    :header-rows: 1
@@ -629,24 +629,24 @@ Thirty mismatch samples
      - ff_hot
      - Limit
    * - INL, worst sample (LSB)
-     - 0.328
-     - 0.380
-     - 0.279
+     - 0.319
+     - 0.371
+     - 0.271
      - 1
    * - DNL, worst sample (LSB)
-     - 0.231
      - 0.268
-     - 0.196
+     - 0.312
+     - 0.228
      - 0.75
    * - untrimmed offset, largest (LSB)
-     - 1.370
-     - 1.552
-     - 1.176
+     - 0.585
+     - 0.677
+     - 0.498
      - 1.875 (trim range)
    * - untrimmed offset, standard deviation (LSB)
-     - 0.514
-     - 0.583
-     - 0.442
+     - 0.263
+     - 0.304
+     - 0.223
      - 0.467 (1.4 LSB at 3 sigma)
 
-INL and DNL keep more than half their limits over the 90 samples. The untrimmed offset's spread misses the 1.4 LSB (3 sigma) budget of the glorz architecture (Blocks) at tt and ss_cold, so 3 sigma at ss_cold reaches 1.75 LSB, close to the trim range. That miss is in ``signoff/pending`` (current_array-untrimmed-offset).
+INL and DNL keep more than half their limits over the 90 samples, and the untrimmed offset meets its 1.4 LSB (3 sigma) budget of the glorz architecture (Blocks) at every corner.
