@@ -2,8 +2,8 @@ glorz clock buffer testbench
 
 * switch gates without current
 .subckt gate_load gate_p gate_n
-XGP 0 gate_p 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0
-XGN 0 gate_n 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0
+XGP 0 gate_p 0 0 sky130_fd_pr__nfet_01v8 L=0.45 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0
+XGN 0 gate_n 0 0 sky130_fd_pr__nfet_01v8 L=0.45 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0
 CWP gate_p 0 10f
 CWN gate_n 0 10f
 .ends

@@ -2,8 +2,8 @@ glorz RZ latch testbench
 
 * switch pair replica
 .subckt switch_replica gate_p gate_n avdd
-XSP out_p gate_p tail 0 sky130_fd_pr__nfet_01v8 L=0.3 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0
-XSN out_n gate_n tail 0 sky130_fd_pr__nfet_01v8 L=0.3 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0
+XSP out_p gate_p tail 0 sky130_fd_pr__nfet_01v8 L=0.45 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0
+XSN out_n gate_n tail 0 sky130_fd_pr__nfet_01v8 L=0.45 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0
 XTAIL tail bias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0
 XDIODE bias bias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0
 * set 251 uA in the tail
@@ -17,8 +17,8 @@ CWN gate_n 0 10f
 
 * switch gates without current
 .subckt gate_load gate_p gate_n
-XGP 0 gate_p 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0
-XGN 0 gate_n 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0
+XGP 0 gate_p 0 0 sky130_fd_pr__nfet_01v8 L=0.45 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0
+XGN 0 gate_n 0 0 sky130_fd_pr__nfet_01v8 L=0.45 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0
 CWP gate_p 0 10f
 CWN gate_n 0 10f
 .ends

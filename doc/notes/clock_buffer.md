@@ -38,17 +38,17 @@ The clock enters through 50 ohm with 75 ps edges at 50% duty. Delays are measure
 
 ## Results
 
-Schematic simulation with junction areas and estimated wire loads.
+Schematic simulation with junction areas and estimated wire loads, with the latches' 8 um zero-half pull-ups and switch gates of 0.45 um length (`signoff sim signoff/glorz.toml clock --corner CORNER`, one corner a run).
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
-| delay_rise_ns | 0.125 | 0.167 | 0.105 | |
-| delay_fall_ns | 0.132 | 0.178 | 0.111 | |
-| delay_ns | 0.132 | 0.178 | 0.111 | 0.15 at tt |
-| duty_pct | 50.15 | 50.23 | 50.12 | |
-| duty_error_pct | 0.15 | 0.23 | 0.12 | 2.5 |
-| clkd_rise_ps | 116 | 156 | 103 | |
-| clkd_fall_ps | 83 | 91 | 85 | |
-| power_mw | 0.49 | 0.37 | 0.64 | 1.2 |
+| delay_rise_ns | 0.144 | 0.194 | 0.121 | |
+| delay_fall_ns | 0.142 | 0.187 | 0.122 | |
+| delay_ns | 0.144 | 0.194 | 0.122 | 0.15 at tt |
+| duty_pct | 49.96 | 49.87 | 50.04 | |
+| duty_error_pct | 0.04 | 0.13 | 0.04 | 2.5 |
+| clkd_rise_ps | 145 | 195 | 132 | |
+| clkd_fall_ps | 102 | 110 | 105 | |
+| power_mw | 0.60 | 0.46 | 0.79 | 1.2 |
 
 Skew to the latches is not shown here. The testbench lumps the tree into one node, so skew depends on the wiring at the top level and must be checked there against its 10 ps limit.

@@ -39,7 +39,7 @@ The CLK nfet sits next to the output, so its internal node is already discharged
 
 ## Load
 
-Each output drives one switch gate of nfet_01v8 with W = 24 um and L = 0.3 um, plus 10 fF of wire. The testbench builds this as a switch pair with a 251 uA tail and 50 ohm pull-ups. If the switch in the current array changes, the load in the testbench must change with it.
+Each output drives one switch gate of nfet_01v8 with W = 24 um and L = 0.45 um, plus 10 fF of wire. The testbench builds this as a switch pair with a 251 uA tail and 50 ohm pull-ups. If the switch in the current array changes, the load in the testbench must change with it.
 
 ## Testbench
 
@@ -67,25 +67,25 @@ Delays are taken between 50% points. The power excludes the CLK input, which the
 
 ## Results
 
-Schematic simulation with junction areas and estimated wire loads.
+Schematic simulation with junction areas and estimated wire loads, with the 8 um zero-half pull-ups and a switch load of 0.45 um length (`signoff sim signoff/glorz.toml latch --corner tt,ss_cold,ff_hot`).
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
 | setup_pin_ns | 0.296 | 0.296 | 0.297 | at most 0.3 |
 | hold_pin_ns | 0.199 | 0.199 | 0.198 | at most 0.2 |
-| dn_fall_ns | 0.083 | 0.111 | 0.073 | |
-| dn_rise_ns | 0.091 | 0.140 | 0.068 | |
-| dp_fall_ns | 0.083 | 0.111 | 0.073 | |
-| dp_rise_ns | 0.091 | 0.140 | 0.068 | |
-| clock_to_output_ns | 0.091 | 0.140 | 0.073 | 0.25 at tt, 0.45 at ss_cold |
-| setup_dn_fall_ns | 0.083 | 0.111 | 0.073 | |
-| setup_dp_fall_ns | 0.084 | 0.111 | 0.073 | |
+| dn_fall_ns | 0.103 | 0.135 | 0.092 | |
+| dn_rise_ns | 0.069 | 0.107 | 0.049 | |
+| dp_fall_ns | 0.103 | 0.135 | 0.092 | |
+| dp_rise_ns | 0.069 | 0.107 | 0.049 | |
+| clock_to_output_ns | 0.103 | 0.135 | 0.092 | 0.25 at tt, 0.45 at ss_cold |
+| setup_dn_fall_ns | 0.103 | 0.135 | 0.092 | |
+| setup_dp_fall_ns | 0.103 | 0.136 | 0.092 | |
 | zero_dp_pct, zero_dn_pct | 100.0 | 100.0 | 100.0 | at least 95 |
-| data_low_mv | 0.006 | 0.006 | 0.53 | |
+| data_low_mv | 0.009 | 0.013 | 1.11 | |
 | data_high_pct | 99.99 | 99.99 | 99.99 | |
-| stopped_dp_mv | 0.011 | 0.006 | 0.54 | |
+| stopped_dp_mv | 0.010 | 0.013 | 1.11 | |
 | stopped_dn_pct | 99.99 | 99.99 | 99.99 | |
-| latch_power_mw | 0.036 | 0.029 | 0.047 | 0.06 |
+| latch_power_mw | 0.041 | 0.033 | 0.055 | 0.06 |
 
 The latch at the setup limit switches with the same delay as the one at the hold limit, so 0.3 ns of setup causes no push-out. The latch's own setup and hold times were not searched. The bench was not run at the crossed corners (slow and hot, fast and cold, split supplies, passives against transistors).
 
