@@ -110,13 +110,15 @@ The extracted netlist keeps all 70 dummies as devices, each with every terminal 
 
 The pin testbench (`benches/array_pins.sp`) holds both pins 0.1 V below AVDD, as in the zero half, with the latches holding both gates of every pair high, and reads each pin's small-signal capacitance at 100 MHz. You run it with `signoff sim signoff/current_array.toml pins --corner tt -j 1`, adding `--schematic` for the schematic.
 
-| Pin capacitance at tt, zero half, data 0 (fF) | Schematic | Extracted |
-|---|---|---|
-| OUTP | 325.5 | 326.1 |
-| OUTN | 309.0 | 306.7 |
-| OUTP to OUTN transfer | 76.0 | 111.1 |
+| Pin capacitance, zero half, data 0 (fF) | Schematic, tt | Extracted, tt | Extracted, ss_cold | Extracted, ff_hot |
+|---|---|---|---|---|
+| OUTP | 278.0 | 273.5 | 301.6 | 251.4 |
+| OUTN | 274.2 | 268.4 | 295.0 | 247.1 |
+| OUTP to OUTN transfer | 29.0 | 56.0 | 71.1 | 46.7 |
 
-Both views exceed the 0.3 pF budget of the glorz architecture (Blocks). Most of the excess is not wiring. A change of the pin voltage moves the switch gate through its gate-drain capacitance and the latch's output resistance, and the switch's transconductance turns that into a current at the pin. With the 38 gates held at DVDD by ideal sources instead of latches (a copy of the deck edited by hand) the pin capacitance is 243 fF on the schematic and 234 fF extracted. With data 0 the output stage of DP has one pull-up conducting and that of DN two, and OUTP reads the higher. The shared drains of the switch row remove about as much junction capacitance as the wiring adds.
+These come from `signoff sim signoff/current_array.toml pins --corner tt,ss_cold,ff_hot -j 3` and the same at tt with `--schematic`, with 0.45 um switches and the latches' 8 um zero-half pull-ups.
+
+The pins exceed the 0.3 pF budget of the glorz architecture (Blocks) at ss_cold. Most of the pin capacitance is not wiring. A change of the pin voltage moves the switch gate through its gate-drain capacitance and the latch's output resistance, and the switch's transconductance turns that into a current at the pin. With the 38 gates held at DVDD by ideal sources instead of latches (a copy of the deck edited by hand) the pin capacitance is 243 fF on the schematic and 234 fF extracted. With data 0 the output stage of DP has one pull-up conducting and that of DN two, and OUTP reads the higher. The shared drains of the switch row remove about as much junction capacitance as the wiring adds.
 
 With the array drawn, the whole-DAC benches in signoff/glorz.toml simulate the extracted array. At tt, `signoff sim signoff/glorz.toml settling --corner tt -j 1` gives 0.728 ns (0.663 ns with `--schematic`), and `signoff sim signoff/glorz.toml linearity --corner tt --samples 2 -j 1` gives INL 0.115 and 0.332 LSB and DNL 0.097 and 0.195 LSB for the two samples.
 
