@@ -33,19 +33,18 @@ At 0.3 um length the gate capacitance of a unary switch was 37 fF when it conduc
 
 ## Results
 
-The unit testbench (`benches/unit.sp`) runs the bias generator and the array with the board load, and drives every gate through its own sky130_fd_sc_hd__buf_2. It steps through code 255, code 0, code 1, the zero half and code 255 again. Output resistance comes from lowering OUTP by 0.3 V at code 255. You run it from the project root with `signoff sim signoff/glorz.toml unit --corner CORNER --out build/sim -j 1`.
+The unit testbench (`benches/unit.sp`) runs the bias generator and the array with the board load, and drives every gate through its own sky130_fd_sc_hd__buf_2. It steps through code 255, code 0, code 1, the zero half and code 255 again. Output resistance comes from lowering OUTP by 0.3 V at code 255. You run it from the project root with `signoff sim signoff/glorz.toml unit --corner CORNER --schematic --out build/sim -j 1`. It runs on the schematic array only, because its probes on the drains inside the array have no labels in the layout. The table comes from that command at the three corners with 0.45 um switches.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| OUTP current at code 255 (mA) | 4.001 | 3.999 | 4.002 |
-| OUTN current at code 0 (mA) | 4.001 | 4.001 | 4.003 |
-| Unit current from code 1 (uA) | 15.69 | 15.68 | 15.70 |
-| Zero-half split, OUTP minus OUTN (uA) | 0.0003 | 0.00004 | 0.0006 |
-| v_od at code 255, 0, 1 (mV) | 100.0, -100.0, -99.23 | 99.97, -100.0, -99.20 | 100.1, -100.1, -99.28 |
+| OUTP current at code 255 (mA) | 3.996 | 3.993 | 3.997 |
+| OUTN current at code 0 (mA) | 3.996 | 3.995 | 3.998 |
+| Unit current from code 1 (uA) | 15.67 | 15.66 | 15.68 |
+| Zero-half split, OUTP minus OUTN (uA) | 0.0007 | 0.0001 | -0.0004 |
+| v_od at code 255, 0, 1 (mV) | 99.89, -99.89, -99.10 | 99.82, -99.87, -99.05 | 99.93, -99.94, -99.15 |
 | v_od in the zero half (mV) | 0.000 | 0.000 | 0.000 |
-| Unit output resistance (Mohm) | 33.9 | 28.0 | 39.7 |
-| Smallest source margin above Vdsat (mV) | 147 | 126 | 167 |
-| CPU time of the run (s) | 23.6 | 22.4 | 22.4 |
+| Unit output resistance (Mohm) | 127 | 111 | 211 |
+| Smallest source margin above Vdsat (mV) | 151 | 122 | 188 |
 
 Note that Vdsat is read from the one-unit cell, because ngspice cannot address arrayed instance names in `@` vectors. Every source has the same size and nearly the same drain voltage (within 0.2 mV), so the margin holds for all of them.
 
