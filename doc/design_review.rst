@@ -19,7 +19,7 @@ Findings of the first review
      - The sensor tracks the data-to-zero transition, so at code 255 every decision reads v_od above zero.
      - serious
      - Tracking runs from about 1.1 ns after the sensor's clock falls until it rises. The hold switches are series pairs with a clamped midpoint. The sensor's clock is taken ahead of the clock buffer, so the hold opens before the latches move the output.
-     - ``calibration`` (data at code 255) at every corner over five samples, rows zero_offset and zero_offset_accuracy. ``make calibration-zero`` runs the same two samples at tt with the data at code 0 and compares the trim codes.
+     - ``calibration`` (data at code 255) at every corner over five samples, rows zero_offset and zero_offset_accuracy. ``make calibration-zero`` runs the same two samples at tt with the data at code 0 and compares the trim codes. With 0.3 um switch pairs it gave trim codes +6 and -9 at code 0 against +5 and -9 at code 255, and offsets after calibration of 0.071 and 0.054 LSB at code 0 (row zero_offset_code0, at most 0.5 LSB).
    * - 2
      - The StrongARM fires one edge late and a decision reads the previous comparison.
      - serious
@@ -167,7 +167,7 @@ Findings of the review of the changes
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest testbench once, without mismatch, at seven crossings of the specification's ranges (``signoff/extra/crossings.toml``). Every bench uses the extracted array except the unit bench, whose probes on the drains inside the array exist only in the schematic. Supplies are AVDD and DVDD, passives are the kit's resistor and capacitor corners.
+``make crossings`` runs each block's shortest testbench once, without mismatch, at seven crossings of the specification's ranges (``signoff/extra/crossings.toml``). The table was run with 0.3 um switch pairs, before they were lengthened to 0.45 um (finding 7), and was not repeated with them. Every bench uses the extracted array except the unit bench, whose probes on the drains inside the array exist only in the schematic. Supplies are AVDD and DVDD, passives are the kit's resistor and capacitor corners.
 
 .. list-table::
    :header-rows: 1
@@ -359,7 +359,7 @@ Every block works at every crossing. The misses, in bold, are the bias generator
 Calibration with the sensor's noise
 -----------------------------------
 
-ngspice's devices are silent in a transient, so ``make calibration-noise`` first runs the ``sensor_noise`` bench at the corner and reads the noise per cycle at the pins that the chain filters down to the decision noise. It then runs the calibration bench with that noise added as a differential current at the pins, a new Gaussian value each clock cycle (trrandom), five mismatch samples a corner with the noise seeds 1 to 5. The pin noise was 90.2 uV rms at ss_cold, for a decision noise of 39.7 uV, and 149.7 uV rms at ff_hot, for 69.2 uV, which misses its 60 uV row and was injected as it is. The run was made on the design of this review, before the drawn array's bias straps or the sensor were changed again.
+ngspice's devices are silent in a transient, so ``make calibration-noise`` first runs the ``sensor_noise`` bench at the corner and reads the noise per cycle at the pins that the chain filters down to the decision noise. It then runs the calibration bench with that noise added as a differential current at the pins, a new Gaussian value each clock cycle (trrandom), five mismatch samples a corner with the noise seeds 1 to 5. The pin noise was 90.2 uV rms at ss_cold, for a decision noise of 39.7 uV, and 149.7 uV rms at ff_hot, for 69.2 uV, which misses its 60 uV row and was injected as it is. The run was made with 0.3 um switch pairs, before they were lengthened to 0.45 um (finding 7), and was not repeated with them.
 
 .. list-table::
    :header-rows: 1
@@ -426,7 +426,7 @@ Every sample stays within the specification's 0.5 LSB, and three of the ten exce
 Recalibration
 -------------
 
-``make recalibration`` calibrates five mismatch samples at tt and -40 C, then holds each sample's trim code and measures the zero-half offset with it at 27 C and 125 C, beside a fresh calibration at each temperature.
+``make recalibration`` calibrates five mismatch samples at tt and -40 C, then holds each sample's trim code and measures the zero-half offset with it at 27 C and 125 C, beside a fresh calibration at each temperature. It was run with 0.3 um switch pairs, before they were lengthened to 0.45 um (finding 7), and was not repeated with them.
 
 .. list-table::
    :header-rows: 1
@@ -550,7 +550,7 @@ The untrimmed offset shrinks by about a quarter from -40 C to 125 C, so a held c
 From power-up
 -------------
 
-``make power-up`` ramps the supplies and IREF from zero in 10 ns and releases reset 152.5 ns later, between two clock edges and past the 150 ns that a chip must wait after power-up. It runs the calibration bench at code 255 with the extracted array at ss_cold and at ss with 125 C and 1.62 V (ss_hot_low), the two corners where the bias settles last, five mismatch samples each.
+``make power-up`` ramps the supplies and IREF from zero in 10 ns and releases reset 152.5 ns later, between two clock edges and past the 150 ns that a chip must wait after power-up. It runs the calibration bench at code 255 with the extracted array at ss_cold and at ss with 125 C and 1.62 V (ss_hot_low), the two corners where the bias settles last, five mismatch samples each. It was run with 0.3 um switch pairs, before they were lengthened to 0.45 um (finding 7), and was not repeated with them.
 
 .. list-table::
    :header-rows: 1
