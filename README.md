@@ -14,22 +14,28 @@ glorz is an 8-bit, 200 MS/s return-to-zero current-steering transmit DAC on SKY1
 
 ## Results
 
-Every figure below comes from the schematic netlists simulated in ngspice by `make test`, the sign-off run of CI (`signoff run signoff/glorz.toml`), with five fixed-seed mismatch samples a corner for the offset rows and ten for INL and DNL. No layout is drawn yet, so nothing here is extracted, and the model rows are not built.
+Every figure below comes from the CI run of this revision (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/glorz.toml` and `signoff run signoff/current_array.toml`). The current array is simulated from its layout, extracted by Magic for capacitance, and every other block from its schematic. Offset rows use five fixed-seed mismatch samples a corner, INL and DNL ten.
 
-| Row of the specification | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Pattern, worst data-half sample against the ideal line | 0.5 LSB | 0.193 | 0.224 | 0.166 | pattern |
-| Zero-half offset after calibration, worst sample | 0.5 LSB | 0.088 | 0.348 | 0.096 | calibration |
-| Zero-half offset before calibration, largest sample | printed | 1.22 | 1.37 | 1.05 | calibration |
-| Cycles from reset release to CAL_DONE | 200 | 75 | 75 | 75 | calibration |
-| INL, untrimmed, worst sample | 1 LSB | 0.256 | 0.299 | 0.217 | linearity |
-| DNL, untrimmed, worst sample | 0.75 LSB | 0.186 | 0.217 | 0.157 | linearity |
-| Full-scale step settled to 1 LSB | 1.5 ns | 0.663 | 0.833 | 0.548 | settling |
-| Total power at 200 MS/s | 18 mW at tt | 9.48 | | | pattern |
-| SFDR to fs/2 and from fs/2 to fs | 48 and 42 dBc | not built | | | model |
-| Model against extracted array | 0.3 LSB rms | not built | | | agreement |
+| Row of the specification | Limit | tt | ss_cold | ff_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| Pattern, worst data-half sample against the ideal line | 0.5 LSB | 0.097 | 0.099 | 0.095 | extracted array | pattern |
+| Zero-half offset after calibration, worst sample | 0.5 LSB | 0.082 | 0.146 | 0.069 | extracted array | calibration |
+| Zero-half offset before calibration, largest sample | printed | 0.567 | 0.657 | 0.482 | extracted array | calibration |
+| Cycles from reset release to CAL_DONE | 200 | 85 | 85 | 85 | extracted array | calibration |
+| INL, untrimmed, worst sample | 1 LSB | 0.273 | 0.318 | 0.232 | extracted array | linearity |
+| DNL, untrimmed, worst sample | 0.75 LSB | 0.180 | 0.208 | 0.153 | extracted array | linearity |
+| Full-scale step settled to 1 LSB | 1.5 ns | 0.783 | 0.978 | 0.673 | extracted array | settling |
+| Same, array alone with its drivers | 1.5 ns | 0.769 | 0.964 | 0.658 | extracted array | current_array settling |
+| Total power at 200 MS/s | 18 mW at tt | 9.79 | | | extracted array | pattern |
+| Sensor noise, estimate from `.noise` and kT/C | 60 uV rms | 53.4 | 39.4 | **69.1** | schematic | sensor_noise |
+| VBC ripple while switching | 2 mV | **2.45** | **2.03** | **2.83** | extracted array | bias |
+| Bias settling after power-up | 100 ns | 96.1 | **101.1** | 79.3 | extracted array | bias |
+| SFDR to fs/2 and from fs/2 to fs | 48 and 42 dBc | not built | | | model | model |
+| Model against extracted array | 0.3 LSB rms | not built | | | | agreement |
 
-The noise of the offset sensor is an estimate from `.noise` on the schematic plus kT/C of the hold capacitors, since ngspice's devices are silent in a transient: 115 uV rms at tt, against a budget of 60 uV (`signoff sim signoff/glorz.toml sensor_noise --corner tt`).
+Figures in bold miss their limits and stand in `signoff/pending` with their recorded attempts. The noise of the offset sensor is an estimate from `.noise` on the schematic plus kT/C of the hold capacitors, because ngspice's devices are silent in a transient. The untrimmed offset over 30 samples a corner (`make mismatch-30`) has a 3 sigma of 0.79, 0.91 and 0.67 LSB, and the design review gives the runs that are made outside CI.
+
+You must release RST_N at least 150 ns after the supplies and IREF are up, so that offset storage starts from a settled bias (design review, From power-up).
 
 ## Commands
 
@@ -45,7 +51,7 @@ Run the tests, from source to sign-off, as CI does:
 make test
 ```
 
-`make test` builds the netlists, the search logic and the stimulus, runs the measurement-script tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, each row with its reason.
+`make test` builds the netlists, the layout of the array, the search logic and the stimulus, runs the measurement-script tests, then `signoff`, the project's sign-off command, with `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, each row with its reason.
 
 ## Tools
 
@@ -56,6 +62,8 @@ make test
 | Verilator | compiles the search logic for d_cosim |
 | Icarus Verilog | the logic testbench and the reset test |
 | xschem | netlists of the leaf cells |
+| Magic and Netgen | the array's layout, its DRC, extraction and LVS |
+| KLayout | the kit's DRC deck and the picture of the layout |
 | Tcl 8.6 with tcltest | measurement scripts and their tests |
 | the sky130A kit under `PDK_ROOT` | device models and sky130_fd_sc_hd cells |
 
@@ -66,6 +74,7 @@ make test
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf cells as xschem schematics and symbols |
+| `layout/` | the Tcl script that draws the current array in Magic, and its renderer |
 | `top/` | the top cell `glorz`, hand-written SPICE above the leaves |
 | `logic/` | the trim search in SystemVerilog, its d_cosim wrapper and its testbench |
 | `benches/` | ngspice testbenches |
@@ -76,16 +85,4 @@ make test
 
 ## Run times
 
-Times of one run on one core, from development runs with eight runs sharing the machine's eight cores. The estimates of the glorz architecture (Benches and runs) are beside them.
-
-| Bench | Runs in CI | Time of one run | Estimate |
-|---|---|---|---|
-| pattern, whole circuit, 144 cycles | 3 | 14 min | 12 min (with the extracted array) |
-| calibration, 85 cycles, code 255 | 18 | 13 to 20 min | 3 min |
-| calibration_zero, code 0 | 2 | 13 to 20 min | |
-| linearity, 21 DC points | 30, and 30 more for a planted fault | 8 s | 0.5 min |
-| settling, 10 cycles | 3 | 50 s | 0.3 min |
-| bias, sensor | 3 and 18 | 75 s and 12 s | |
-| logic, in Icarus | 1, and 1 more for a planted fault | 5 s | |
-
-The whole of CI took 28 minutes on eight cores, against the 30 minutes that the glorz architecture (Benches and runs) aims at.
+The CI run of this revision took 1130 s of wall time on 8 cores of an AMD EPYC machine, with 7793 s (129.9 min) of CPU time, user and system, children included, as `.ci/run` prints it. On a two-core machine of the same speed that is about 65 minutes, inside the 120 minutes that CI allows. The calibration and pattern runs take most of it (integration note, CPU time).
