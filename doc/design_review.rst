@@ -19,7 +19,7 @@ Findings of the first review
      - The sensor tracks the data-to-zero transition, so at code 255 every decision reads v_od above zero.
      - serious
      - Tracking runs from about 1.1 ns after the sensor's clock falls until it rises. The hold switches are series pairs with a clamped midpoint. The sensor's clock is taken ahead of the clock buffer, so the hold opens before the latches move the output.
-     - ``calibration`` (data at code 255) at every corner over five samples, rows zero_offset and zero_offset_accuracy. ``make calibration-zero`` runs the same two samples at tt with the data at code 0 and compares the trim codes. With 0.3 um switch pairs it gave trim codes +6 and -9 at code 0 against +5 and -9 at code 255, and offsets after calibration of 0.071 and 0.054 LSB at code 0 (row zero_offset_code0, at most 0.5 LSB).
+     - ``calibration`` (data at code 255) at every corner over five samples, rows zero_offset and zero_offset_accuracy. ``make calibration-zero`` runs the same two samples at tt with the data at code 0 and compares the trim codes. With 0.45 um switch pairs it gives trim code +2 for both samples and offsets after calibration of 0.033 and 0.054 LSB at code 0 (row zero_offset_code0, at most 0.5 LSB).
    * - 2
      - The StrongARM fires one edge late and a decision reads the previous comparison.
      - serious
@@ -550,7 +550,7 @@ The untrimmed offset shrinks by about a quarter from -40 C to 125 C, so a held c
 From power-up
 -------------
 
-``make power-up`` ramps the supplies and IREF from zero in 10 ns and releases reset 152.5 ns later, between two clock edges and past the 150 ns that a chip must wait after power-up. It runs the calibration bench at code 255 with the extracted array at ss_cold and at ss with 125 C and 1.62 V (ss_hot_low), the two corners where the bias settles last, five mismatch samples each. It was run with 0.3 um switch pairs, before they were lengthened to 0.45 um (finding 7), and was not repeated with them.
+``make power-up`` ramps the supplies and IREF from zero in 10 ns and releases reset 152.5 ns later, between two clock edges and past the 150 ns that a chip must wait after power-up. It runs the calibration bench at code 255 with the extracted array and 0.45 um switch pairs at ss_cold and at ss with 125 C and 1.62 V (ss_hot_low), the two corners where the bias settles last, five mismatch samples each.
 
 .. list-table::
    :header-rows: 1
@@ -563,56 +563,56 @@ From power-up
      - Cycles to CAL_DONE
    * - ss_cold
      - 1
-     - +7
-     - 0.160
+     - +3
+     - 0.146
      - 85
    * - ss_cold
      - 2
-     - -8
-     - 0.145
+     - +2
+     - 0.037
      - 85
    * - ss_cold
      - 3
-     - +3
-     - 0.040
+     - -5
+     - 0.012
      - 85
    * - ss_cold
      - 4
-     - +3
-     - 0.179
+     - -2
+     - 0.117
      - 85
    * - ss_cold
      - 5
-     - +1
-     - 0.061
+     - -5
+     - 0.017
      - 85
    * - ss_hot_low
      - 1
-     - +6
-     - 0.160
+     - +3
+     - 0.184
      - 85
    * - ss_hot_low
      - 2
-     - -7
-     - 0.045
-     - 85
-   * - ss_hot_low
-     - 3
-     - +2
-     - 0.019
-     - 85
-   * - ss_hot_low
-     - 4
      - +2
      - 0.080
      - 85
    * - ss_hot_low
+     - 3
+     - -4
+     - 0.013
+     - 85
+   * - ss_hot_low
+     - 4
+     - -2
+     - 0.035
+     - 85
+   * - ss_hot_low
      - 5
-     - +1
-     - 0.021
+     - -4
+     - 0.016
      - 85
 
-Every sample trims to 0.179 LSB or less, inside the 0.2 LSB of the row zero_offset_from_power_up, so a chip that waits 150 ns after power-up before it releases reset gets the same accuracy as the benches that start with the supplies settled. The untrimmed offsets of these samples lie between -0.77 and +1.21 LSB at ss_cold and between -0.56 and +0.88 LSB at ss_hot_low.
+Every sample trims to 0.184 LSB or less, inside the 0.2 LSB of the row zero_offset_from_power_up, so a chip that waits 150 ns after power-up before it releases reset gets the same accuracy as the benches that start with the supplies settled.
 
 Thirty mismatch samples
 -----------------------
