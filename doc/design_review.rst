@@ -359,7 +359,7 @@ Every block works at every crossing. The misses, in bold, are the bias generator
 Calibration with the sensor's noise
 -----------------------------------
 
-ngspice's devices are silent in a transient, so ``make calibration-noise`` first runs the ``sensor_noise`` bench at the corner and reads the noise per cycle at the pins that the chain filters down to the decision noise. It then runs the calibration bench with that noise added as a differential current at the pins, a new Gaussian value each clock cycle (trrandom), five mismatch samples a corner with the noise seeds 1 to 5. The pin noise was 90.2 uV rms at ss_cold, for a decision noise of 39.7 uV, and 149.7 uV rms at ff_hot, for 69.2 uV, which misses its 60 uV row and was injected as it is. The run was made with 0.3 um switch pairs, before they were lengthened to 0.45 um (finding 7), and was not repeated with them.
+ngspice's devices are silent in a transient, so ``make calibration-noise`` first runs the ``sensor_noise`` bench at the corner and reads the noise per cycle at the pins that the chain filters down to the decision noise. It then runs the calibration bench with that noise added as a differential current at the pins, a new Gaussian value each clock cycle (trrandom), five mismatch samples a corner with the noise seeds 1 to 5. The pin noise was 90.2 uV rms at ss_cold, for a decision noise of 39.7 uV, and 149.7 uV rms at ff_hot, for 69.2 uV, which misses its 60 uV row and was injected as it is. The table below was run with 0.3 um switch pairs. The same run with 0.45 um switch pairs (pin noise 89.6 and 149.4 uV rms) ends with at most 0.116 LSB at ss_cold and 0.225 LSB at ff_hot over the five samples, and its per-sample table was not written out here.
 
 .. list-table::
    :header-rows: 1
