@@ -60,29 +60,29 @@ A trial therefore takes S + N + 1 = 8 cycles. The trial code changes just after 
 
 The `sensor` testbench runs the sensor with its neighbours as wired in the top cell: the current array, the bias generator, the clock buffer, the 19 RZ latches, the trim array's latch and the trim array, with the top cell's wire loads and the board load on the pins. CLK comes from a 50 ohm source with 60 ps edges, the data sit at code 255 behind 200 ohm, and the logic outputs come from bench sources through sky130_fd_sc_hd__buf_2 as in the top cell. Its control block first finds the array's own zero-half offset at codes 0, +8 and -8 from three operating points and picks the trim codes whose trials lie just beyond -0.1 and +0.1 LSB. It then runs three cycles with the sensor disabled and reads power and v_od in the last one. The main run starts from a settled operating point with AUTOZERO high, stores for 12 clocked cycles, and runs a negative trial and then a positive one with S = 6 and N = 1. The runs add up to 157.5 ns, and a run takes about 70 s of CPU.
 
-You run it from the project root with `signoff sim signoff/glorz.toml sensor --corner tt --samples 5 -j 2` (then `ss_cold` and `ff_hot`). The table gives the nominal run and the worst of five fixed-seed mismatch samples, all on the schematic.
+You run it from the project root with `signoff sim signoff/glorz.toml sensor --corner tt --samples 5 -j 2` (then `ss_cold` and `ff_hot`). The table gives the nominal run and the worst of five fixed-seed mismatch samples, with the sensor on its schematic. The rows that the sign-off judges (trial inputs, gains of stages 1 and 2, residual, StrongARM offset, unremoved pedestal, kickback, feedthrough, and power at tt) come from the CI run of this revision, with the extracted array and 0.45 um switch pairs. The other rows come from an earlier run with 0.3 um switch pairs and were not rerun.
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
-| positive trial input, smallest (LSB) | 0.116 | 0.127 | 0.118 | at least 0.1 |
-| negative trial input, smallest size (LSB) | 0.128 | 0.133 | 0.120 | at least 0.1 |
+| positive trial input, smallest (LSB) | 0.158 | 0.113 | 0.119 | at least 0.1 |
+| negative trial input, smallest size (LSB) | 0.168 | 0.119 | 0.113 | at least 0.1 |
 | decisions, positive and negative, all samples | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
 | StrongARM input at the trials, smallest size (mV) | 143 | 97 | 61 | |
-| gain of stage 1, nominal | 21.4 | 23.6 | 15.9 | 8 |
-| gain of stage 2, nominal | 11.8 | 11.4 | 10.4 | 8 |
+| gain of stage 1, smallest | 21.7 | 25.7 | 16.1 | 8 |
+| gain of stage 2, smallest | 11.5 | 10.9 | 10.6 | 8 |
 | gain of stage 3, nominal | 6.4 | 7.2 | 5.0 | |
 | gain from the pins to the StrongARM at the strobe, smallest | 1251 | 1479 | 647 | |
-| residual input offset, largest (uV) | 7.9 | 48.0 | 13.8 | 100 |
-| StrongARM offset referred to the input, 3 sigma, largest (uV) | 10.6 | 9.0 | 20.5 | 39 |
+| residual input offset, largest (uV) | 16.8 | 51.0 | 34.5 | 100 |
+| StrongARM offset referred to the input, 3 sigma, largest (uV) | 9.2 | 6.8 | 16.7 | 39 |
 | growth of the StrongARM input over the last cycle, referred (uV) | 18.5 | 26.1 | 17.1 | |
 | hold pedestal, largest (uV) | 46.2 | 37.9 | 60.7 | |
-| hold pedestal not removed by storage, largest (uV) | 20.5 | 13.5 | 31.0 | 39 |
-| kickback while the StrongARM fires, largest (uV) | 6.4 | 2.4 | 21.3 | 39 |
-| hold feedthrough over a data half, largest (uV) | 3.8 | 1.7 | 12.0 | 39 |
+| hold pedestal not removed by storage, largest (uV) | 23.7 | 22.2 | 33.1 | 39 |
+| kickback while the StrongARM fires, largest (uV) | 6.6 | 3.8 | 17.1 | 39 |
+| hold feedthrough over a data half, largest (uV) | 4.5 | 3.0 | 12.4 | 39 |
 | zero-half v_od shift while tracking, largest (uV) | 2.6 | 7.0 | 1.8 | |
 | zero-half v_od shift while storing, largest (uV) | 0.16 | 0.19 | 0.15 | |
-| power enabled, nominal (mW) | 0.86 | 0.66 | 1.10 | 1 at tt |
-| power disabled, nominal (uW) | 0.32 | 0.06 | 7.5 | 1 at tt |
+| power enabled, nominal (mW) | 0.86 (0.90 largest sample) | 0.66 | 1.10 | 1 at tt |
+| power disabled, nominal (uW) | 0.32 (0.27 largest sample) | 0.06 | 7.5 | 1 at tt |
 
 The residual is the input at which the StrongARM input would be zero, from the two trials. The pedestal not removed by storage compares the pedestal at each trial's hold opening with the one at an opening two cycles before storage ends. The growth over the last cycle shows that the trial is still building up after the clear (to about 85% at ss_cold), which lowers the gain at the strobe but not the sign.
 
@@ -182,4 +182,4 @@ Most of the residual comes from the hold path, which storage cannot see because 
 
 **Sensor testbench with trials near zero.** The testbench deck of ss_cold sample 4 was rerun by hand with `margin = 0.03`, which put its trials at -0.085 and +0.051 LSB. It read -59.5 uV against -53.3 uV with the usual margin of 0.11, and its positive trial decided 0, as the whole DAC does at +40 uV. At tt and 125 C, sample 5, the same margin gave trials at -0.148 and +0.090 LSB and a residual of -23.3 uV against -22.3 uV. The usual margin is kept, because the decision rows need inputs of at least 0.1 LSB.
 
-No circuit change was tried. The residual is inside 100 uV at both points in the whole DAC, and a change would have to be shown on the calibration rows at three corners over five samples before it could be adopted. The probe decks are the calibration and sensor decks with extra saves and seeds 4 and 5, run by hand outside CI. The probe run at ss_cold reached the same result as `signoff sim signoff/glorz.toml calibration --corner ss_cold --samples 4 -j 2`, whose sample 4 ends at code +2 with +0.0463 LSB (36.4 uV in the probe run). The ss_cold testbench figure comes from `signoff sim signoff/glorz.toml sensor --corner ss_cold --samples 4 -j 2`, and the one at tt and 125 C from the same deck run by hand with the tt models, 125 C and seed 5, which is what `signoff sim signoff/glorz.toml sensor --corner tt --at temp=125 --samples 5 -j 2` runs as its fifth sample. Note that sample 4 at ss_cold now reads 53.3 uV, above the 48.0 uV in the results table, which was not rerun in full here.
+No circuit change was tried. The residual is inside 100 uV at both points in the whole DAC, and a change would have to be shown on the calibration rows at three corners over five samples before it could be adopted. The probe decks are the calibration and sensor decks with extra saves and seeds 4 and 5, run by hand outside CI. The probe run at ss_cold reached the same result as `signoff sim signoff/glorz.toml calibration --corner ss_cold --samples 4 -j 2`, whose sample 4 ends at code +2 with +0.0463 LSB (36.4 uV in the probe run). The ss_cold testbench figure comes from `signoff sim signoff/glorz.toml sensor --corner ss_cold --samples 4 -j 2`, and the one at tt and 125 C from the same deck run by hand with the tt models, 125 C and seed 5, which is what `signoff sim signoff/glorz.toml sensor --corner tt --at temp=125 --samples 5 -j 2` runs as its fifth sample. The CI run of this revision, with 0.45 um switch pairs, puts the largest residual of the five ss_cold samples at 51.0 uV.
