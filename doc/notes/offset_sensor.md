@@ -81,8 +81,8 @@ You run it from the project root with `signoff sim signoff/glorz.toml sensor --c
 | hold feedthrough over a data half, largest (uV) | 4.5 | 3.0 | 12.4 | 39 |
 | zero-half v_od shift while tracking, largest (uV) | 2.6 | 7.0 | 1.8 | |
 | zero-half v_od shift while storing, largest (uV) | 0.16 | 0.19 | 0.15 | |
-| power enabled, nominal (mW) | 0.86 (0.90 largest sample) | 0.66 | 1.10 | 1 at tt |
-| power disabled, nominal (uW) | 0.32 (0.27 largest sample) | 0.06 | 7.5 | 1 at tt |
+| power enabled (mW), largest sample at tt, nominal elsewhere | 0.90 | 0.66 | 1.10 | 1 at tt |
+| power disabled (uW), largest sample at tt, nominal elsewhere | 0.27 | 0.06 | 7.5 | 1 at tt |
 
 The residual is the input at which the StrongARM input would be zero, from the two trials. The pedestal not removed by storage compares the pedestal at each trial's hold opening with the one at an opening two cycles before storage ends. The growth over the last cycle shows that the trial is still building up after the clear (to about 85% at ss_cold), which lowers the gain at the strobe but not the sign.
 
