@@ -33,7 +33,7 @@ Every figure below comes from the CI run of this revision (`.ci/run` on a clean 
 | SFDR to fs/2 and from fs/2 to fs | 48 and 42 dBc | not built | | | model | model |
 | Model against extracted array | 0.3 LSB rms | not built | | | | agreement |
 
-Figures in bold miss their limits and stand in `signoff/pending` with their recorded attempts. The noise of the offset sensor is an estimate from `.noise` on the schematic plus kT/C of the hold capacitors, because ngspice's devices are silent in a transient. The untrimmed offset over 30 samples a corner (`make mismatch-30`) has a 3 sigma of 0.79, 0.91 and 0.67 LSB, and the design review gives the runs that are made outside CI.
+Figures in bold miss their limits and stand in `signoff/pending` with their recorded attempts. The noise of the offset sensor is an estimate from `.noise` on the schematic plus kT/C of the hold capacitors, because ngspice's devices are silent in a transient. The untrimmed offset over 30 samples a corner, with the extracted array (`make mismatch-30`, run outside CI on this revision's circuit), has a 3 sigma of 0.79, 0.91 and 0.67 LSB, and the design review gives the runs that are made outside CI.
 
 You must release RST_N at least 150 ns after the supplies and IREF are up, so that offset storage starts from a settled bias (design review, From power-up).
 
