@@ -56,6 +56,7 @@ logic-bench: $(LOGIC) logic/tb_trim_search.sv
 check-scripts:
 	@echo "measurement script tests"
 	@tclsh tests/measure.test
+	@tclsh tests/spectrum.test
 
 # every configuration, whole
 signoff: build
