@@ -10,7 +10,7 @@ CORNER ?= tt
 JOBS ?= 2
 
 .PHONY: all build netlists logic stimulus check-scripts logic-bench test signoff clean \
-	crossings mismatch-30 calibration-zero recalibration calibration-noise power-up
+	crossings mismatch-30 calibration-zero recalibration calibration-noise power-up load-mismatch
 
 # main job: the pattern bench at one corner
 all: build
@@ -46,10 +46,10 @@ build/stim/pattern.vec: scripts/stimulus.tcl scripts/dac.tcl
 	@tclsh scripts/stimulus.tcl $@ 160
 
 # self-checking search bench and reset test in Icarus, which shows unknown outputs
-logic-bench: $(LOGIC) logic/tb_trim_search.sv
+logic-bench: $(LOGIC) model/offset_comparator.sv logic/tb_trim_search.sv
 	@mkdir -p build/logic-bench
 	@echo "logic bench"
-	@iverilog -g2012 -o build/logic-bench/tb_trim_search logic/trim_search.sv logic/tb_trim_search.sv
+	@iverilog -g2012 -o build/logic-bench/tb_trim_search logic/trim_search.sv model/offset_comparator.sv logic/tb_trim_search.sv
 	@vvp -n build/logic-bench/tb_trim_search | tee build/logic-bench/run.log | grep -v '^VCD'
 	@grep -q '^failures = ' build/logic-bench/run.log && grep -q '^unknown_outputs = ' build/logic-bench/run.log
 
@@ -57,6 +57,7 @@ check-scripts:
 	@echo "measurement script tests"
 	@tclsh tests/measure.test
 	@tclsh tests/spectrum.test
+	@tclsh tests/model.test
 
 # every configuration, whole
 signoff: build
@@ -88,6 +89,9 @@ power-up: build
 
 calibration-zero: build
 	signoff sim signoff/extra/calibration_zero.toml calibration_zero --corner tt --samples 2 --out build/calibration-zero -j $(JOBS)
+
+load-mismatch: build
+	signoff sim signoff/extra/load_mismatch.toml model_load_mismatch --corner tt,ss_cold,ff_hot --out build/load-mismatch -j $(JOBS)
 
 clean:
 	rm -rf build

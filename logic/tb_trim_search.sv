@@ -8,7 +8,7 @@ module tb_trim_search;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
-  logic       decision = 1'b0;
+  logic       decision;
   logic [4:0] trim;
   logic       trim_half;
   logic       sense_enable;
@@ -28,13 +28,23 @@ module tb_trim_search;
       .done
   );
 
-  always #(Period / 2) clk = ~clk;
+  // Clock that the bench can stop
+  bit clock_running = 1'b1;
+  always #(Period / 2) if (clock_running) clk = ~clk;
 
-  // Sensor model: retimes the strobe on the falling edge, fires on the next rising edge
+  // Sensor: the model's comparator, reading the zero-half level that the trim leaves
   real offset_lsb;
   real noise_lsb;
+  real held_lsb;
   int  unsigned noise_seed;
-  logic armed = 1'b0;
+
+  offset_comparator sensor (
+      .clk,
+      .strobe_enable,
+      .held_lsb,
+      .offset_lsb(0.0),
+      .decision
+  );
 
   function automatic real trim_lsb(input logic [4:0] code, input logic half);
     return (code[4] ? 1.0 : -1.0) * (code[3:0] / 8.0 + (half ? 1.0 / 16.0 : 0.0));
@@ -42,8 +52,10 @@ module tb_trim_search;
 
   // Code that a perfect search reaches: the nearest of the 31 trim steps
   function automatic int best_code(input real offset);
-    int best = 0;
-    real best_error = 1.0e9;
+    int best;
+    real best_error;
+    best = 0;
+    best_error = 1.0e9;
     for (int code = -15; code <= 15; code++) begin
       real error;
       error = offset + code / 8.0;
@@ -60,14 +72,9 @@ module tb_trim_search;
     return code[4] ? int'(code[3:0]) : -int'(code[3:0]);
   endfunction
 
-  always @(negedge clk) armed <= strobe_enable;
-  always @(posedge clk) begin
-    if (armed) begin
-      real reading;
-      reading = offset_lsb + trim_lsb(trim, trim_half) + noise_lsb * ($dist_uniform(noise_seed, -1000, 1000) / 1000.0);
-      #0.4 decision <= (reading > 0.0);
-    end
-  end
+  // Hold the zero half of each cycle, with a fresh noise draw
+  always @(negedge clk)
+    held_lsb = offset_lsb + trim_lsb(trim, trim_half) + noise_lsb * ($dist_uniform(noise_seed, -1000, 1000) / 1000.0);
 
   int failures = 0;
   int unknown_outputs = 0;
@@ -80,6 +87,16 @@ module tb_trim_search;
       cycles <= cycles + 1;
       if (autozero) autozero_cycles <= autozero_cycles + 1;
       if (strobe_enable) strobes <= strobes + 1;
+    end
+  end
+
+  // Stop the clock low for four periods once the search has counted stop_at cycles
+  int stop_at = 0;
+  always @(negedge clk) begin
+    if (stop_at != 0 && rst_n && !done && cycles == stop_at) begin
+      #(0.25 * Period) clock_running = 1'b0;
+      $display("clock held low for four periods at cycle %0d", cycles);
+      #(4 * Period) clock_running = 1'b1;
     end
   end
 
@@ -197,6 +214,12 @@ module tb_trim_search;
       failures++;
     end
     calibrate(-0.7, 0.0, 0.0625, 1'b1);
+
+    // Stop the clock in the middle of a search
+    $display("clock stopped during a search");
+    stop_at = 50;
+    calibrate(0.93, 0.0, 0.0625, 1'b1);
+    stop_at = 0;
 
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -225,6 +225,17 @@ proc measure::settling {table} {
 
 # Linearity from 19 segments each on alone, code 0 and code 255
 proc measure::linearity {zero segments full} {
+    lassign [measure::linearity_curves $zero $segments] outputs inl dnl step
+    return [dict create \
+        inl_lsb [expr {abs([wave::worst $inl])}] \
+        dnl_lsb [expr {abs([wave::worst $dnl])}] \
+        superposition_lsb [expr {([lindex $outputs 255] - $full) / $step}] \
+        full_scale_mv [expr {1e3 * ($full - $zero)}] \
+        step_error_pct [expr {100.0 * ($step / [dac::lsb] - 1.0)}]]
+}
+
+# Every code's output by superposition, with its INL and DNL against the endpoint line
+proc measure::linearity_curves {zero segments} {
     if {[llength $segments] != 19} {
         error "expected 19 segment values, got [llength $segments]"
     }
@@ -258,12 +269,7 @@ proc measure::linearity {zero segments full} {
             lappend dnl [expr {([lindex $outputs $code] - [lindex $outputs [expr {$code - 1}]]) / $step - 1.0}]
         }
     }
-    return [dict create \
-        inl_lsb [expr {abs([wave::worst $inl])}] \
-        dnl_lsb [expr {abs([wave::worst $dnl])}] \
-        superposition_lsb [expr {([lindex $outputs 255] - $full) / $step}] \
-        full_scale_mv [expr {1e3 * ($full - $zero)}] \
-        step_error_pct [expr {100.0 * ($step / [dac::lsb] - 1.0)}]]
+    return [list $outputs $inl $dnl $step]
 }
 
 # Print a result dictionary as figures

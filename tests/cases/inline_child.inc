@@ -1,0 +1,3 @@
+* inlined child
+rchild a b 1k
+.include deeper.inc

@@ -1,0 +1,2 @@
+* an include that is missing
+.include not_there.inc
