@@ -44,7 +44,7 @@ Findings of the first review
      - Trimming a board or wiring mismatch moves it into an fs spur.
      - moderate
      - The trim is not claimed to absorb load mismatch; termination must match to 0.1%. The drawn array's OUTP and OUTN wiring differ by 1.2 fF (67.9 and 66.7 fF extracted).
-     - the model run with a 1% load mismatch is not built yet (pending with the model)
+     - ``make load-mismatch``, the model with the two 50 ohm loads 1% apart (0.64 LSB on both halves), nominal at each corner: the trim cancels the zero half only, so the first-zone SFDR falls to 46.2 to 47.3 dBc, the second-zone SFDR to 38.2 to 39.2 dBc and the spur at fs to -41.6 to -42.4 dBc. The datasheet asks for 0.1%.
    * - 7
      - Minimum-length switches exceed the untrimmed offset budget.
      - moderate
@@ -123,8 +123,8 @@ Findings of the review of the first landed circuit
    * - 13
      - Full-swing switch gates shape every transition.
      - moderate
-     - not built yet: the model that must carry the shape is pending
-     - ``signoff/pending`` (model)
+     - The model carries an overshoot at each data-half start and a spike at its end, each a fitted bump on the settling step, from the settling bench's circuit at the corner and sample under test (model note).
+     - ``model_waveform``, a row of the project's own on the ``agreement`` bench: the rms difference over whole cycles, transitions included, at most 2.5 LSB at every corner. Without the bumps the model reads 4.2 LSB at tt.
    * - 14
      - Offset storage starts before the bias has settled.
      - moderate
