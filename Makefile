@@ -56,6 +56,7 @@ logic-bench: $(LOGIC) logic/tb_trim_search.sv
 check-scripts:
 	@echo "measurement script tests"
 	@tclsh tests/measure.test
+	@tclsh tests/flow.test
 
 # every configuration, whole
 signoff: build
@@ -112,3 +113,20 @@ layout-picture: doc/current_array_layout.png
 doc/current_array_layout.png: build/layout/current_array.gds layout/render.py
 	@echo "picture $@"
 	@GDS=$< PNG=$@ klayout -zz -r layout/render.py
+
+# search logic through the stock flow
+FLOW_GDS := build/flow/results/sky130hd/trim_search/base/6_final.gds
+
+.PHONY: flow-bench flow-picture
+
+flow-bench:
+	@openroad -no_init -no_splash -threads 1 -exit flow/flow.tcl
+
+$(FLOW_GDS): flow/config.mk flow/constraint.sdc flow/flow.tcl flow/reports.tcl logic/trim_search.sv
+	@$(MAKE) --no-print-directory flow-bench
+
+flow-picture: doc/search_logic_layout.png
+
+doc/search_logic_layout.png: $(FLOW_GDS) flow/render.py
+	@echo "picture $@"
+	@GDS=$< PNG=$@ klayout -zz -r flow/render.py
