@@ -1,8 +1,7 @@
 # Search logic constraints
 
-set period 5.0
-
-create_clock -name clk -period $period [get_ports clk]
+# 200 MHz DAC clock
+create_clock -name clk -period 5.0 [get_ports clk]
 
 # Drivers and loads in the top cell
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_2 -pin X [get_ports clk]
