@@ -113,7 +113,7 @@ Findings of the review of the first landed circuit
    * - 11
      - CI costs too much to land on a small machine.
      - serious for landing
-     - KLU, a 200 ps maximum step, resistors in place of the front-end buffers, and a charge tolerance of 1e-13 C in the whole-circuit decks (integration note, CPU time). The search is 85 cycles, ten more than before, because offset storage must outlast the sensor's start-up.
+     - KLU, a 200 ps maximum step, resistors in place of the front-end buffers, and a charge tolerance of 1e-13 C in the whole-circuit decks (integration note, CPU time). The search is 85 cycles, ten more than before, because offset storage must outlast the sensor's start-up. A two-stage reset synchroniser, added with the routed logic, makes it 87.
      - first 100 ns of the calibration bench, tt, mismatch seed 3, side by side: 101 s of CPU for the landed deck against 44 s for the new one, 2.3 times less, where a third was asked. The whole CI's CPU time is in the README.
    * - 12
      - The sensor bench does not see what the sensor sees in glorz.

@@ -104,7 +104,7 @@ module tb_trim_search;
   int done_cycles;
   int strobe_count;
   initial begin
-    done_cycles = dut.AutozeroCycles + 1 + 6 * (dut.SettleCycles + dut.Strobes + 1);
+    done_cycles = 2 + dut.AutozeroCycles + 1 + 6 * (dut.SettleCycles + dut.Strobes + 1);
     strobe_count = 6 * dut.Strobes;
   end
 

@@ -63,8 +63,20 @@ module trim_search #(
   assign rounded  = (result == first_decision && magnitude != 4'hf) ? magnitude + 4'd1 : magnitude;
   assign next_sign = (index == 0) ? ~result : sign;
 
+  // Assert reset at once and release it on the second clock edge after the pin, so that no
+  // register leaves reset near an edge
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       phase          <= Storing;
       count          <= '0;
       index          <= '0;

@@ -31,7 +31,7 @@ The edge shapes are fitted to the averaged, normalised responses after each cloc
 
 The model then calibrates with the data at code 255, as the calibration bench does, and records six tones of 1,024 cycles at 32 points a cycle, at bins 23, 101, 199, 293, 389 and 487 (4.5 to 95.1 MHz). Each record gives the first zone, with the tone as carrier and spurs from DC to fs/2, and the second zone, with the image at fs minus the tone as carrier and spurs above fs/2 up to and including fs. The worst of the six is printed. The FFT and the SFDR search are in `scripts/spectrum.tcl`, with their tests in `tests/spectrum.test`.
 
-The sensor's input offset is not fitted. The sensor bench costs about 90 s of CPU for each sample, and CI runs the model 30 times (its rows and the planted trim-sign fault). The comparator instead carries the sensor's residual offset budget of 0.1 mV (3 sigma, 0.13 LSB) in one sign. This makes the model's calibrated offset and its spur at fs pessimistic. It stands in `signoff/pending`.
+The sensor's input offset is not fitted. The sensor bench costs about 90 s of CPU for each sample, and CI runs the model 30 times (its rows and the planted trim-sign fault). The comparator instead carries the sensor's residual offset budget of 0.1 mV (3 sigma, 0.13 LSB) in one sign. That is near the -116 to +124 uV that the design review reads from the whole DAC's calibration runs, but every sample gets the same sign, so the model's calibrated offset and its spur at fs are on the pessimistic side. It stands in `signoff/pending`.
 
 ## Agreement with the transistors
 

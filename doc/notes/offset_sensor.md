@@ -49,12 +49,12 @@ When SENSE_EN is low, the clock is stopped, IBSENSE is pulled to AVSS and the pf
 
 | Step | Cycles | Reason |
 |---|---|---|
-| AUTOZERO high from SENSE_EN rising, which is the first edge after reset release | 36 | the storage time constant is near 20 ns, and storage must go on for about four of them after the bias has settled (97 ns after power-up at ss_cold) |
+| AUTOZERO high from SENSE_EN rising, which is the third edge after reset release, after the logic's two-stage reset synchroniser | 36 | the storage time constant is near 20 ns, and storage must go on for about four of them after the bias has settled (97 ns after power-up at ss_cold) |
 | Settling after each trial code, S | 6 | the chain builds up from zero after the clear with a time constant of 13 to 18 ns, and the hold leaves about 0.35 of its error per cycle at ss_cold |
 | Strobes per trial, N | 1 | strobes one cycle apart see noise correlated by about 0.8, so a majority of three would lower the noise by 6%, and the clear follows every firing |
 | Read | 1 | DECISION is read one rising edge after the firing |
 
-A trial therefore takes S + N + 1 = 8 cycles. The trial code changes just after edge e0, STROBE_EN is high from just after e0 + 6 to just after e0 + 7, the StrongARM fires at e0 + 7, and the logic reads DECISION and applies the next code at e0 + 8. With six trials after 36 cycles of storage, CAL_DONE rises 85 cycles after reset release.
+A trial therefore takes S + N + 1 = 8 cycles. The trial code changes just after edge e0, STROBE_EN is high from just after e0 + 6 to just after e0 + 7, the StrongARM fires at e0 + 7, and the logic reads DECISION and applies the next code at e0 + 8. With six trials after 36 cycles of storage and the two cycles of the reset synchroniser, CAL_DONE rises 87 cycles after reset release.
 
 ## Results
 
