@@ -63,21 +63,21 @@ Figures from `make flow-bench`:
 
 | Figure | Value | Row |
 |---|---|---|
-| setup_slack_ns, slow corner, 5% derate | 0.290 | at least 0 |
-| hold_slack_ns, fast corner, 5% derate | 0.305 | at least 0 |
+| setup_slack_ns, slow corner, 5% derate | 0.285 | at least 0 |
+| hold_slack_ns, fast corner, 5% derate | 0.088 | at least 0 |
 | violations | 0 | at most 0 |
-| cells, without fill and tap cells | 157 | |
-| cell area | 1757 um2 | |
+| cells, without fill and tap cells | 175 | |
+| cell area | 1942 um2 | |
 | die | 65.3 um x 65.3 um | |
 | CPU time, user and system | 104 s | |
 
-The 157 cells are 31 dfrtp_1 registers, 114 logic gates and inverters, 8 clock buffers and inverters and 4 repair buffers. The worst setup paths are the three outputs that the sensor retimes (0.290 to 0.310 ns), ahead of the worst path between registers (0.540 ns, into first_decision) and the decision input (0.546 ns). The clock tree has two levels of clkbuf_16 and a latency of 0.75 ns at the slow corner. The worst hold path is trim_half's own feedback (0.305 ns). The flow's own final timing, without derates, reads 0.37 ns of setup slack.
+The table comes from `make flow-bench` run after the two-stage reset synchroniser was added. Before it, the block had 157 cells (31 dfrtp_1 registers, 114 logic gates and inverters, 8 clock buffers and inverters and 4 repair buffers) in 1757 um2, with 0.290 ns of setup slack and 0.305 ns of hold slack. The worst setup paths are the three outputs that the sensor retimes, ahead of the worst path between registers (0.540 ns before the synchroniser, into first_decision) and the decision input (0.546 ns). The clock tree has two levels of clkbuf_16 and a latency of 0.75 ns at the slow corner.
 
 ![Routed search logic](../search_logic_layout.png)
 
 ## Known limits
 
-The bound on rst_n keeps the reset net short, but it does not make the release synchronous. The block has no reset synchroniser, so a release that falls in a register's recovery window can leave registers one cycle apart.
+RST_N asserts reset at once and is released through a two-stage synchroniser, so the registers leave reset together on a clock edge. The bound on rst_n keeps the net into the synchroniser short. The first stage can still go metastable for a release near an edge, which costs at most one cycle of calibration time.
 
 The output and input budgets rest on the sensor's clock lead at ss_cold and on estimates for buf_2, the wires and the sensor's retiming latch. They are not drawn from a simulation of the sensor's latch at the slow corner.
 
