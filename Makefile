@@ -10,7 +10,7 @@ CORNER ?= tt
 JOBS ?= 2
 
 .PHONY: all build netlists logic stimulus check-scripts logic-bench test signoff clean \
-	crossings mismatch-30 calibration-zero recalibration calibration-noise power-up load-mismatch
+	crossings mismatch-30 calibration-zero recalibration calibration-noise power-up load-mismatch datasheet-figures
 
 # main job: the pattern bench at one corner
 all: build
@@ -59,6 +59,7 @@ check-scripts:
 	@tclsh tests/spectrum.test
 	@tclsh tests/model.test
 	@tclsh tests/flow.test
+	@tclsh tests/datasheet.test
 
 # every configuration, whole
 signoff: build
@@ -90,6 +91,11 @@ power-up: build
 
 calibration-zero: build
 	signoff sim signoff/extra/calibration_zero.toml calibration_zero --corner tt --samples 2 --out build/calibration-zero -j $(JOBS)
+
+# datasheet plots from a sign-off run's spec folder; gnuplot-nox draws them without a display
+SPEC ?= build/signoff/glorz/spec
+datasheet-figures:
+	tclsh scripts/datasheet_figures.tcl $(SPEC) doc build/datasheet
 
 load-mismatch: build
 	signoff sim signoff/extra/load_mismatch.toml model_load_mismatch --corner tt,ss_cold,ff_hot --out build/load-mismatch -j $(JOBS)

@@ -114,7 +114,7 @@ proc datasheet::main {spec output work} {
     set sfdr [file join $work sfdr.dat]
     datasheet::write_rows $sfdr [datasheet::sfdr_table [dict get $runs $worst]]
     datasheet::plot [join [list \
-        "set terminal pngcairo size 640,400 font ',10'" \
+        "set terminal pngcairo size 640,400 font ',10' noenhanced" \
         "set output '[file join $output sfdr_vs_frequency.png]'" \
         "set title 'Model SFDR, $worst (signoff run, model bench)'" \
         "set xlabel 'output frequency (MHz)'" \
@@ -130,7 +130,7 @@ proc datasheet::main {spec output work} {
     set spectrum [file join $work spectrum.dat]
     datasheet::write_rows $spectrum [datasheet::spectrum_table $record]
     datasheet::plot [join [list \
-        "set terminal pngcairo size 640,400 font ',10'" \
+        "set terminal pngcairo size 640,400 font ',10' noenhanced" \
         "set output '[file join $output tone_spectrum.png]'" \
         "set title 'Model spectrum, tone at [format %.1f [expr {$spectrum_tone * 200.0 / 1024}]] MHz, $worst'" \
         "set xlabel 'frequency (MHz)'" \
@@ -138,7 +138,7 @@ proc datasheet::main {spec output work} {
         "set xrange \[0:200\]" \
         "set yrange \[-100:5\]" \
         "set grid" \
-        "plot '$spectrum' using 1:2 with impulses notitle"] \n]
+        "plot '$spectrum' using 1:(-100):(0):(\$2+100) with vectors nohead notitle"] \n]
 
     # INL and DNL of the first mismatch sample at tt
     set linearity [glob -nocomplain [file join $spec linearity tt_sample_1 linearity.dat]]
@@ -148,7 +148,7 @@ proc datasheet::main {spec output work} {
     set curves [file join $work linearity.dat]
     datasheet::write_rows $curves [datasheet::linearity_table $linearity]
     datasheet::plot [join [list \
-        "set terminal pngcairo size 640,400 font ',10'" \
+        "set terminal pngcairo size 640,400 font ',10' noenhanced" \
         "set output '[file join $output inl_dnl.png]'" \
         "set title 'INL and DNL, transistors untrimmed, tt sample 1 (signoff run, linearity bench)'" \
         "set xlabel 'code'" \

@@ -1,0 +1,50 @@
+# Datasheet plot data tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+configure {*}$argv
+
+source [file join [file dirname [info script]] .. scripts datasheet_figures.tcl]
+
+proc run_figures {first second} {
+    set found [dict create sfdr_nyquist1_dbc $first sfdr_nyquist2_dbc $second]
+    foreach tone $datasheet::tones {
+        dict set found tone${tone}_sfdr_nyquist1_dbc [expr {$first + $tone / 1000.0}]
+        dict set found tone${tone}_sfdr_nyquist2_dbc $second
+    }
+    return $found
+}
+
+puts "worst run"
+
+test worst-1 {the run with the least margin is picked in either order} {
+    set low [run_figures 60.0 45.0]
+    set high [run_figures 52.0 55.0]
+    list [datasheet::worst_run [dict create a $low b $high]] [datasheet::worst_run [dict create b $high a $low]]
+} {a a}
+
+test worst-2 {a first-zone margin smaller than the second's decides} {
+    datasheet::worst_run [dict create a [run_figures 49.0 60.0] b [run_figures 60.0 44.0]]
+} {a}
+
+puts "tables"
+
+test sfdr-1 {each tone gives its frequency, its image and both SFDRs} {
+    lindex [datasheet::sfdr_table [run_figures 55.0 50.0]] 1
+} {19.7265625 55.101 180.2734375 50.0}
+
+test sfdr-2 {a run without a tone's figure fails} -body {
+    set found [run_figures 55.0 50.0]
+    dict unset found tone199_sfdr_nyquist2_dbc
+    datasheet::sfdr_table $found
+} -returnCodes error -match glob -result {*no tone199_sfdr_nyquist2_dbc*}
+
+test runs-1 {a folder without model runs fails} -body {
+    datasheet::model_runs [file join [file dirname [info script]] cases]
+} -returnCodes error -match glob -result {no model runs under *}
+
+set failed $::tcltest::numTests(Failed)
+set passed $::tcltest::numTests(Passed)
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
