@@ -138,6 +138,7 @@ $(FLOW_GDS): flow/config.mk flow/constraint.sdc flow/flow.tcl flow/reports.tcl l
 
 flow-picture: doc/search_logic_layout.png
 
-doc/search_logic_layout.png: $(FLOW_GDS) flow/render.py
+# the routing's stipples compress poorly, so this picture is kept smaller than the array's
+doc/search_logic_layout.png: $(FLOW_GDS) layout/render.py
 	@echo "picture $@"
-	@GDS=$< PNG=$@ klayout -zz -r flow/render.py
+	@GDS=$< PNG=$@ SIZE=640x640 NOTE="KLayout with layout/render.py, make flow-picture" klayout -zz -r layout/render.py

@@ -60,14 +60,16 @@ make test
 | `signoff` | the project's sign-off: corners, mismatch samples, limits and planted faults |
 | ngspice 45 with XSPICE and `vlnggen` | every testbench; the search logic runs in it through d_cosim |
 | Verilator | compiles the search logic for d_cosim |
-| Icarus Verilog | the logic testbench and the reset test |
+| Icarus Verilog | the real-number model, the logic testbench and the reset test |
+| OpenROAD flow scripts with Yosys and OpenROAD | the search logic synthesised, placed, routed and timed on sky130_fd_sc_hd |
 | xschem | netlists of the leaf cells |
 | Magic and Netgen | the array's layout, its DRC, extraction and LVS |
-| KLayout | the kit's DRC deck and the picture of the layout |
+| KLayout | the kit's DRC decks and the pictures of the layouts |
+| gnuplot (Debian's gnuplot-nox) | the datasheet's plots, by `make datasheet-figures`, outside CI |
 | Tcl 8.6 with tcltest | measurement scripts and their tests |
 | the sky130A kit under `PDK_ROOT` | device models and sky130_fd_sc_hd cells |
 
-`.ci/run` installs make, g++, Tcl and rsync from Debian and checks that the other tools are on the path.
+`.ci/run` installs make, g++, Tcl and rsync from Debian and checks that the other tools are on the path and the flow scripts under `FLOW_HOME`.
 
 ## Layout of the tree
 
@@ -77,11 +79,13 @@ make test
 | `layout/` | the Tcl script that draws the current array in Magic, and its renderer |
 | `top/` | the top cell `glorz`, hand-written SPICE above the leaves |
 | `logic/` | the trim search in SystemVerilog, its d_cosim wrapper and its testbench |
+| `model/` | the real-number model of the DAC, its sensor model and its testbench |
+| `flow/` | the search logic's configuration, constraints and script for the stock OpenROAD flow |
 | `benches/` | ngspice testbenches |
-| `scripts/` | Tcl measurement scripts and the stimulus writer |
+| `scripts/` | Tcl measurement scripts, the model's fit and spectra, the stimulus writer and the datasheet plots |
 | `tests/` | tests of the measurement scripts, their cases and the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, block notes |
+| `doc/` | datasheet, design review, block notes and plots |
 
 ## Run times
 

@@ -55,7 +55,7 @@ make flow-bench
 
 It prints progress lines and then `setup_slack_ns`, `hold_slack_ns` and `violations`, which the sign-off judges as the rows flow_setup, flow_hold and flow_violations. `signoff sim signoff/glorz.toml flow` runs the same command once. The flow's own logs and reports are under `build/flow`, and `build/flow/flow.log` holds the flow's output.
 
-`make flow-picture` renders doc/search_logic_layout.png from the routed GDS with KLayout and `flow/render.py`, and runs the bench first if the GDS is missing or older than the sources. The GDS is never committed.
+`make flow-picture` renders doc/search_logic_layout.png from the routed GDS with KLayout and `layout/render.py` at 640 x 640 pixels, and runs the bench first if the GDS is missing or older than the sources. The GDS is never committed.
 
 ## Results
 
@@ -89,4 +89,4 @@ The output and input budgets rest on the sensor's clock lead at ss_cold and on e
 
 **A file left in the flow's folder.** The flow's final report writes and then deletes `trim_search.totCap` in the current folder. The script therefore runs the flow's Makefile from `build/flow`, not from `$FLOW_HOME`.
 
-**Picture too large.** `layout/render.py` draws 900 x 1000 pixels, which gave 211 kB for this layout, mostly the stipples of the routing. `flow/render.py` draws 640 x 640 pixels (106 kB) and names its generator in the PNG.
+**Picture too large.** `layout/render.py` draws 900 x 1000 pixels, which gave 211 kB for this layout, mostly the stipples of the routing. The same script now takes the size from SIZE, and this picture is drawn at 640 x 640 pixels (105 kB) with its generator named in the PNG.
