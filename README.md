@@ -14,26 +14,31 @@ glorz is an 8-bit, 200 MS/s return-to-zero current-steering transmit DAC on SKY1
 
 ## Results
 
-Every figure below comes from the CI run of this revision (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/glorz.toml` and `signoff run signoff/current_array.toml`). The current array is simulated from its layout, extracted by Magic for capacitance, and every other block from its schematic. Offset rows use five fixed-seed mismatch samples a corner, INL and DNL ten.
+Every figure below comes from the CI run of commit 247e81d (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/glorz.toml` and `signoff run signoff/current_array.toml`). The commits after it add the datasheet, its plot script and tests, and documents, and merge the two layout renderers, and they change no circuit, bench or logic. The current array is simulated from its layout, extracted by Magic for capacitance, and every other block from its schematic. Offset rows use five fixed-seed mismatch samples a corner, INL and DNL ten.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Pattern, worst data-half sample against the ideal line | 0.5 LSB | 0.097 | 0.099 | 0.095 | extracted array | pattern |
+| Pattern, worst data-half sample against the ideal line | 0.5 LSB | 0.097 | 0.099 | 0.126 | extracted array | pattern |
 | Zero-half offset after calibration, worst sample | 0.5 LSB | 0.082 | 0.146 | 0.069 | extracted array | calibration |
-| Zero-half offset before calibration, largest sample | printed | 0.567 | 0.657 | 0.482 | extracted array | calibration |
-| Cycles from reset release to CAL_DONE | 200 | 85 | 85 | 85 | extracted array | calibration |
+| Zero-half offset before calibration, largest sample | printed | 0.567 | 0.657 | 0.483 | extracted array | calibration |
+| Cycles from reset release to CAL_DONE | 200 | 87 | 87 | 87 | extracted array | calibration |
 | INL, untrimmed, worst sample | 1 LSB | 0.273 | 0.318 | 0.232 | extracted array | linearity |
 | DNL, untrimmed, worst sample | 0.75 LSB | 0.180 | 0.208 | 0.153 | extracted array | linearity |
 | Full-scale step settled to 1 LSB | 1.5 ns | 0.783 | 0.978 | 0.673 | extracted array | settling |
 | Same, array alone with its drivers | 1.5 ns | 0.769 | 0.964 | 0.658 | extracted array | current_array settling |
-| Total power at 200 MS/s | 18 mW at tt | 9.79 | | | extracted array | pattern |
+| Total power at 200 MS/s | 18 mW at tt | 9.77 | | | extracted array | pattern |
 | Sensor noise, estimate from `.noise` and kT/C | 60 uV rms | 53.4 | 39.4 | **69.1** | schematic | sensor_noise |
 | VBC ripple while switching | 2 mV | **2.45** | **2.03** | **2.83** | extracted array | bias |
 | Bias settling after power-up | 100 ns | 96.1 | **101.1** | 79.3 | extracted array | bias |
-| SFDR to fs/2 and from fs/2 to fs | 48 and 42 dBc | not built | | | model | model |
-| Model against extracted array | 0.3 LSB rms | not built | | | | agreement |
+| SFDR, DC to fs/2, worst of six tones | 48 dBc | 54.5 | 53.9 | 54.0 | model | model |
+| SFDR, fs/2 to fs, worst of six images | 42 dBc | 51.6 | 55.7 | 53.8 | model | model |
+| Spur at fs after calibration (stretch) | -60 dBc | **-54.8** | **-59.1** | **-56.9** | model | model |
+| Model against transistors, 64 data-half samples | 0.3 LSB rms | 0.147 | 0.139 | 0.155 | model and extracted array | agreement |
+| Same over whole cycles (row of the project's own) | 2.5 LSB rms | 1.70 | 2.03 | 1.42 | model and extracted array | agreement |
+| Search logic, routed: setup slack (slow), hold slack (fast), violations | 0 ns, 0 ns, 0 | 0.285, 0.088, 0 | | | routed sky130_fd_sc_hd | flow |
+| Search logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus | logic |
 
-Figures in bold miss their limits and stand in `signoff/pending` with their recorded attempts. The noise of the offset sensor is an estimate from `.noise` on the schematic plus kT/C of the hold capacitors, because ngspice's devices are silent in a transient. The untrimmed offset over 30 samples a corner, with the extracted array (`make mismatch-30`, run outside CI on this revision's circuit), has a 3 sigma of 0.79, 0.91 and 0.67 LSB, and the design review gives the runs that are made outside CI.
+Figures in bold miss their limits and stand in `signoff/pending` with their recorded attempts. The spur at fs is a stretch row, and the model reaches it pessimistically, because its sensor carries the sensor's offset budget in one sign in place of a fitted offset (pending row model-sensor-offset). The datasheet, `doc/datasheet.md`, gives the pins, timing, curves and power by block. The noise of the offset sensor is an estimate from `.noise` on the schematic plus kT/C of the hold capacitors, because ngspice's devices are silent in a transient. The untrimmed offset over 30 samples a corner, with the extracted array (`make mismatch-30`, run outside CI on this revision's circuit), has a 3 sigma of 0.79, 0.91 and 0.67 LSB, and the design review gives the runs that are made outside CI.
 
 You must release RST_N at least 150 ns after the supplies and IREF are up, so that offset storage starts from a settled bias (design review, From power-up).
 
@@ -89,4 +94,4 @@ make test
 
 ## Run times
 
-The CI run of this revision took 1130 s of wall time on 8 cores of an AMD EPYC machine, with 7793 s (129.9 min) of CPU time, user and system, children included, as `.ci/run` prints it. On a two-core machine of the same speed that is about 65 minutes, inside the 120 minutes that CI allows. The calibration and pattern runs take most of it (integration note, CPU time).
+The CI run of this revision took 1593 s of wall time on 8 cores of an AMD EPYC machine, with 9260 s (154.3 min) of CPU time, user and system, children included, as `.ci/run` prints it. On a two-core machine of the same speed that is about 77 minutes, inside the 120 minutes that CI allows. The model and agreement benches, the flow and the trim-sign fault add about 24 CPU minutes to the 129.9 of the run before them. The calibration and pattern runs still take most of it (integration note, CPU time).
