@@ -96,8 +96,20 @@ proc datasheet::write_rows {path rows} {
     close $channel
 }
 
-proc datasheet::plot {commands} {
-    set status [catch {exec gnuplot << $commands} message]
+# Draw one PNG: its file, title, axis labels and ranges, then the plot commands
+proc datasheet::plot {png title xlabel ylabel xrange yrange commands} {
+    set lines [list \
+        "set terminal pngcairo size 640,400 font ',10' noenhanced" \
+        "set output '$png'" \
+        "set title '$title'" \
+        "set xlabel '$xlabel'" \
+        "set ylabel '$ylabel'" \
+        "set xrange \[$xrange\]" \
+        "set grid"]
+    if {$yrange ne ""} {
+        lappend lines "set yrange \[$yrange\]"
+    }
+    set status [catch {exec gnuplot << [join [concat $lines $commands] \n]} message]
     if {$status} {
         error "gnuplot failed: $message"
     }
@@ -113,32 +125,19 @@ proc datasheet::main {spec output work} {
     puts "worst model run: $worst"
     set sfdr [file join $work sfdr.dat]
     datasheet::write_rows $sfdr [datasheet::sfdr_table [dict get $runs $worst]]
-    datasheet::plot [join [list \
-        "set terminal pngcairo size 640,400 font ',10' noenhanced" \
-        "set output '[file join $output sfdr_vs_frequency.png]'" \
-        "set title 'Model SFDR, $worst (signoff run, model bench)'" \
-        "set xlabel 'output frequency (MHz)'" \
-        "set ylabel 'SFDR (dBc)'" \
-        "set xrange \[0:200\]" \
-        "set yrange \[30:80\]" \
-        "set grid" \
+    datasheet::plot [file join $output sfdr_vs_frequency.png] "Model SFDR, $worst (signoff run, model bench)" \
+        "output frequency (MHz)" "SFDR (dBc)" 0:200 30:80 [list \
         "set key bottom right" \
-        "plot '$sfdr' using 1:2 with linespoints title 'first zone (carrier)', '$sfdr' using 3:4 with linespoints title 'second zone (image)', 48 with lines dashtype 2 title 'first-zone limit', 42 with lines dashtype 3 title 'second-zone limit'"] \n]
+        "plot '$sfdr' using 1:2 with linespoints title 'first zone (carrier)', '$sfdr' using 3:4 with linespoints title 'second zone (image)', 48 with lines dashtype 2 title 'first-zone limit', 42 with lines dashtype 3 title 'second-zone limit'"]
 
     # Spectrum of one tone of the same run
     set record [file join $spec model $worst tone_$spectrum_tone.dat]
     set spectrum [file join $work spectrum.dat]
     datasheet::write_rows $spectrum [datasheet::spectrum_table $record]
-    datasheet::plot [join [list \
-        "set terminal pngcairo size 640,400 font ',10' noenhanced" \
-        "set output '[file join $output tone_spectrum.png]'" \
-        "set title 'Model spectrum, tone at [format %.1f [expr {$spectrum_tone * 200.0 / 1024}]] MHz, $worst'" \
-        "set xlabel 'frequency (MHz)'" \
-        "set ylabel 'level (dBc)'" \
-        "set xrange \[0:200\]" \
-        "set yrange \[-100:5\]" \
-        "set grid" \
-        "plot '$spectrum' using 1:(-100):(0):(\$2+100) with vectors nohead notitle"] \n]
+    datasheet::plot [file join $output tone_spectrum.png] \
+        "Model spectrum, tone at [format %.1f [expr {$spectrum_tone * 200.0 / 1024}]] MHz, $worst" \
+        "frequency (MHz)" "level (dBc)" 0:200 -100:5 [list \
+        "plot '$spectrum' using 1:(-100):(0):(\$2+100) with vectors nohead notitle"]
 
     # INL and DNL of the first mismatch sample at tt
     set linearity [glob -nocomplain [file join $spec linearity tt_sample_1 linearity.dat]]
@@ -147,15 +146,10 @@ proc datasheet::main {spec output work} {
     }
     set curves [file join $work linearity.dat]
     datasheet::write_rows $curves [datasheet::linearity_table $linearity]
-    datasheet::plot [join [list \
-        "set terminal pngcairo size 640,400 font ',10' noenhanced" \
-        "set output '[file join $output inl_dnl.png]'" \
-        "set title 'INL and DNL, transistors untrimmed, tt sample 1 (signoff run, linearity bench)'" \
-        "set xlabel 'code'" \
-        "set ylabel 'error (LSB)'" \
-        "set xrange \[0:255\]" \
-        "set grid" \
-        "plot '$curves' using 1:2 with lines title 'INL', '$curves' using 1:3 with steps title 'DNL'"] \n]
+    datasheet::plot [file join $output inl_dnl.png] \
+        "INL and DNL, transistors untrimmed, tt sample 1 (signoff run, linearity bench)" \
+        "code" "error (LSB)" 0:255 "" [list \
+        "plot '$curves' using 1:2 with lines title 'INL', '$curves' using 1:3 with steps title 'DNL'"]
     puts "plots written to $output"
 }
 

@@ -81,6 +81,14 @@ The 19.7 MHz tone of the same run, up to fs. The image at 180.3 MHz is the secon
 
 INL and DNL of mismatch sample 1 at tt in the CI run's linearity bench, untrimmed, from the 19 segment levels of the transistors.
 
+![Current array layout](current_array_layout.png)
+
+The current array as drawn in Magic (10965 um2): 255 unit sources and cascodes in a 16 x 16 common-centroid grid with a ring of dummies, and the 19 switch pairs (`make layout-picture`). It passes DRC and LVS and is simulated extracted in every row above.
+
+![Routed search logic](search_logic_layout.png)
+
+The search logic routed by the stock OpenROAD flow (`make flow-picture`).
+
 The plots are drawn by `scripts/datasheet_figures.tcl` (`make datasheet-figures`) from the CI run's records.
 
 ## Power by block
