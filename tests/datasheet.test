@@ -43,6 +43,21 @@ test runs-1 {a folder without model runs fails} -body {
     datasheet::model_runs [file join [file dirname [info script]] cases]
 } -returnCodes error -match glob -result {no model runs under *}
 
+set cases [file join [file dirname [info script]] cases]
+
+test linearity-1 {one unary cell 2% high gives a DNL near +0.32 LSB where it turns on and an INL that bends there} {
+    set rows [datasheet::linearity_table [file join $cases linearity_one_cell_high.dat]]
+    set step [expr {(255.0 + 0.32) / 255.0}]
+    list [expr {abs([lindex $rows 64 2] - (1.32 / $step - 1.0)) < 1e-6}] \
+        [expr {abs([lindex $rows 48 2] - (1.0 / $step - 1.0)) < 1e-6}] \
+        [expr {abs([lindex $rows 0 1]) < 1e-9 && abs([lindex $rows 255 1]) < 1e-6}] \
+        [expr {[lindex $rows 64 1] > [lindex $rows 63 1]}]
+} {1 1 1 1}
+
+test linearity-2 {a linearity run with a missing row fails} -body {
+    datasheet::linearity_table [file join $cases linearity_short.dat]
+} -returnCodes error -match glob -result {*20 rows, expected 21*}
+
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests
