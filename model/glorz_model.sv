@@ -27,7 +27,6 @@ module glorz_model #(
   real rise[5];
   real fall[5];
   real sensor_offset;
-  real untrimmed;
   real load_offset = 0.0;
 
   // Read the parameter file named by +parameters=
@@ -43,7 +42,6 @@ module glorz_model #(
       else if (name == "trim_offset") read_values(file, name, trim_offset);
       else if (name == "trim_sign") read_values(file, name, trim_sign);
       else if (name == "sensor_offset") read_values(file, name, sensor_offset);
-      else if (name == "untrimmed_lsb") read_values(file, name, untrimmed);
       else if (name == "load_offset") read_values(file, name, load_offset);
       else if (name == "segments") for (int i = 0; i < Cells; i++) read_values(file, name, segment[i]);
       else if (name == "splits") for (int i = 0; i < Cells; i++) read_values(file, name, split[i]);
@@ -69,7 +67,7 @@ module glorz_model #(
     return level;
   endfunction
 
-  // Zero-half level: every cell_index's switch split plus the trim array at its code
+  // Zero-half level: every cell's switch split plus the trim array at its code
   function automatic real zero_level(input logic [4:0] code_trim, input logic half);
     real level;
     level = code0 + trim_offset + load_offset;

@@ -119,7 +119,6 @@ proc fit::levels {table} {
         trim_sign [expr {$plus_zero - $zero}] \
         trim_plus $trim_plus \
         trim_minus $trim_minus \
-        untrimmed_lsb $zero \
         superposition_lsb [expr {[lindex $vod 20] - $code0 - $segment_sum}]]
 }
 
@@ -306,7 +305,7 @@ proc fit::shape_error_on {grid responses shape} {
 # Write the parameters for the model, one name and its values a line
 proc fit::write_parameters {path levels rise fall sensor_offset {load_offset 0.0}} {
     set channel [open $path w]
-    foreach name {code0 trim_offset trim_sign untrimmed_lsb} {
+    foreach name {code0 trim_offset trim_sign} {
         puts $channel "$name [dict get $levels $name]"
     }
     foreach name {segments splits trim_plus trim_minus} {
