@@ -95,7 +95,7 @@ The plots are drawn by `scripts/datasheet_figures.tcl` (`make datasheet-figures`
 
 | Block | Power at tt (mW) | Run |
 |---|---|---|
-| Output current, 4 mA from AVDD through the load | 7.3 | architecture estimate |
+| Output current, 4.00 mA drawn from AVDD at 1.8 V through the load | 7.2 | hand calculation, not a run |
 | Bias generator, sensor bias on | 0.36 | CI run, bias bench |
 | Clock buffer, latch clock inputs included | 0.60 | clock bench (clock buffer note) |
 | 20 RZ latches at 0.041 mW | 0.82 | latch bench (RZ latch note) |
