@@ -14,7 +14,7 @@ glorz is an 8-bit, 200 MS/s return-to-zero current-steering transmit DAC on SKY1
 
 ## Results
 
-Every figure below comes from the CI run of commit 247e81d (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/glorz.toml` and `signoff run signoff/current_array.toml`). The commits after it add the datasheet, its plot script and tests, and documents, and merge the two layout renderers, and they change no circuit, bench or logic. The current array is simulated from its layout, extracted by Magic for capacitance, and every other block from its schematic. Offset rows use five fixed-seed mismatch samples a corner, INL and DNL ten.
+Every figure below comes from the CI run of commit 247e81d (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/glorz.toml` and `signoff run signoff/current_array.toml`). The commits after it add the datasheet, its plot script and tests, and documents, merge the two layout renderers, and drop a parameter that the model read but never used. They change no circuit, bench or logic. The model bench was rerun by hand at tt after the last of them, and CI was not rerun. The current array is simulated from its layout, extracted by Magic for capacitance, and every other block from its schematic. Offset rows use five fixed-seed mismatch samples a corner, INL and DNL ten.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
