@@ -30,7 +30,6 @@ module trim_search #(
   logic [3:0] ones;
   logic [3:0] magnitude;
   logic       sign;
-  logic       first_decision;
 
   logic [7:0] next_count;
   logic [7:0] strobe_first;
@@ -40,6 +39,7 @@ module trim_search #(
   logic       closing;
   logic [3:0] votes;
   logic       result;
+  logic       first_decision;
   logic [3:0] bit_mask;
   logic [3:0] kept;
   logic [3:0] rounded;
@@ -56,6 +56,9 @@ module trim_search #(
   // Majority of the strobes, the answer at this edge included
   assign votes  = ones + {3'd0, decision};
   assign result = (votes > 4'(Strobes / 2));
+
+  // The sign trial stores the inverse of its decision as the trim sign
+  assign first_decision = ~sign;
 
   // Magnitude bit under trial, and the magnitude that this decision settles
   assign bit_mask = (index >= 1 && index <= 4) ? (4'b1000 >> (index - 3'd1)) : 4'd0;
@@ -83,7 +86,6 @@ module trim_search #(
       ones           <= '0;
       magnitude      <= '0;
       sign           <= 1'b0;
-      first_decision <= 1'b0;
       trim           <= '0;
       trim_half      <= 1'b0;
       sense_enable   <= 1'b0;
@@ -115,7 +117,6 @@ module trim_search #(
             ones  <= '0;
             sign  <= next_sign;
             index <= index + 3'd1;
-            if (index == 0) first_decision <= result;
 
             if (index == 3'(RoundIndex)) begin
               magnitude    <= rounded;
