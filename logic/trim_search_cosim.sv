@@ -3,7 +3,7 @@
 // vlnggen reorders ports, so the logic sees one input and one output vector
 module trim_search_cosim (
     input  logic [2:0] in_vec,
-    output logic [9:0] out_vec
+    output logic [10:0] out_vec
 );
 
   logic [4:0] trim;
@@ -11,6 +11,7 @@ module trim_search_cosim (
   logic       sense_enable;
   logic       autozero;
   logic       strobe_enable;
+  logic       swap;
   logic       done;
 
   trim_search search (
@@ -22,9 +23,10 @@ module trim_search_cosim (
       .sense_enable (sense_enable),
       .autozero     (autozero),
       .strobe_enable(strobe_enable),
+      .swap         (swap),
       .done         (done)
   );
 
-  assign out_vec = {done, strobe_enable, autozero, sense_enable, trim_half, trim};
+  assign out_vec = {done, strobe_enable, autozero, sense_enable, swap, trim_half, trim};
 
 endmodule

@@ -153,10 +153,12 @@ module glorz_model #(
   logic sense_enable;
   logic autozero;
   logic strobe_enable;
+  logic swap;
 
   offset_comparator sensor (
       .clk,
       .strobe_enable,
+      .swap,
       .held_lsb  (held),
       .offset_lsb(sensor_offset),
       .decision
@@ -171,6 +173,7 @@ module glorz_model #(
       .sense_enable,
       .autozero,
       .strobe_enable,
+      .swap,
       .done(cal_done)
   );
 
