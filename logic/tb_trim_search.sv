@@ -120,17 +120,32 @@ module tb_trim_search;
     end
   end
 
-  // Count output bits that are not 0 or 1
+  function automatic string output_name(input int bit_index);
+    case (bit_index)
+      0: return "done";
+      1: return "swap";
+      2: return "strobe_enable";
+      3: return "autozero";
+      4: return "sense_enable";
+      5: return "trim_half";
+      default: return $sformatf("trim[%0d]", bit_index - 6);
+    endcase
+  endfunction
+
+  // Count output bits that are not 0 or 1, and list the first few
   task automatic count_unknown(input string when);
     logic [10:0] outputs;
     outputs = {trim, trim_half, sense_enable, autozero, strobe_enable, swap, done};
     for (int bit_index = 0; bit_index < 11; bit_index++) begin
       if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) begin
-        $display("UNKNOWN output bit %0d %s", bit_index, when);
+        if (unknown_outputs < 20) $display("UNKNOWN %s %s, %0.1f ns", output_name(bit_index), when, $realtime);
         unknown_outputs++;
       end
     end
   endtask
+
+  // Check every output at every clock edge once reset is released
+  always @(clk) if (rst_n === 1'b1) count_unknown(clk ? "at a rising edge" : "at a falling edge");
 
   // Stop the clock low for four periods once the search has counted stop_at cycles
   int stop_at = 0;
@@ -179,6 +194,14 @@ module tb_trim_search;
     join_any
     disable fork;
     @(negedge clk);
+    count_unknown("at done");
+
+    // Icarus 13 gives 1 for $isunknown of a concatenation of known bits, so the reduction XOR is used
+    if ((^{trim, trim_half, swap, done}) === 1'bx) begin
+      $display("FAIL %s: done=%b swap=%b trim=%b trim_half=%b", name, done, swap, trim, trim_half);
+      failures++;
+      return;
+    end
     if (!done) begin
       $display("FAIL %s: no done within 200 cycles", name);
       failures++;
