@@ -87,7 +87,7 @@ xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF ZERO VBN VBC OUTP OUTN AVDD AVSS D
 * offset sensor, reading v_od = OUTN - OUTP
 * Its clock is taken ahead of the clock buffer, so that the hold opens before the
 * latches move the output at the start of the data half.
-xsensor OUTN OUTP CLK SENSE_EN AUTOZERO STROBE_EN IBSENSE DECISION AVDD AVSS DVDD DVSS offset_sensor
+xsensor OUTN OUTP CLK SENSE_EN AUTOZERO STROBE_EN SWAP IBSENSE DECISION AVDD AVSS DVDD DVSS offset_sensor
 * output rails from the array to the pads, about 300 um of met4 each
 cwire_outp OUTP AVSS 60f
 cwire_outn OUTN AVSS 60f
@@ -103,15 +103,16 @@ abridge_in [CLK_LOGIC RST_LOGIC DECISION_LOGIC] [clk_digital rst_digital decisio
 .model bridge_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=50p fall_delay=50p
 
 * search logic, compiled from trim_search.sv; the bench supplies the model trim_search_logic
-asearch [clk_digital rst_digital decision_digital] [done_digital strobe_digital autozero_digital sense_digital half_digital trim4_digital trim3_digital trim2_digital trim1_digital trim0_digital] trim_search_logic
+asearch [clk_digital rst_digital decision_digital] [done_digital strobe_digital autozero_digital sense_digital swap_digital half_digital trim4_digital trim3_digital trim2_digital trim1_digital trim0_digital] trim_search_logic
 
 * search logic outputs
-abridge_out [done_digital strobe_digital autozero_digital sense_digital half_digital trim4_digital trim3_digital trim2_digital trim1_digital trim0_digital] [DONE_LOGIC STROBE_LOGIC AUTOZERO_LOGIC SENSE_LOGIC HALF_LOGIC TRIM4_LOGIC TRIM3_LOGIC TRIM2_LOGIC TRIM1_LOGIC TRIM0_LOGIC] bridge_out
+abridge_out [done_digital strobe_digital autozero_digital sense_digital swap_digital half_digital trim4_digital trim3_digital trim2_digital trim1_digital trim0_digital] [DONE_LOGIC STROBE_LOGIC AUTOZERO_LOGIC SENSE_LOGIC SWAP_LOGIC HALF_LOGIC TRIM4_LOGIC TRIM3_LOGIC TRIM2_LOGIC TRIM1_LOGIC TRIM0_LOGIC] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=50p t_fall=50p
 xbuffer_done DONE_LOGIC DVSS DVSS DVDD DVDD CAL_DONE sky130_fd_sc_hd__buf_2
 xbuffer_strobe STROBE_LOGIC DVSS DVSS DVDD DVDD STROBE_EN sky130_fd_sc_hd__buf_2
 xbuffer_autozero AUTOZERO_LOGIC DVSS DVSS DVDD DVDD AUTOZERO sky130_fd_sc_hd__buf_2
 xbuffer_sense SENSE_LOGIC DVSS DVSS DVDD DVDD SENSE_EN sky130_fd_sc_hd__buf_2
+xbuffer_swap SWAP_LOGIC DVSS DVSS DVDD DVDD SWAP sky130_fd_sc_hd__buf_2
 xbuffer_half HALF_LOGIC DVSS DVSS DVDD DVDD TRIM_HALF sky130_fd_sc_hd__buf_2
 xbuffer_trim4 TRIM4_LOGIC DVSS DVSS DVDD DVDD TRIM4 sky130_fd_sc_hd__buf_2
 xbuffer_trim3 TRIM3_LOGIC DVSS DVSS DVDD DVDD TRIM3 sky130_fd_sc_hd__buf_2
@@ -122,6 +123,7 @@ xbuffer_trim0 TRIM0_LOGIC DVSS DVSS DVDD DVDD TRIM0 sky130_fd_sc_hd__buf_2
 cwire_strobe_en STROBE_EN DVSS 30f
 cwire_autozero AUTOZERO DVSS 30f
 cwire_sense_en SENSE_EN DVSS 30f
+cwire_swap SWAP DVSS 30f
 cwire_half TRIM_HALF DVSS 30f
 cwire_trim4 TRIM4 DVSS 30f
 cwire_trim3 TRIM3 DVSS 30f
