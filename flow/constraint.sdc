@@ -24,6 +24,10 @@ set static_outputs [get_ports {trim[*] trim_half done}]
 set_output_delay -clock clk -max 1.0 $static_outputs
 set_output_delay -clock clk -min 0.0 $static_outputs
 
+# SWAP changes with the trial code just after a rising edge and then holds for the whole trial. The sensor first holds its exchanged inputs at the next rising edge, so SWAP gets the trim bits' 1 ns for its buf_2, the wire and the sensor's input switches.
+set_output_delay -clock clk -max 1.0 [get_ports swap]
+set_output_delay -clock clk -min 0.0 [get_ports swap]
+
 # RST_N comes from a pin with no clock. Bound the reset net to half a period and leave removal unchecked.
 set_max_delay 2.5 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]

@@ -1,6 +1,6 @@
 # Search logic flow
 
-The trim search (`logic/trim_search.sv`) is placed in the DAC as sky130_fd_sc_hd logic on DVDD. It is synthesised, placed and routed by the stock OpenROAD flow scripts under `$FLOW_HOME` (platform sky130hd), with the settings in `flow/config.mk` and the constraints in `flow/constraint.sdc`. The flow bench then times the routed block itself in OpenSTA and counts what is left unrouted or breaks a rule. The RTL is the one that the logic bench and the whole-circuit benches run.
+The trim search (`logic/trim_search.sv`) is placed in the DAC as sky130_fd_sc_hd logic on DVDD. It is synthesised, placed and routed by the stock OpenROAD flow scripts under `$FLOW_HOME` (platform sky130hd), with the settings in `flow/config.mk` and the constraints in `flow/constraint.sdc`. The flow bench then times the routed block itself in OpenSTA and counts what is left unrouted or breaks a rule. The RTL is the one that the logic bench and the whole-circuit benches run, and the search itself is described in the trim search note.
 
 ## Ports and constraints
 
@@ -13,6 +13,7 @@ The top cell puts a kit buffer at every port: clkbuf_2 on the clock, buf_2 on ev
 | decision | input delay 0 to 1.0 ns after the rising edge | the sensor fires on the earlier CLK edge, and its latch and buf_2 settle DECISION within 1 ns |
 | sense_enable, autozero, strobe_enable | output delay 0.6 ns before the falling edge | the sensor retimes them on the falling edge of CLK, and its clock lead, buf_2, wire and latch setup take 0.6 ns |
 | trim[4:0], trim_half, done | output delay 1.0 ns before the rising edge | static trim drivers and the CAL_DONE pin behind buf_2 |
+| swap | output delay 1.0 ns before the rising edge | changes with the trial code and holds through the trial, and the sensor first holds its exchanged inputs at the next rising edge |
 
 Every output is loaded with 5 fF, a buf_2 input beside the block. The 200 um wires to the sensor and the trim array hang on the buffers' outputs and are part of the output budgets.
 
@@ -63,15 +64,17 @@ Figures from `make flow-bench`:
 
 | Figure | Value | Row |
 |---|---|---|
-| setup_slack_ns, slow corner, 5% derate | 0.285 | at least 0 |
-| hold_slack_ns, fast corner, 5% derate | 0.088 | at least 0 |
+| setup_slack_ns, slow corner, 5% derate | 0.181 | at least 0 |
+| hold_slack_ns, fast corner, 5% derate | 0.104 | at least 0 |
 | violations | 0 | at most 0 |
-| cells, without fill and tap cells | 175 | |
-| cell area | 1942 um2 | |
-| die | 65.3 um x 65.3 um | |
-| CPU time, user and system | 104 s | |
+| cells, without fill and tap cells | 278 | |
+| cell area | 2638 um2 | |
+| die | 79.2 um x 79.2 um | |
+| CPU time, user and system | 142 s | |
 
-The table comes from `make flow-bench` run after the two-stage reset synchroniser was added. Before it, the block had 157 cells (31 dfrtp_1 registers, 114 logic gates and inverters, 8 clock buffers and inverters and 4 repair buffers) in 1757 um2, with 0.290 ns of setup slack and 0.305 ns of hold slack. The worst setup paths are the three outputs that the sensor retimes, ahead of the worst path between registers (0.540 ns before the synchroniser, into first_decision) and the decision input (0.546 ns). The clock tree has two levels of clkbuf_16 and a latency of 0.75 ns at the slow corner.
+The table comes from `make flow-bench` run on the chopped search, with SWAP, the second search's registers and the mean, and then `make flow-picture`. The block has 40 registers, 8 clock buffers and inverters, 17 repair buffers and 213 logic gates, inverters and tie cells. The single search with a rounding trial that came before had 175 cells in 1942 um2, with 0.285 ns of setup slack and 0.088 ns of hold slack.
+
+The worst setup paths run from DECISION into trim[3] (0.181 ns) and trim[2] (0.230 ns). The hold repair put a delay gate on DECISION (dlygate4sd3_1, 1.16 ns at the slow corner), because DECISION may change right at the edge and the clock reaches the registers later. The three outputs that the sensor retimes follow, at 0.250 to 0.287 ns. The worst hold slack is the removal check from the second synchroniser stage. The clock tree has two levels of clkbuf_16 and a latency of 0.76 ns at the slow corner.
 
 ![Routed search logic](../search_logic_layout.png)
 
@@ -86,6 +89,8 @@ The output and input budgets rest on the sensor's clock lead at ss_cold and on e
 **Setup missed by 1.9 ns.** The first run gave DECISION half a period and used the flow's default synthesis. At ss_n40C_1v60 a path from DECISION through three half-adder cells and two or3_4 gates (about 1 ns each) reached the trim registers 1.9 ns late. DECISION's budget was set to 1.0 ns, the adders were left to ABC, and or4 and nor4 cells were barred. A lower clock target for ABC (ABC_CLOCK_PERIOD_IN_PS of 2000 and 3500 ps) gave the same netlist, and mapping with the slow Liberty in place of tt still chose or4 gates (-0.39 ns), so neither is kept.
 
 **Sensor outputs missed the falling edge by 0.35 ns.** The flow had put a buf_12 or buf_6 (0.31 ns) on every port, and the outputs carried 32 fF because the top cell's 200 um wires had been counted on the block's side of the buf_2. The first budget also counted the top cell's clkbuf_2 twice, once in the clock's driving cell and once in the sensor's lead. With DONT_BUFFER_PORTS, a 5 fF load and a 0.6 ns budget, the three outputs meet the falling edge by 0.29 ns.
+
+**Mean on DECISION's path.** The first chopped search applied the mean on the edge that reads the last decision. Its path ran from SWAP through the inversion of DECISION, the kept bit, a two's-complement sum of both codes and an absolute value into trim, and missed setup by 3.24 ns at the slow corner, while the repair grew the block to 443 cells. The mean now takes a cycle of its own and is formed from registers only, as sign and size, with one adder and two subtractors side by side.
 
 **A file left in the flow's folder.** The flow's final report writes and then deletes `trim_search.totCap` in the current folder. The script therefore runs the flow's Makefile from `build/flow`, not from `$FLOW_HOME`.
 
