@@ -5,6 +5,83 @@ V {}
 S {}
 E {}
 T {Clock buffer} 0 -120 0 0 0.5 0.5 {}
+T {delay stage} -1040 -40 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} -980 60 0 0 {name=MD1P
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -960 30 0 1 {name=l20 sig_type=std_logic lab=DVDD}
+C {devices/lab_pin.sym} -1000 60 0 0 {name=l21 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} -960 90 0 1 {name=l22 sig_type=std_logic lab=CLK_EARLY_B}
+C {devices/lab_pin.sym} -960 60 0 1 {name=l23 sig_type=std_logic lab=DVDD}
+T {small input, 1 ps RC on the 50 ohm pin} -870 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -980 210 0 0 {name=MD1N
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -960 180 0 1 {name=l24 sig_type=std_logic lab=CLK_EARLY_B}
+C {devices/lab_pin.sym} -1000 210 0 0 {name=l25 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} -960 240 0 1 {name=l26 sig_type=std_logic lab=DVSS}
+C {devices/lab_pin.sym} -960 210 0 1 {name=l27 sig_type=std_logic lab=DVSS}
+T {small input, 1 ps RC on the 50 ohm pin} -870 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -460 60 0 0 {name=MD2P
+L=0.15
+W=6
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -440 30 0 1 {name=l28 sig_type=std_logic lab=DVDD}
+C {devices/lab_pin.sym} -480 60 0 0 {name=l29 sig_type=std_logic lab=CLK_EARLY_B}
+C {devices/lab_pin.sym} -440 90 0 1 {name=l30 sig_type=std_logic lab=CLK_DELAYED}
+C {devices/lab_pin.sym} -440 60 0 1 {name=l31 sig_type=std_logic lab=DVDD}
+T {fanout 3; the two stages hold the data half back so that the sensor hold opens first} -350 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -460 210 0 0 {name=MD2N
+L=0.15
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -440 180 0 1 {name=l32 sig_type=std_logic lab=CLK_DELAYED}
+C {devices/lab_pin.sym} -480 210 0 0 {name=l33 sig_type=std_logic lab=CLK_EARLY_B}
+C {devices/lab_pin.sym} -440 240 0 1 {name=l34 sig_type=std_logic lab=DVSS}
+C {devices/lab_pin.sym} -440 210 0 1 {name=l35 sig_type=std_logic lab=DVSS}
+T {fanout 3; the two stages hold the data half back so that the sensor hold opens first} -350 200 0 0 0.2 0.2 {}
 T {input stage} 0 -40 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 60 0 0 {name=M1P
 L=0.15
@@ -21,10 +98,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 80 30 0 1 {name=l1 sig_type=std_logic lab=DVDD}
-C {devices/lab_pin.sym} 40 60 0 0 {name=l2 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 40 60 0 0 {name=l2 sig_type=std_logic lab=CLK_DELAYED}
 C {devices/lab_pin.sym} 80 90 0 1 {name=l3 sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} 80 60 0 1 {name=l4 sig_type=std_logic lab=DVDD}
-T {fanout near 4, 2 ps RC on the 50 ohm pin} 170 50 0 0 0.2 0.2 {}
+T {fanout near 4} 170 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 210 0 0 {name=M1N
 L=0.15
 W=8
@@ -40,10 +117,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 80 180 0 1 {name=l5 sig_type=std_logic lab=CLKB}
-C {devices/lab_pin.sym} 40 210 0 0 {name=l6 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 40 210 0 0 {name=l6 sig_type=std_logic lab=CLK_DELAYED}
 C {devices/lab_pin.sym} 80 240 0 1 {name=l7 sig_type=std_logic lab=DVSS}
 C {devices/lab_pin.sym} 80 210 0 1 {name=l8 sig_type=std_logic lab=DVSS}
-T {fanout near 4, 2 ps RC on the 50 ohm pin} 170 200 0 0 0.2 0.2 {}
+T {fanout near 4} 170 200 0 0 0.2 0.2 {}
 T {output stage} 520 -40 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 580 60 0 0 {name=M2P
 L=0.15
