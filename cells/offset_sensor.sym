@@ -29,9 +29,12 @@ T {AUTOZERO} -75 74 0 0 0.2 0.2 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=STROBE_EN dir=in}
 L 4 -100 100 -80 100 {}
 T {STROBE_EN} -75 94 0 0 0.2 0.2 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=IBSENSE dir=in}
+B 5 -102.5 117.5 -97.5 122.5 {name=SWAP dir=in}
 L 4 -100 120 -80 120 {}
-T {IBSENSE} -75 114 0 0 0.2 0.2 {}
+T {SWAP} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=IBSENSE dir=in}
+L 4 -100 140 -80 140 {}
+T {IBSENSE} -75 134 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=DECISION dir=out}
 L 4 80 0 100 0 {}
 T {DECISION} 75 -6 0 1 0.2 0.2 {}
