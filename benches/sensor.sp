@@ -109,7 +109,7 @@ xbias iref sense_en vbn vbc ibsense avdd 0 bias_gen
 cwire_vbn vbn 0 15f
 cwire_vbc vbc 0 15f
 xtrim trim0 trim1 trim2 trim3 trim4 trim_half zero vbn vbc outp outn avdd 0 dvdd 0 trim_array
-xsensor outn outp clk sense_en autozero strobe_en ibsense decision sensor_avdd 0 sensor_dvdd 0 offset_sensor
+xsensor outn outp clk sense_en autozero strobe_en swap ibsense decision sensor_avdd 0 sensor_dvdd 0 offset_sensor
 cwire_outp outp 0 60f
 cwire_outn outn 0 60f
 cwire_sense_p outn 0 15f
@@ -119,56 +119,84 @@ cwire_sense_n outp 0 15f
 xbuffer_clock clkd 0 0 dvdd dvdd clock_logic sky130_fd_sc_hd__clkbuf_2
 xbuffer_decision decision 0 0 dvdd dvdd decision_logic sky130_fd_sc_hd__buf_2
 
-* Sequence: offset storage, a trial just below -0.1 LSB, then one just above +0.1 LSB.
-* The control block sets the trim codes from the array's own offset.
+* Sequence: offset storage, trials just below -0.1 LSB and just above +0.1 LSB, then the two trials
+* that bracket zero most closely. The control block sets the trim codes, in half steps, from the
+* array's own offset.
 .param period=5n
 .param logic_delay=0.35n
 .param edge_time=50p
-.param storage_cycles=12
-.param settle_cycles=6
+.param storage_cycles=8
+.param settle_cycles=5
 .param enabled=1
-.param code_pos=0
-.param code_neg=0
-.param start_neg={storage_cycles}
-.param start_pos={start_neg+settle_cycles+2}
-.param stop_time={(start_pos+settle_cycles+2)*period}
+.param code1=0
+.param code2=0
+.param code3=0
+.param code4=0
+.param start1={storage_cycles}
+.param start2={start1+settle_cycles+2}
+.param start3={start2+settle_cycles+2}
+.param start4={start3+settle_cycles+2}
+.param stop_time={(start4+settle_cycles+2)*period}
 .func edge(k) {(k-0.5)*period+logic_delay}
-.func bit(c, k) {floor(abs(c)/2**k)-2*floor(abs(c)/2**(k+1))}
+.func magnitude_bit(c, k) {floor(floor(abs(c)/2)/2**k)-2*floor(floor(abs(c)/2)/2**(k+1))}
+.func half_bit(c) {abs(c)-2*floor(abs(c)/2)}
 .func sign_bit(c) {c > 0 ? 1 : 0}
 
 * Drive the logic outputs just after a rising CLK edge, with 50 ps edges, through kit buffers as in the top cell
 vsense_logic sense_logic 0 {vddd*enabled}
-vautozero_logic autozero_logic 0 pwl(0 {vddd*enabled} {edge(start_neg)} {vddd*enabled} {edge(start_neg)+edge_time} 0)
+vswap_logic swap_logic 0 0
+vautozero_logic autozero_logic 0 pwl(0 {vddd*enabled} {edge(start1)} {vddd*enabled} {edge(start1)+edge_time} 0)
 vstrobe_logic strobe_logic 0 pwl(0 0
-+ {edge(start_neg+settle_cycles)} 0 {edge(start_neg+settle_cycles)+edge_time} {vddd*enabled}
-+ {edge(start_neg+settle_cycles+1)} {vddd*enabled} {edge(start_neg+settle_cycles+1)+edge_time} 0
-+ {edge(start_pos+settle_cycles)} 0 {edge(start_pos+settle_cycles)+edge_time} {vddd*enabled}
-+ {edge(start_pos+settle_cycles+1)} {vddd*enabled} {edge(start_pos+settle_cycles+1)+edge_time} 0)
-vtrim4_logic trim4_logic 0 pwl(0 {vddd*sign_bit(code_pos)}
-+ {edge(start_neg)} {vddd*sign_bit(code_pos)} {edge(start_neg)+edge_time} {vddd*sign_bit(code_neg)}
-+ {edge(start_pos)} {vddd*sign_bit(code_neg)} {edge(start_pos)+edge_time} {vddd*sign_bit(code_pos)})
-vtrim0_logic trim0_logic 0 pwl(0 {vddd*bit(code_pos,0)}
-+ {edge(start_neg)} {vddd*bit(code_pos,0)} {edge(start_neg)+edge_time} {vddd*bit(code_neg,0)}
-+ {edge(start_pos)} {vddd*bit(code_neg,0)} {edge(start_pos)+edge_time} {vddd*bit(code_pos,0)})
-vtrim1_logic trim1_logic 0 pwl(0 {vddd*bit(code_pos,1)}
-+ {edge(start_neg)} {vddd*bit(code_pos,1)} {edge(start_neg)+edge_time} {vddd*bit(code_neg,1)}
-+ {edge(start_pos)} {vddd*bit(code_neg,1)} {edge(start_pos)+edge_time} {vddd*bit(code_pos,1)})
-vtrim2_logic trim2_logic 0 pwl(0 {vddd*bit(code_pos,2)}
-+ {edge(start_neg)} {vddd*bit(code_pos,2)} {edge(start_neg)+edge_time} {vddd*bit(code_neg,2)}
-+ {edge(start_pos)} {vddd*bit(code_neg,2)} {edge(start_pos)+edge_time} {vddd*bit(code_pos,2)})
-vtrim3_logic trim3_logic 0 pwl(0 {vddd*bit(code_pos,3)}
-+ {edge(start_neg)} {vddd*bit(code_pos,3)} {edge(start_neg)+edge_time} {vddd*bit(code_neg,3)}
-+ {edge(start_pos)} {vddd*bit(code_neg,3)} {edge(start_pos)+edge_time} {vddd*bit(code_pos,3)})
++ {edge(start1+settle_cycles)} 0 {edge(start1+settle_cycles)+edge_time} {vddd*enabled}
++ {edge(start1+settle_cycles+1)} {vddd*enabled} {edge(start1+settle_cycles+1)+edge_time} 0
++ {edge(start2+settle_cycles)} 0 {edge(start2+settle_cycles)+edge_time} {vddd*enabled}
++ {edge(start2+settle_cycles+1)} {vddd*enabled} {edge(start2+settle_cycles+1)+edge_time} 0
++ {edge(start3+settle_cycles)} 0 {edge(start3+settle_cycles)+edge_time} {vddd*enabled}
++ {edge(start3+settle_cycles+1)} {vddd*enabled} {edge(start3+settle_cycles+1)+edge_time} 0
++ {edge(start4+settle_cycles)} 0 {edge(start4+settle_cycles)+edge_time} {vddd*enabled}
++ {edge(start4+settle_cycles+1)} {vddd*enabled} {edge(start4+settle_cycles+1)+edge_time} 0)
+vtrim4_logic trim4_logic 0 pwl(0 {vddd*sign_bit(code2)}
++ {edge(start1)} {vddd*sign_bit(code2)} {edge(start1)+edge_time} {vddd*sign_bit(code1)}
++ {edge(start2)} {vddd*sign_bit(code1)} {edge(start2)+edge_time} {vddd*sign_bit(code2)}
++ {edge(start3)} {vddd*sign_bit(code2)} {edge(start3)+edge_time} {vddd*sign_bit(code3)}
++ {edge(start4)} {vddd*sign_bit(code3)} {edge(start4)+edge_time} {vddd*sign_bit(code4)})
+vtrim3_logic trim3_logic 0 pwl(0 {vddd*magnitude_bit(code2,3)}
++ {edge(start1)} {vddd*magnitude_bit(code2,3)} {edge(start1)+edge_time} {vddd*magnitude_bit(code1,3)}
++ {edge(start2)} {vddd*magnitude_bit(code1,3)} {edge(start2)+edge_time} {vddd*magnitude_bit(code2,3)}
++ {edge(start3)} {vddd*magnitude_bit(code2,3)} {edge(start3)+edge_time} {vddd*magnitude_bit(code3,3)}
++ {edge(start4)} {vddd*magnitude_bit(code3,3)} {edge(start4)+edge_time} {vddd*magnitude_bit(code4,3)})
+vtrim2_logic trim2_logic 0 pwl(0 {vddd*magnitude_bit(code2,2)}
++ {edge(start1)} {vddd*magnitude_bit(code2,2)} {edge(start1)+edge_time} {vddd*magnitude_bit(code1,2)}
++ {edge(start2)} {vddd*magnitude_bit(code1,2)} {edge(start2)+edge_time} {vddd*magnitude_bit(code2,2)}
++ {edge(start3)} {vddd*magnitude_bit(code2,2)} {edge(start3)+edge_time} {vddd*magnitude_bit(code3,2)}
++ {edge(start4)} {vddd*magnitude_bit(code3,2)} {edge(start4)+edge_time} {vddd*magnitude_bit(code4,2)})
+vtrim1_logic trim1_logic 0 pwl(0 {vddd*magnitude_bit(code2,1)}
++ {edge(start1)} {vddd*magnitude_bit(code2,1)} {edge(start1)+edge_time} {vddd*magnitude_bit(code1,1)}
++ {edge(start2)} {vddd*magnitude_bit(code1,1)} {edge(start2)+edge_time} {vddd*magnitude_bit(code2,1)}
++ {edge(start3)} {vddd*magnitude_bit(code2,1)} {edge(start3)+edge_time} {vddd*magnitude_bit(code3,1)}
++ {edge(start4)} {vddd*magnitude_bit(code3,1)} {edge(start4)+edge_time} {vddd*magnitude_bit(code4,1)})
+vtrim0_logic trim0_logic 0 pwl(0 {vddd*magnitude_bit(code2,0)}
++ {edge(start1)} {vddd*magnitude_bit(code2,0)} {edge(start1)+edge_time} {vddd*magnitude_bit(code1,0)}
++ {edge(start2)} {vddd*magnitude_bit(code1,0)} {edge(start2)+edge_time} {vddd*magnitude_bit(code2,0)}
++ {edge(start3)} {vddd*magnitude_bit(code2,0)} {edge(start3)+edge_time} {vddd*magnitude_bit(code3,0)}
++ {edge(start4)} {vddd*magnitude_bit(code3,0)} {edge(start4)+edge_time} {vddd*magnitude_bit(code4,0)})
+vhalf_logic half_logic 0 pwl(0 {vddd*half_bit(code2)}
++ {edge(start1)} {vddd*half_bit(code2)} {edge(start1)+edge_time} {vddd*half_bit(code1)}
++ {edge(start2)} {vddd*half_bit(code1)} {edge(start2)+edge_time} {vddd*half_bit(code2)}
++ {edge(start3)} {vddd*half_bit(code2)} {edge(start3)+edge_time} {vddd*half_bit(code3)}
++ {edge(start4)} {vddd*half_bit(code3)} {edge(start4)+edge_time} {vddd*half_bit(code4)})
 xbuffer_sense sense_logic 0 0 dvdd dvdd sense_en sky130_fd_sc_hd__buf_2
 xbuffer_autozero autozero_logic 0 0 dvdd dvdd autozero sky130_fd_sc_hd__buf_2
 xbuffer_strobe strobe_logic 0 0 dvdd dvdd strobe_en sky130_fd_sc_hd__buf_2
-xbuffer_half 0 0 0 dvdd dvdd trim_half sky130_fd_sc_hd__buf_2
+xbuffer_swap swap_logic 0 0 dvdd dvdd swap sky130_fd_sc_hd__buf_2
+xbuffer_half half_logic 0 0 dvdd dvdd trim_half sky130_fd_sc_hd__buf_2
 xbuffer_trim4 trim4_logic 0 0 dvdd dvdd trim4 sky130_fd_sc_hd__buf_2
 xbuffer_trim3 trim3_logic 0 0 dvdd dvdd trim3 sky130_fd_sc_hd__buf_2
 xbuffer_trim2 trim2_logic 0 0 dvdd dvdd trim2 sky130_fd_sc_hd__buf_2
 xbuffer_trim1 trim1_logic 0 0 dvdd dvdd trim1 sky130_fd_sc_hd__buf_2
 xbuffer_trim0 trim0_logic 0 0 dvdd dvdd trim0 sky130_fd_sc_hd__buf_2
 cwire_strobe_en strobe_en 0 30f
+cwire_swap swap 0 30f
 cwire_autozero autozero 0 30f
 cwire_sense_en sense_en 0 30f
 cwire_half trim_half 0 30f
@@ -188,7 +216,6 @@ cwire_trim0 trim0 0 30f
 .option klu
 .tran 10p {stop_time} 0 50p
 
-
 .control
 let lsb = 2*4m/255*25
 
@@ -196,15 +223,15 @@ let lsb = 2*4m/255*25
 let latch_offset_3sigma = 13.3m
 
 * Measure the array's own zero-half offset at codes 0, +8 and -8, sensor storing
-alterparam code_pos=0
+alterparam code2=0
 reset
 op
 set offset_zero = "$&v(outn)-$&v(outp)"
-alterparam code_pos=8
+alterparam code2=16
 reset
 op
 set offset_up = "$&v(outn)-$&v(outp)"
-alterparam code_pos=-8
+alterparam code2=-16
 reset
 op
 let offset_zero = ($offset_zero)/lsb
@@ -212,31 +239,43 @@ let step_up = (($offset_up)/lsb-offset_zero)/8
 let step_down = (offset_zero-(v(outn)-v(outp))/lsb)/8
 echo array offset $&offset_zero LSB at code 0, trim steps $&step_up and $&step_down LSB
 
-* Pick the codes whose trials lie just beyond +0.1 and -0.1 LSB
+* Pick trial codes in half steps: just beyond -0.1 and +0.1 LSB, and the pair that brackets zero
 let margin = 0.11
 let gap = margin-offset_zero
 if gap > 0
-  let code_p = ceil(gap/step_up)
+  let code_p = ceil(2*gap/step_up)
 else
-  let code_p = -floor(-gap/step_down)
+  let code_p = -floor(-2*gap/step_down)
 end
 let gap = -margin-offset_zero
 if gap < 0
-  let code_n = -ceil(-gap/step_down)
+  let code_n = -ceil(-2*gap/step_down)
 else
-  let code_n = floor(gap/step_up)
+  let code_n = floor(2*gap/step_up)
 end
-let code_p = code_p*(abs(code_p) le 15)+15*(code_p gt 15)-15*(code_p lt -15)
-let code_n = code_n*(abs(code_n) le 15)+15*(code_n gt 15)-15*(code_n lt -15)
-echo trial codes $&code_n and $&code_p
+let gap = -offset_zero
+if gap > 0
+  let code_z = floor(2*gap/step_up)+1
+else
+  let code_z = -ceil(-2*gap/step_down)+1
+end
+let code_p = code_p*(abs(code_p) le 31)+31*(code_p gt 31)-31*(code_p lt -31)
+let code_n = code_n*(abs(code_n) le 31)+31*(code_n gt 31)-31*(code_n lt -31)
+let code_z = code_z*(abs(code_z) le 31)+31*(code_z gt 31)-30*(code_z lt -30)
+let code_y = code_z-1
+echo trial codes in half steps $&code_n, $&code_p, $&code_y and $&code_z
 set code_p = "$&code_p"
 set code_n = "$&code_n"
+set code_z = "$&code_z"
+set code_y = "$&code_y"
 
 * Run three cycles disabled at the positive code, and read the last, after the start-up transient
 echo disabled run
 alterparam enabled=0
-alterparam code_pos=$code_p
-alterparam code_neg=$code_p
+alterparam code1=$code_p
+alterparam code2=$code_p
+alterparam code3=$code_p
+alterparam code4=$code_p
 reset
 save v(clk) v(outp) v(outn) v(sensor_avdd) v(sensor_dvdd) i(vsensor_avdd) i(vsensor_dvdd)
 tran 10p 17.5n 0 50p
@@ -249,14 +288,17 @@ set vod_disabled = "$&vod_disabled"
 let power_disabled_uw = 1e6*mean(supply[floor(12.5n/step),floor(17.5n/step)])
 print power_disabled_uw
 
-* Run storage and both trials
+* Run storage and the four trials
 echo search run
 alterparam enabled=1
-alterparam code_neg=$code_n
+alterparam code1=$code_n
+alterparam code3=$code_y
+alterparam code4=$code_z
 reset
 save v(clk) v(outp) v(outn) v(decision) v(autozero) v(strobe_en) v(sensor_avdd) v(sensor_dvdd) i(vsensor_avdd) i(vsensor_dvdd)
 + v(xsensor.hold_p) v(xsensor.hold_n) v(xsensor.stage1_p) v(xsensor.stage1_n) v(xsensor.stage2_p) v(xsensor.stage2_n)
 + v(xsensor.stage3_p) v(xsensor.stage3_n) v(xsensor.follow_p) v(xsensor.follow_n) v(xsensor.latch_clock) v(xsensor.gate_series)
++ v(xsensor.middle_p) v(xsensor.middle_n) @m.xsensor.xmholdp.msky130_fd_pr__pfet_01v8[vth] @m.xsensor.xmholdn.msky130_fd_pr__pfet_01v8[vth]
 run
 linearize
 let half = vecmax(v(clk))/2
@@ -264,14 +306,18 @@ let latch_half = vecmax(v(sensor_avdd))/2
 meas tran clock_first when v(clk)=$&half rise=1
 meas tran clock_second when v(clk)=$&half rise=2
 meas tran storage_end when v(autozero)=$&half fall=1
-meas tran strobe_neg when v(strobe_en)=$&half rise=1
-meas tran strobe_pos when v(strobe_en)=$&half rise=2
+meas tran strobe1 when v(strobe_en)=$&half rise=1
+meas tran strobe2 when v(strobe_en)=$&half rise=2
+meas tran strobe3 when v(strobe_en)=$&half rise=3
+meas tran strobe4 when v(strobe_en)=$&half rise=4
 meas tran fire_neg when v(xsensor.latch_clock)=$&latch_half rise=1
 meas tran fire_pos when v(xsensor.latch_clock)=$&latch_half rise=2
 let period = clock_second-clock_first
 meas tran hold_open trig v(clk) val=$&half rise=5 targ v(xsensor.gate_series) val=$&latch_half rise=5
-let fire_neg_edge = clock_first+period*ceil((strobe_neg-clock_first)/period)
-let fire_pos_edge = clock_first+period*ceil((strobe_pos-clock_first)/period)
+let fire1_edge = clock_first+period*ceil((strobe1-clock_first)/period)
+let fire2_edge = clock_first+period*ceil((strobe2-clock_first)/period)
+let fire3_edge = clock_first+period*ceil((strobe3-clock_first)/period)
+let fire4_edge = clock_first+period*ceil((strobe4-clock_first)/period)
 let storage_edge = clock_first+period*floor((storage_end-clock_first)/period)
 let step = time[1]-time[0]
 let vod = v(outn)-v(outp)
@@ -285,25 +331,38 @@ let cycle = floor(period/step+0.5)
 let ns = floor(1n/step+0.5)
 
 * Read each trial one edge after it fires, and its input over the last 1 ns of the zero half before
-let i_neg = floor(fire_neg_edge/step+0.5)
-let i_pos = floor(fire_pos_edge/step+0.5)
+let i_neg = floor(fire1_edge/step+0.5)
+let i_pos = floor(fire2_edge/step+0.5)
+let i_below = floor(fire3_edge/step+0.5)
+let i_above = floor(fire4_edge/step+0.5)
 let decision_neg = v(decision)[i_neg+cycle-20] gt half
 let decision_pos = v(decision)[i_pos+cycle-20] gt half
 let first_neg = mean(vod[i_neg-ns,i_neg])
 let first_pos = mean(vod[i_pos-ns,i_pos])
+let first_below = mean(vod[i_below-ns,i_below])
+let first_above = mean(vod[i_above-ns,i_above])
 let input_neg_lsb = first_neg/lsb
 let input_pos_lsb = first_pos/lsb
 let input_neg_size_lsb = -input_neg_lsb
+let input_below_lsb = first_below/lsb
+let input_above_lsb = first_above/lsb
 
-* Take gains and the residual offset at each trial's firing
+* Take gains at the firing of the two outer trials
 let gain_stage1 = (first[i_pos]-first[i_neg])/(held[i_pos-2]-held[i_neg-2])
 let gain_stage2 = (second[i_pos]-second[i_neg])/(first[i_pos]-first[i_neg])
 let gain_stage3 = (third[i_pos]-third[i_neg])/(second[i_pos]-second[i_neg])
 let gain_total = (latch[i_pos]-latch[i_neg])/(first_pos-first_neg)
-let residual_uv = 1e6*((latch[i_pos]+latch[i_neg])/2/gain_total-(first_pos+first_neg)/2)
+
+* Interpolate the input at which the StrongARM input is zero between the two trials nearest zero,
+* where the chain is linear; the outer pair reads low, because the chain compresses at its inputs
+let gain_near = (latch[i_above]-latch[i_below])/(first_above-first_below)
+let residual_uv = 1e6*((latch[i_above]+latch[i_below])/2/gain_near-(first_above+first_below)/2)
 let residual_size_uv = abs(residual_uv)
+let residual_outer_uv = 1e6*((latch[i_pos]+latch[i_neg])/2/gain_total-(first_pos+first_neg)/2)
 let latch_input_pos_mv = 1e3*latch[i_pos]
 let latch_input_neg_mv = 1e3*latch[i_neg]
+let latch_input_below_mv = 1e3*latch[i_below]
+let latch_input_above_mv = 1e3*latch[i_above]
 
 * Refer the growth of the StrongARM input over the last cycle before firing to the input
 let settling_neg = abs(latch[i_neg]-latch[i_neg-cycle])
@@ -334,14 +393,22 @@ let loading_storage_uv = 1e6*(mean(vod[i_store-ns,i_store])-($vod_disabled))
 let loading_track_uv = 1e6*(first_pos-($vod_disabled))
 
 * Average the sensor's power over whole cycles from the end of storage to the last answer
-let power_enabled_mw = 1e3*mean(supply[i_store,i_pos+cycle])
+let power_enabled_mw = 1e3*mean(supply[i_store,i_above+cycle])
 let hold_open_ps = 1e12*hold_open
 
 * Refer the StrongARM offset to the input through the gain at the strobe
 let latch_offset_uv = 1e6*latch_offset_3sigma/gain_total
 
-print input_neg_lsb input_neg_size_lsb input_pos_lsb decision_neg decision_pos latch_input_neg_mv latch_input_pos_mv
-print gain_stage1 gain_stage2 gain_stage3 gain_total residual_uv residual_size_uv settling_uv
+* Write the hold switches and the pins around the edges for the hold margin
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata sensor_edges.dat v(clk) v(outp) v(outn) v(xsensor.latch_clock) v(xsensor.gate_series) v(xsensor.middle_p) v(xsensor.middle_n)
++ v(xsensor.hold_p) v(xsensor.hold_n) @m.xsensor.xmholdp.msky130_fd_pr__pfet_01v8[vth] @m.xsensor.xmholdn.msky130_fd_pr__pfet_01v8[vth]
+
+print input_neg_lsb input_neg_size_lsb input_pos_lsb input_below_lsb input_above_lsb decision_neg decision_pos
+print latch_input_neg_mv latch_input_pos_mv latch_input_below_mv latch_input_above_mv
+print gain_stage1 gain_stage2 gain_stage3 gain_total gain_near residual_uv residual_size_uv residual_outer_uv settling_uv
 print latch_offset_uv pedestal_uv pedestal_error_uv kickback_uv feedthrough_uv
 print loading_storage_uv loading_track_uv power_enabled_mw hold_open_ps
 .endc

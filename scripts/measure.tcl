@@ -164,12 +164,15 @@ proc measure::calibration {table} {
     set before [measure::zero_offset $times $vod $edges [list [expr {$start - 4}] [expr {$start - 3}] [expr {$start - 2}] [expr {$start - 1}] $start]]
     set after [measure::zero_offset $times $vod $edges [list [expr {$after_done + 1}] [expr {$after_done + 2}] [expr {$after_done + 3}] [expr {$after_done + 4}] [expr {$after_done + 5}]]]
 
-    # Final trim code, signed as its step on v_od
-    set magnitude 0
+    # Final trim code in trim steps, signed as its step on v_od, the half-step cell counting one half
+    set magnitude 0.0
     for {set bit 0} {$bit < 4} {incr bit} {
         if {[lindex [wave::column $table v(xdut.trim$bit)] end] > $level} {
-            incr magnitude [expr {1 << $bit}]
+            set magnitude [expr {$magnitude + (1 << $bit)}]
         }
+    }
+    if {[lindex [wave::column $table v(xdut.trim_half)] end] > $level} {
+        set magnitude [expr {$magnitude + 0.5}]
     }
     set sign [expr {[lindex [wave::column $table v(xdut.trim4)] end] > $level ? 1 : -1}]
 
@@ -289,4 +292,110 @@ proc measure::run_table {name} {
         error "SIGNOFF_DIR is not set"
     }
     return [wave::read [file join $::env(SIGNOFF_DIR) $name]]
+}
+
+# Index of the last sample at or before a time
+proc measure::index_at {times when} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$when <= [lindex $times 0]} {
+        return 0
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $when} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+# First rising zero crossing of a signal inside a window, interpolated
+proc measure::first_rise_between {times values from to what} {
+    set start [measure::index_at $times $from]
+    set stop [expr {[measure::index_at $times $to] + 1}]
+    set found [wave::crossings [lrange $times $start $stop] [lrange $values $start $stop] 0.0 rise]
+    if {[llength $found] == 0} {
+        error "$what does not happen between [format %.4g $from] and [format %.4g $to] s"
+    }
+    return [lindex $found 0]
+}
+
+# Hold margin: time from each hold switch's cut-off at a firing edge to the first movement of the
+# pins at the edge one period later. The hold is cleared there, with its select switches open, so
+# the pins move only with the DAC's own data half and not with the sensor's switching.
+proc measure::hold_margin {table {threshold 10e-6}} {
+    set times [wave::column $table time]
+    set clock [wave::column $table v(clk)]
+    set gate [wave::column $table v(xsensor.gate_series)]
+    set vod [measure::vod $table]
+    set clock_level [expr {([tcl::mathfunc::max {*}$clock] + [tcl::mathfunc::min {*}$clock]) / 2.0}]
+    if {[tcl::mathfunc::max {*}$clock] - [tcl::mathfunc::min {*}$clock] < 1.0} {
+        error "the clock does not swing"
+    }
+    set edges [wave::crossings $times $clock $clock_level rise]
+    if {[llength $edges] < 2} {
+        error "the run has fewer than two clock edges"
+    }
+    set period [expr {[lindex $edges 1] - [lindex $edges 0]}]
+    set latch [wave::column $table v(xsensor.latch_clock)]
+    set latch_level [expr {([tcl::mathfunc::max {*}$latch] + [tcl::mathfunc::min {*}$latch]) / 2.0}]
+    set firings [wave::crossings $times $latch $latch_level rise]
+    if {[llength $firings] == 0} {
+        error "the StrongARM never fires"
+    }
+
+    # Headroom of each switch: gate voltage against its higher terminal less its threshold
+    foreach side {p n} {
+        set headroom($side) {}
+        foreach g $gate middle [wave::column $table v(xsensor.middle_$side)] hold [wave::column $table v(xsensor.hold_$side)] \
+            threshold_voltage [wave::column $table @m.xsensor.xmhold${side}.msky130_fd_pr__pfet_01v8\[vth\]] {
+            lappend headroom($side) [expr {$g - (max($middle, $hold) - abs($threshold_voltage))}]
+        }
+    }
+
+    set cutoff_worst -1.0
+    set move_first 1.0
+    set margin_p 1.0
+    set margin_n 1.0
+    foreach firing $firings {
+        set fire_edge [lindex $edges [expr {[measure::edge_after $edges $firing] - 1}]]
+        if {$fire_edge eq "" || $firing - $fire_edge > 0.5 * $period} {
+            error "no clock edge just before the firing at [format %.4g $firing] s"
+        }
+        set read_edge [expr {$fire_edge + $period}]
+        if {$read_edge + 0.5e-9 > [lindex $times end]} {
+            error "the run ends before the edge after the firing at [format %.4g $firing] s"
+        }
+
+        # Cut-off of each series switch after the firing edge, which must be tracking before it
+        foreach side {p n} {
+            set before [wave::at $times $headroom($side) [expr {$fire_edge - 0.2e-9}]]
+            if {$before >= 0.0} {
+                error "hold switch $side is not conducting before the edge at [format %.4g $fire_edge] s"
+            }
+            set cut($side) [expr {[measure::first_rise_between $times $headroom($side) [expr {$fire_edge - 0.2e-9}] [expr {$fire_edge + 1.0e-9}] "cut-off of hold switch $side"] - $fire_edge}]
+        }
+
+        # First movement of v_od beyond the threshold after the read edge
+        set reference [wave::mean $times $vod [expr {$read_edge - 0.2e-9}] $read_edge]
+        set excursion {}
+        foreach value $vod {
+            lappend excursion [expr {abs($value - $reference) - $threshold}]
+        }
+        set move [expr {[measure::first_rise_between $times $excursion $read_edge [expr {$read_edge + 1.0e-9}] "pin movement"] - $read_edge}]
+
+        set cutoff_worst [expr {max($cutoff_worst, $cut(p), $cut(n))}]
+        set move_first [expr {min($move_first, $move)}]
+        set margin_p [expr {min($margin_p, $move - $cut(p))}]
+        set margin_n [expr {min($margin_n, $move - $cut(n))}]
+    }
+    return [dict create \
+        hold_cutoff_ps [expr {1e12 * $cutoff_worst}] \
+        pin_move_ps [expr {1e12 * $move_first}] \
+        hold_margin_p_ps [expr {1e12 * $margin_p}] \
+        hold_margin_n_ps [expr {1e12 * $margin_n}] \
+        hold_margin_ps [expr {1e12 * min($margin_p, $margin_n)}]]
 }

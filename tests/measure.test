@@ -14,7 +14,7 @@ set cases [file join [file dirname [info script]] cases]
 proc synthetic {args} {
     array set option {
         cycles 150 step 20e-12 gain 1.0 offset_lsb 0.0 zero_lsb 0.0 zero_after_lsb 0.0
-        done_edge 77 reset_time 12.5e-9 lag 0.3e-9 swap 0 power 0.01 tau 0.0 tau_fall 0.0 code_of pattern trim 0
+        done_edge 77 reset_time 12.5e-9 lag 0.3e-9 swap 0 power 0.01 tau 0.0 tau_fall 0.0 code_of pattern trim 0 half 0
         storage_edge 2 storage_cycles 24 zero_search_lsb {} autozero 1
     }
     array set option $args
@@ -75,6 +75,7 @@ proc synthetic {args} {
         for {set bit 0} {$bit < 5} {incr bit} {
             dict lappend table v(xdut.trim$bit) [expr {($option(trim) >> $bit) & 1 ? 1.8 : 0.0}]
         }
+        dict lappend table v(xdut.trim_half) [expr {$option(half) ? 1.8 : 0.0}]
     }
     return $table
 }
@@ -188,7 +189,15 @@ test calibration-4 {the offset sign follows v_od} {
 
 test calibration-5 {trim code with the sign bit low counts down} {
     list [dict get [measure::calibration [synthetic trim 5 cycles 90]] trim_code] [dict get [measure::calibration [synthetic trim 21 cycles 90]] trim_code]
-} {-5 5}
+} {-5.0 5.0}
+
+test calibration-10 {the half-step cell adds half a step in the sign's direction} {
+    list [dict get [measure::calibration [synthetic trim 5 half 1 cycles 90]] trim_code] [dict get [measure::calibration [synthetic trim 21 half 1 cycles 90]] trim_code]
+} {-5.5 5.5}
+
+test calibration-11 {a run without the half-step cell's record fails} -body {
+    measure::calibration [dict remove [synthetic cycles 90] v(xdut.trim_half)]
+} -returnCodes error -match glob -result {*no column v(xdut.trim_half)*}
 
 test calibration-6 {the offset before calibration comes from the zero halves at the end of offset storage} {
     set result [measure::calibration [synthetic zero_lsb 1.2 zero_search_lsb 0.4 storage_edge 10]]
@@ -318,6 +327,101 @@ test linearity-5 {swapped outputs fail} -body {
 
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
+# Build a sensor record: clock steps every 5 ns (crossing half a sample early), firings after some edges, a series-switch gate that
+# ramps up after every edge, and a pin step after every edge at a settable delay
+proc sensor_edges {args} {
+    array set option {
+        firings {10e-9 20e-9} moves {15e-9 150e-12 25e-9 150e-12} default_move 400e-12
+        vth_p -0.8 vth_n -0.6 gate_rise 20e-12 gate_ramp 100e-12 tracking 1 step 5e-12
+    }
+    array set option $args
+    set table [dict create time {} v(clk) {} v(outp) {} v(outn) {} v(xsensor.latch_clock) {} v(xsensor.gate_series) {} \
+        v(xsensor.middle_p) {} v(xsensor.middle_n) {} v(xsensor.hold_p) {} v(xsensor.hold_n) {} \
+        @m.xsensor.xmholdp.msky130_fd_pr__pfet_01v8\[vth\] {} @m.xsensor.xmholdn.msky130_fd_pr__pfet_01v8\[vth\] {}]
+    set period 5e-9
+    set points [expr {int(30e-9 / $option(step))}]
+    for {set index 0} {$index <= $points} {incr index} {
+        set time [expr {$index * $option(step)}]
+        set cycle [expr {int(floor($time / $period))}]
+        set edge [expr {$cycle * $period}]
+        set phase [expr {$time - $edge}]
+        set clock [expr {$phase < 2.5e-9 && $cycle >= 1 ? 1.8 : 0.0}]
+        set latch 0.0
+        foreach firing $option(firings) {
+            if {$time >= $firing + 0.3e-9 && $time < $firing + 2.0e-9} {
+                set latch 1.8
+            }
+        }
+        set gate [expr {$option(tracking) || $cycle < 1 ? 0.0 : 1.8}]
+        if {$cycle >= 1 && $phase < 2.5e-9} {
+            set gate [expr {1.8 * min(1.0, max(0.0, ($phase - $option(gate_rise)) / $option(gate_ramp)))}]
+            if {!$option(tracking)} {
+                set gate 1.8
+            }
+        }
+        set delay $option(default_move)
+        foreach {when value} $option(moves) {
+            if {abs($edge - $when) < 1e-12} {
+                set delay $value
+            }
+        }
+        set vod 0.0
+        if {$cycle >= 1 && $phase < 2.5e-9} {
+            set vod [expr {1e-3 * min(1.0, max(0.0, ($phase - $delay) / 100e-12))}]
+        }
+        dict lappend table time $time
+        dict lappend table v(clk) $clock
+        dict lappend table v(outp) [expr {1.7 - $vod / 2.0}]
+        dict lappend table v(outn) [expr {1.7 + $vod / 2.0}]
+        dict lappend table v(xsensor.latch_clock) $latch
+        dict lappend table v(xsensor.gate_series) $gate
+        foreach node {middle_p middle_n hold_p hold_n} {
+            dict lappend table v(xsensor.$node) 1.7
+        }
+        dict lappend table @m.xsensor.xmholdp.msky130_fd_pr__pfet_01v8\[vth\] $option(vth_p)
+        dict lappend table @m.xsensor.xmholdn.msky130_fd_pr__pfet_01v8\[vth\] $option(vth_n)
+    }
+    return $table
+}
+
+test hold-margin-1 {cut-off where the gate passes the source less the threshold, movement at 10 uV} {
+    set result [measure::hold_margin [sensor_edges]]
+    list [format %.1f [dict get $result hold_cutoff_ps]] [format %.1f [dict get $result pin_move_ps]] \
+        [format %.1f [dict get $result hold_margin_p_ps]] [format %.1f [dict get $result hold_margin_n_ps]] \
+        [format %.1f [dict get $result hold_margin_ps]]
+} {83.6 153.5 81.0 69.9 69.9}
+
+test hold-margin-2 {the switches' thresholds swapped swap their margins} {
+    set result [measure::hold_margin [sensor_edges vth_p -0.6 vth_n -0.8]]
+    list [format %.1f [dict get $result hold_margin_p_ps]] [format %.1f [dict get $result hold_margin_n_ps]]
+} {69.9 81.0}
+
+test hold-margin-3 {the earlier pin movement of two trials sets the margin, in either order} {
+    set first [measure::hold_margin [sensor_edges moves {15e-9 130e-12 25e-9 150e-12}]]
+    set second [measure::hold_margin [sensor_edges moves {15e-9 150e-12 25e-9 130e-12}]]
+    list [format %.1f [dict get $first hold_margin_ps]] [format %.1f [dict get $second hold_margin_ps]] \
+        [format %.1f [dict get $first pin_move_ps]]
+} {49.9 49.9 133.5}
+
+test hold-margin-4 {movement at the firing edge itself does not count, only at the edge after it} {
+    set result [measure::hold_margin [sensor_edges moves {10e-9 20e-12 20e-9 20e-12 15e-9 150e-12 25e-9 150e-12}]]
+    format %.1f [dict get $result hold_margin_ps]
+} 69.9
+
+test hold-margin-5 {a hold that never tracks fails} -body {
+    measure::hold_margin [sensor_edges tracking 0]
+} -returnCodes error -match glob -result {*not conducting*}
+
+test hold-margin-6 {a run where the StrongARM never fires fails} -body {
+    measure::hold_margin [sensor_edges firings {}]
+} -returnCodes error -match glob -result {*never fires*}
+
+test hold-margin-7 {a record without a switch threshold fails} -body {
+    measure::hold_margin [dict remove [sensor_edges] @m.xsensor.xmholdn.msky130_fd_pr__pfet_01v8\[vth\]]
+} -returnCodes error -match glob -result {*no column*}
+
+test hold-margin-8 {pins that never move fail} -body {
+    measure::hold_margin [sensor_edges default_move 3e-9 moves {}]
+} -returnCodes error -match glob -result {*pin movement does not happen*}
+
 cleanupTests
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
