@@ -16,8 +16,9 @@ rload_d outp outn 100
 cload_p outp 0 1p
 cload_n outn 0 1p
 
-* Hold CLK low (hold tracking) or high (hold open) through 50 ohm
-vclock clock_source 0 {vddd*clock_level}
+* Hold CLK low (hold tracking) or high (hold open) through 50 ohm; the transient that measures the
+* hold's memory starts from the same level and toggles it every half period
+vclock clock_source 0 pulse({vddd*clock_level} {vddd*(1-clock_level)} 2.5n 60p 60p 2.44n 5n)
 rclock clock_source clk 50
 
 * Hold the data at code 255 through the front end's output resistance
@@ -109,7 +110,7 @@ xbias iref sense_en vbn vbc ibsense avdd 0 bias_gen
 cwire_vbn vbn 0 15f
 cwire_vbc vbc 0 15f
 xtrim trim0 trim1 trim2 trim3 trim4 trim_half zero vbn vbc outp outn avdd 0 dvdd 0 trim_array
-xsensor probe outp clk sense_en autozero strobe_en ibsense decision sensor_avdd 0 sensor_dvdd 0 offset_sensor
+xsensor probe outp clk sense_en autozero strobe_en 0 ibsense decision sensor_avdd 0 sensor_dvdd 0 offset_sensor
 cwire_outp outp 0 60f
 cwire_outn outn 0 60f
 cwire_sense_p probe 0 15f
@@ -119,8 +120,9 @@ cwire_sense_n outp 0 15f
 xbuffer_clock clkd 0 0 dvdd dvdd clock_logic sky130_fd_sc_hd__clkbuf_2
 xbuffer_decision decision 0 0 dvdd dvdd decision_logic sky130_fd_sc_hd__buf_2
 
-* Insert the test signal in series with INP, zero at DC
-vprobe outn probe dc 0 ac 1
+* Insert the test signal in series with INP, zero at DC; in the transient it steps by 100 uV
+* in the data half after the second rising edge
+vprobe outn probe dc 0 ac 1 pwl(0 0 8.5n 0 8.55n 100u)
 
 * Hold the logic outputs through kit buffers: sensor enabled, no strobe, trim code 0
 vsense_logic sense_logic 0 {vddd}
@@ -145,7 +147,7 @@ xbuffer_trim0 0 0 0 dvdd dvdd trim0 sky130_fd_sc_hd__buf_2
 
 .control
 let period = 5n
-let settle = 6
+let settle = 5
 let hold_capacitance = 2p
 let storage_capacitance = 1p
 let kt = 1.380649e-23*($temp+273.15)
@@ -189,28 +191,54 @@ alterparam autozero_level=0
 reset
 noise v(xsensor.follow_p, xsensor.follow_n) vprobe dec 50 1meg 10g
 let preamp_uv = 1e6*onoise_total/$gain
+set preamp_uv = "$&preamp_uv"
+
+* Measure the hold's memory: the fraction a of a step that it has not yet tracked after one zero half.
+* Held samples keep that fraction of their error, so below the chain's bandwidth the held kT/C
+* noise power grows by (1 + a)/(1 - a) over that of independent samples.
+alterparam clock_level=0
+reset
+save v(clk) v(xsensor.hold_p) v(xsensor.hold_n)
+tran 10p 27.6n 0 50p
+let half = vecmax(v(clk))/2
+meas tran edge3 when v(clk)=$&half rise=3
+meas tran edge4 when v(clk)=$&half rise=4
+meas tran edge5 when v(clk)=$&half rise=5
+let held = v(xsensor.hold_p)-v(xsensor.hold_n)
+meas tran held2 find held at=7.5n
+meas tran held3 find held at=$&edge3
+meas tran held4 find held at=$&edge4
+meas tran held5 find held at=$&edge5
+let hold_memory = (held5-held4)/(held4-held3)
+let hold_first = (held3-held2)/100u
+echo hold tracks $&hold_first of a step in its first zero half
+print hold_memory
 
 * Filter the hold's sampled kT/C by the chain for the strobe and by stage 1 for storage
 let hold_sample_uv = 1e6*sqrt(2*kt/hold_capacitance)
-let strobe_hold_uv = hold_sample_uv*sqrt(2*$bandwidth*period)
-let stored_hold_uv = hold_sample_uv*sqrt(2*$storage_bandwidth*period)
+let memory_factor = sqrt((1+hold_memory)/(1-hold_memory))
+let strobe_hold_uv = hold_sample_uv*memory_factor*sqrt(2*$bandwidth*period)
+let stored_hold_uv = hold_sample_uv*memory_factor*sqrt(2*$storage_bandwidth*period)
 let stored_preamp_uv = 1e6*sqrt($storage_noise)/$storage_gain
 let stored_reset_uv = 1e6*sqrt(2*kt/storage_capacitance)/$first_gain
 let stored_uv = sqrt(stored_preamp_uv^2+stored_hold_uv^2+stored_reset_uv^2)
-let strobe_uv = sqrt(preamp_uv^2+strobe_hold_uv^2)
+let strobe_uv = sqrt($preamp_uv^2+strobe_hold_uv^2)
 
-* Scale the fresh noise for the build-up after the clear, then add the stored noise that every trial shares
+* Scale the fresh noise for the build-up after the clear. The stored noise is common to both searches
+* of a calibration and changes sign with SWAP, so the mean of the two codes cancels it, and the two
+* searches' fresh noise averages down by the square root of two.
 let tau = 1/(4*$bandwidth)
 let x = (settle+0.5)*period/tau
 let buildup = sqrt(1-exp(-2*x))/(1-exp(-x))
-let decision_noise_uv = sqrt(stored_uv^2+(strobe_uv*buildup)^2)
+let single_noise_uv = sqrt(stored_uv^2+(strobe_uv*buildup)^2)
+let decision_noise_uv = strobe_uv*buildup/sqrt(2)
 echo gain $gain, noise bandwidth $bandwidth Hz, storage bandwidth $storage_bandwidth Hz
-echo strobe noise in uV: preamplifier $&preamp_uv, hold $&strobe_hold_uv, build-up factor $&buildup
+echo strobe noise in uV: preamplifier $preamp_uv, hold $&strobe_hold_uv, build-up factor $&buildup, memory factor $&memory_factor
 echo stored noise in uV: preamplifier $&stored_preamp_uv, hold $&stored_hold_uv, reset $&stored_reset_uv
-print decision_noise_uv
+print stored_uv strobe_uv single_noise_uv decision_noise_uv
 
-* Size a noise that changes every cycle at the pins, so that the chain passes the decision noise
-let pin_noise_uv = decision_noise_uv/(sqrt(2*$bandwidth*period)*buildup)
+* Size a noise that changes every cycle at the pins, so that the chain passes one search's fresh noise
+let pin_noise_uv = strobe_uv/sqrt(2*$bandwidth*period)
 print pin_noise_uv
 .endc
 
