@@ -43,7 +43,7 @@ build/logic/trim_search.so: $(LOGIC)
 
 build/stim/pattern.vec: scripts/stimulus.tcl scripts/dac.tcl
 	@mkdir -p $(@D)
-	@tclsh scripts/stimulus.tcl $@ 160
+	@tclsh scripts/stimulus.tcl $@ 185
 
 # self-checking search bench and reset test in Icarus, which shows unknown outputs
 logic-bench: $(LOGIC) model/offset_comparator.sv logic/tb_trim_search.sv

@@ -38,7 +38,7 @@ xdut avdd 0 dvdd 0 clk d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d
 * first. At 1e-13 C the tt calibration run takes half the time points and its offsets move
 * by under 1 uV.
 .option chgtol=1e-13
-.tran 10p {reset_time+472.5n} 0 200p
+.tran 10p {reset_time+587.5n} 0 200p
 .save v(clk) v(outp) v(outn) v(rst_n) v(cal_done) v(dvdd) v(avdd) i(vavdd) i(vdvdd) v(xdut.autozero) v(xdut.trim_half) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4)
 .control
 run

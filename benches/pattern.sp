@@ -14,7 +14,7 @@ rreset reset_source rst_n 50
 * first. At 1e-13 C the tt calibration run takes half the time points and its offsets move
 * by under 1 uV.
 .option chgtol=1e-13
-.tran 10p 785n 0 200p
+.tran 10p 900n 0 200p
 .save v(clk) v(outp) v(outn) v(rst_n) v(cal_done) v(dvdd) v(avdd) i(vavdd) i(vdvdd)
 .control
 run

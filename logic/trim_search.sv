@@ -2,7 +2,7 @@
 
 module trim_search #(
     parameter int unsigned AutozeroCycles = 36,
-    parameter int unsigned SettleCycles   = 4,
+    parameter int unsigned SettleCycles   = 5,
     parameter int unsigned Strobes        = 1
 ) (
     input  logic       clk,
