@@ -75,7 +75,7 @@ test: build check-scripts
 
 # runs outside CI; their results are recorded in doc/design_review.rst
 crossings: build
-	@tclsh scripts/crossings.tcl
+	@tclsh scripts/crossings.tcl -j $(JOBS)
 
 mismatch-30: build
 	signoff sim signoff/extra/mismatch30.toml linearity zero_offset --samples 30 --corner tt,ss_cold,ff_hot --out build/mismatch-30 -j $(JOBS)
@@ -90,7 +90,7 @@ power-up: build
 	signoff sim signoff/extra/powerup.toml calibration_powerup --corner ss_cold,ss_hot_low --samples 5 --out build/power-up -j $(JOBS)
 
 calibration-zero: build
-	signoff sim signoff/extra/calibration_zero.toml calibration_zero --corner tt --samples 2 --out build/calibration-zero -j $(JOBS)
+	signoff sim signoff/extra/calibration_zero.toml calibration_zero --corner tt,ss_cold,ff_hot --samples 5 --out build/calibration-zero -j $(JOBS)
 
 # datasheet plots from a sign-off run's spec folder; gnuplot-nox draws them without a display
 SPEC ?= build/signoff/glorz/spec

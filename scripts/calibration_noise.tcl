@@ -6,7 +6,7 @@ set jobs [expr {[llength $argv] > 0 ? [lindex $argv 0] : 2}]
 set figure pin_noise_uv
 set missed 0
 
-foreach corner {ss_cold ff_hot} {
+foreach corner {tt ss_cold ff_hot} {
     # Size the injected noise from the noise estimate at this corner
     set folder build/calibration-noise/noise-$corner
     puts "calibration-noise: noise estimate at $corner"
