@@ -22,7 +22,7 @@ Every output comes straight from a register, and every register is cleared by re
 | Parameter | Default | Use |
 |---|---|---|
 | AutozeroCycles | 36 | cycles with AUTOZERO high |
-| SettleCycles | 4 | cycles from a new trial code to the strobe request |
+| SettleCycles | 5 | cycles from a new trial code to the strobe request |
 | Strobes | 1 | strobes per trial, decided by majority |
 
 ## Sequence
@@ -34,14 +34,14 @@ The cycles below are rising clk edges counted from the release of RST_N.
 | reset synchroniser | 2 | every register leaves reset together on a clock edge |
 | first edge out of reset | 1 | SENSE_EN and AUTOZERO rise |
 | offset storage | 36 | storage must outlast the bias's settling and the sensor's start-up (offset sensor note, Sequence for the search logic) |
-| search A, SWAP low | 5 trials of 6 | sign trial and magnitude bits 3 to 0 |
-| search B, SWAP high | 5 trials of 6 | the same with the sensor's inputs exchanged |
+| search A, SWAP low | 5 trials of 7 | sign trial and magnitude bits 3 to 0 |
+| search B, SWAP high | 5 trials of 7 | the same with the sensor's inputs exchanged |
 | mean | 1 | the final code is formed from registers, off DECISION's path |
-| total to CAL_DONE | 100 | |
+| total to CAL_DONE | 110 | |
 
-SWAP rises on edge 69, where search A's last decision is read, together with search B's first trial code. It falls on edge 100 together with SENSE_EN, when CAL_DONE rises and the final code is applied.
+SWAP rises on edge 74, where search A's last decision is read, together with search B's first trial code. It falls on edge 110 together with SENSE_EN, when CAL_DONE rises and the final code is applied.
 
-A trial starts on the edge e0 that applies its code. STROBE_EN is high from e0 + 4 to e0 + 5, the sensor retimes it on the falling edge and fires on e0 + 5, and the logic reads DECISION and applies the next code on e0 + 6. A trial therefore takes SettleCycles + Strobes + 1 = 6 cycles. With more than one strobe, the decisions of one trial are counted and the majority is used.
+A trial starts on the edge e0 that applies its code. STROBE_EN is high from e0 + 5 to e0 + 6, the sensor retimes it on the falling edge and fires on e0 + 6, and the logic reads DECISION and applies the next code on e0 + 7. A trial therefore takes SettleCycles + Strobes + 1 = 7 cycles. With more than one strobe, the decisions of one trial are counted and the majority is used.
 
 Each search runs these trials:
 
@@ -92,7 +92,7 @@ It simulates `logic/tb_trim_search.sv` in Icarus, which shows unknown values, wi
 
 | Case | Runs | Checks |
 |---|---|---|
-| sweep | v from -2.2875 to +2.3125 LSB in steps of 0.1 LSB, each 0.0125 LSB clear of every decision threshold, against o of 0, ±0.1, ±0.25 and ±0.6 LSB | CAL_DONE after 100 cycles, with 36 cycles of AUTOZERO and 10 strobes. SWAP rises on edge 69 and stays high for 31 cycles and 5 strobes. Every sensor output and SWAP is low after CAL_DONE. The code equals the mean of two ideal searches, and the residual is within 1/16 LSB + 0.001 LSB plus half of any excess past 2 LSB. The code stays unchanged for 20 cycles after CAL_DONE while v changes sign. |
+| sweep | v from -2.2875 to +2.3125 LSB in steps of 0.1 LSB, each 0.0125 LSB clear of every decision threshold, against o of 0, ±0.1, ±0.25 and ±0.6 LSB | CAL_DONE after 110 cycles, with 36 cycles of AUTOZERO and 10 strobes. SWAP rises on edge 74 and stays high for 36 cycles and 5 strobes. Every sensor output and SWAP is low after CAL_DONE. The code equals the mean of two ideal searches, and the residual is within 1/16 LSB + 0.001 LSB plus half of any excess past 2 LSB. The code stays unchanged for 20 cycles after CAL_DONE while v changes sign. |
 | noisy sensor | v from 0.31 to 0.49 LSB, o = 0.1 LSB, uniform noise of ±0.02 LSB drawn at every zero half | as the sweep, with the residual allowed a further 0.02 LSB and no exact code |
 | reset during a search | RST_N asserted 50 cycles (search A) and 80 cycles (search B) after release, then a full calibration | every output low at once |
 | clock stopped | clock held low for four periods at cycle 50 and at cycle 80 | as the sweep |
@@ -106,4 +106,4 @@ The planted fault `tests/faults/search_keeps_wrong_bit.patch` keeps a trial bit 
 
 ## Known limits
 
-The comparator model settles at once and keeps one offset in its own frame. Whether four settling cycles are enough for the sensor at ss_cold, and whether the sensor's offset and pedestals keep their frame when SWAP exchanges the inputs, can only be seen in the sensor and whole-circuit benches.
+The comparator model settles at once and keeps one offset in its own frame. The sensor needs five settling cycles, because with four the recovery after its clear left offsets up to 138 uV at ss_cold (offset sensor note, Design notes), and the whole-circuit calibration runs show the mean of the two searches at work on the transistors (design review, findings 19 and 20).
