@@ -10,8 +10,12 @@ vdata data_level 0 {vddd}
 * with SWAP and the mean of the two searches cancels it. The pins see 50 ohm differentially, so
 * noise_uv of v_od takes noise_uv / 50 ohm. The noise stops at CAL_DONE, so that the offset after
 * calibration is read without it. It has no default.
-vnoise noise_level 0 dc 0 trrandom(2 5n 0 {noise_uv * 1e-6} 0)
-bnoise outp outn i={1/50}*v(noise_level)*(v(cal_done) < {0.5*vddd} ? 1 : 0)
+inoise 0 noise_level dc 0 trrandom(2 5n 0 {noise_uv * 1e-6} 0)
+rnoise noise_level 0 1
+rgate noise_level noise_gated 1k
+snoise noise_gated 0 cal_done 0 noise_stop
+.model noise_stop sw vt={0.5*vddd} vh=0.1 ron=1 roff=1g
+gnoise outn outp noise_gated 0 {1/50}
 
 .include calibration.inc
 .end

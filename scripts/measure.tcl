@@ -178,7 +178,7 @@ proc measure::calibration {table} {
 
     return [dict create \
         cycles $cycles \
-        trim_code [expr {$sign * $magnitude}] \
+        trim_code [expr {$magnitude == 0.0 ? 0.0 : $sign * $magnitude}] \
         offset_before_lsb [expr {abs($before)}] \
         offset_before_signed_lsb $before \
         offset_after_lsb [expr {abs($after)}] \

@@ -195,6 +195,10 @@ test calibration-10 {the half-step cell adds half a step in the sign's direction
     list [dict get [measure::calibration [synthetic trim 5 half 1 cycles 90]] trim_code] [dict get [measure::calibration [synthetic trim 21 half 1 cycles 90]] trim_code]
 } {-5.5 5.5}
 
+test calibration-12 {code zero prints without a sign, whichever the sign bit} {
+    list [dict get [measure::calibration [synthetic trim 0 cycles 90]] trim_code] [dict get [measure::calibration [synthetic trim 16 cycles 90]] trim_code]
+} {0.0 0.0}
+
 test calibration-11 {a run without the half-step cell's record fails} -body {
     measure::calibration [dict remove [synthetic cycles 90] v(xdut.trim_half)]
 } -returnCodes error -match glob -result {*no column v(xdut.trim_half)*}
