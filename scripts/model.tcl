@@ -137,10 +137,11 @@ proc model::main {{load_mismatch 0.0}} {
         wave::figure tone${tone}_sfdr_nyquist1_dbc [dict get $record sfdr_nyquist1_dbc]
         wave::figure tone${tone}_sfdr_nyquist2_dbc [dict get $record sfdr_nyquist2_dbc]
         wave::figure tone${tone}_fs_spur_dbc [dict get $record fs_spur_dbc]
+        wave::figure tone${tone}_dc_dbc [dict get $record dc_dbc]
         lappend records $record
     }
     set worst [spectrum::worst $records]
-    foreach name {sfdr_nyquist1_dbc sfdr_nyquist2_dbc fs_spur_dbc} {
+    foreach name {sfdr_nyquist1_dbc sfdr_nyquist2_dbc fs_spur_dbc dc_dbc} {
         wave::figure $name [dict get $worst $name]
     }
 }

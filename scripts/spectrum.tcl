@@ -146,7 +146,8 @@ proc spectrum::sfdr {amplitudes first last} {
         sfdr_db [expr {20.0 * log10($carrier / $spur)}]]
 }
 
-# Measure both Nyquist zones and the spur at fs, for a record of whole clock cycles
+# Measure both Nyquist zones, the spur at fs and the DC level, for a record of whole clock
+# cycles. SFDR leaves DC out, so the first zone starts at bin 1.
 proc spectrum::zones {amplitudes cycles} {
     if {![string is integer -strict $cycles] || $cycles < 4 || $cycles % 2 != 0} {
         error "a record of $cycles clock cycles has no two Nyquist zones"
@@ -155,27 +156,27 @@ proc spectrum::zones {amplitudes cycles} {
         error "the spectrum ends at bin [expr {[llength $amplitudes] - 1}], below fs at bin $cycles"
     }
     set nyquist [expr {$cycles / 2}]
-    set lower [spectrum::sfdr $amplitudes 0 $nyquist]
+    set lower [spectrum::sfdr $amplitudes 1 $nyquist]
     set upper [spectrum::sfdr $amplitudes [expr {$nyquist + 1}] $cycles]
 
-    # Check that the tone, not DC or a spur, is taken as the carrier of each zone
+    # Check that the image of the tone, not a spur, is the carrier above fs/2
     set tone [dict get $lower carrier_bin]
-    if {$tone == 0} {
-        error "DC is the largest bin below fs/2, so the record holds no tone"
-    }
     if {[dict get $upper carrier_bin] != $cycles - $tone} {
         error "the largest bin above fs/2 is [dict get $upper carrier_bin], not the image of the tone at bin [expr {$cycles - $tone}]"
     }
 
-    # Refer the spur at fs to the tone
+    # Refer the spur at fs and DC to the tone
+    set carrier [dict get $lower carrier]
     set fs_spur [lindex $amplitudes $cycles]
     if {$fs_spur <= 0.0} {
         error "the spur at fs (bin $cycles) is zero"
     }
+    set dc [expr {max([lindex $amplitudes 0], 1e-15 * $carrier)}]
     return [dict create \
         sfdr_nyquist1_dbc [dict get $lower sfdr_db] \
         sfdr_nyquist2_dbc [dict get $upper sfdr_db] \
-        fs_spur_dbc [expr {20.0 * log10($fs_spur / [dict get $lower carrier])}] \
+        fs_spur_dbc [expr {20.0 * log10($fs_spur / $carrier)}] \
+        dc_dbc [expr {20.0 * log10($dc / $carrier)}] \
         nyquist1_carrier_bin $tone \
         nyquist1_spur_bin [dict get $lower spur_bin] \
         nyquist2_carrier_bin [dict get $upper carrier_bin] \
@@ -189,7 +190,7 @@ proc spectrum::worst {records} {
     }
     set index 0
     foreach record $records {
-        foreach name {sfdr_nyquist1_dbc sfdr_nyquist2_dbc fs_spur_dbc} {
+        foreach name {sfdr_nyquist1_dbc sfdr_nyquist2_dbc fs_spur_dbc dc_dbc} {
             if {![dict exists $record $name]} {
                 error "record $index has no $name"
             }
@@ -198,19 +199,22 @@ proc spectrum::worst {records} {
             set result [dict create \
                 sfdr_nyquist1_dbc [dict get $record sfdr_nyquist1_dbc] sfdr_nyquist1_record 0 \
                 sfdr_nyquist2_dbc [dict get $record sfdr_nyquist2_dbc] sfdr_nyquist2_record 0 \
-                fs_spur_dbc [dict get $record fs_spur_dbc] fs_spur_record 0]
+                fs_spur_dbc [dict get $record fs_spur_dbc] fs_spur_record 0 \
+                dc_dbc [dict get $record dc_dbc] dc_record 0]
         }
 
-        # Keep the smallest SFDR and the largest spur at fs
+        # Keep the smallest SFDR, and the largest spur at fs and DC level
         foreach name {sfdr_nyquist1 sfdr_nyquist2} {
             if {[dict get $record ${name}_dbc] < [dict get $result ${name}_dbc]} {
                 dict set result ${name}_dbc [dict get $record ${name}_dbc]
                 dict set result ${name}_record $index
             }
         }
-        if {[dict get $record fs_spur_dbc] > [dict get $result fs_spur_dbc]} {
-            dict set result fs_spur_dbc [dict get $record fs_spur_dbc]
-            dict set result fs_spur_record $index
+        foreach name {fs_spur dc} {
+            if {[dict get $record ${name}_dbc] > [dict get $result ${name}_dbc]} {
+                dict set result ${name}_dbc [dict get $record ${name}_dbc]
+                dict set result ${name}_record $index
+            }
         }
         incr index
     }

@@ -161,9 +161,11 @@ test zones-4 {a spur above fs/2 larger than the image fails} -body {
     spectrum::zones [spectrum::amplitudes [signal $zone_points 0.0 $tones]] 1024
 } -returnCodes error -match glob -result {*largest bin above fs/2 is 700, not the image*923*}
 
-test zones-5 {a record whose largest bin is DC fails} -body {
-    spectrum::zones {5.0 1.0 0.1 0.2 0.5 0.1} 4
-} -returnCodes error -match glob -result {DC is the largest bin*}
+test zones-5 {a DC level larger than the tone is printed but sets no SFDR} {
+    set result [spectrum::zones {5.0 1.0 0.1 0.8 0.02 0.1} 4]
+    list [dict get $result nyquist1_carrier_bin] [dict get $result nyquist1_spur_bin] \
+        [format %.6f [dict get $result sfdr_nyquist1_dbc]] [format %.6f [dict get $result dc_dbc]]
+} {1 2 20.000000 13.979400}
 
 test zones-6 {a spectrum that ends below fs fails} -body {
     spectrum::zones {0.1 1.0 0.1 0.2 0.5} 8
@@ -177,35 +179,66 @@ test zones-8 {a spur at fs of zero fails} -body {
     spectrum::zones {0.1 1.0 0.1 0.05 0.2 0.5 0.0} 6
 } -returnCodes error -match glob -result {*spur at fs (bin 6) is zero}
 
+puts "spectrum.test: DC left out of the first zone"
+
+test dc-1 {a tone with a large DC term keeps the spur as its worst first-zone bin} {
+    set tones {101 2.0 0.2 923 1.0 1.3 1024 0.002 0.0 303 0.006 0.7 717 0.004 2.5}
+    set result [spectrum::zones [spectrum::amplitudes [signal $zone_points 0.5 $tones]] 1024]
+    list [dict get $result nyquist1_spur_bin] [format %.6f [dict get $result sfdr_nyquist1_dbc]] \
+        [format %.6f [dict get $result dc_dbc]] [format %.6f [dict get $result fs_spur_dbc]]
+} {303 50.457575 -12.041200 -60.000000}
+
+test dc-2 {a negative DC term reads the same size} {
+    set tones {101 2.0 0.2 923 1.0 1.3 1024 0.002 0.0 303 0.006 0.7}
+    format %.6f [dict get [spectrum::zones [spectrum::amplitudes [signal $zone_points -0.5 $tones]] 1024] dc_dbc]
+} {-12.041200}
+
+test dc-3 {the larger of two first-zone spurs is the worst in both orders, with DC between them} {
+    set first [spectrum::zones [spectrum::amplitudes [signal $zone_points 0.01 {200 1.0 0.0 824 0.5 0.0 10 0.02 0.0 30 0.005 0.0 1024 0.001 0.0}]] 1024]
+    set second [spectrum::zones [spectrum::amplitudes [signal $zone_points 0.01 {200 1.0 0.0 824 0.5 0.0 10 0.005 0.0 30 0.02 0.0 1024 0.001 0.0}]] 1024]
+    list [dict get $first nyquist1_spur_bin] [format %.6f [dict get $first sfdr_nyquist1_dbc]] \
+        [dict get $second nyquist1_spur_bin] [format %.6f [dict get $second sfdr_nyquist1_dbc]]
+} {10 33.979400 30 33.979400}
+
+test dc-4 {a spur at bin 1, next to DC, counts in the first zone} {
+    set result [spectrum::zones [spectrum::amplitudes [signal $zone_points 0.3 {200 1.0 0.0 824 0.5 0.0 1 0.01 0.0 1024 0.001 0.0}]] 1024]
+    list [dict get $result nyquist1_spur_bin] [format %.6f [dict get $result sfdr_nyquist1_dbc]]
+} {1 40.000000}
+
 puts "spectrum.test: worst of several records"
 
 # Build the zone figures of one record
-proc figures {lower upper fs_spur} {
-    dict create sfdr_nyquist1_dbc $lower sfdr_nyquist2_dbc $upper fs_spur_dbc $fs_spur
+proc figures {lower upper fs_spur dc} {
+    dict create sfdr_nyquist1_dbc $lower sfdr_nyquist2_dbc $upper fs_spur_dbc $fs_spur dc_dbc $dc
 }
 
-test worst-1 {the smallest SFDR and the largest spur at fs are kept with their records} {
-    set result [spectrum::worst [list [figures 55.0 44.0 -70.0] [figures 51.0 47.0 -62.0] [figures 58.0 43.5 -66.0]]]
+test worst-1 {the smallest SFDR and the largest spur at fs and DC are kept with their records} {
+    set result [spectrum::worst [list [figures 55.0 44.0 -70.0 -75.0] [figures 51.0 47.0 -62.0 -80.0] [figures 58.0 43.5 -66.0 -71.0]]]
     dict get $result
-} {sfdr_nyquist1_dbc 51.0 sfdr_nyquist1_record 1 sfdr_nyquist2_dbc 43.5 sfdr_nyquist2_record 2 fs_spur_dbc -62.0 fs_spur_record 1}
+} {sfdr_nyquist1_dbc 51.0 sfdr_nyquist1_record 1 sfdr_nyquist2_dbc 43.5 sfdr_nyquist2_record 2 fs_spur_dbc -62.0 fs_spur_record 1 dc_dbc -71.0 dc_record 2}
 
 test worst-2 {the same records in the other order} {
-    set result [spectrum::worst [list [figures 58.0 43.5 -66.0] [figures 51.0 47.0 -62.0] [figures 55.0 44.0 -70.0]]]
+    set result [spectrum::worst [list [figures 58.0 43.5 -66.0 -71.0] [figures 51.0 47.0 -62.0 -80.0] [figures 55.0 44.0 -70.0 -75.0]]]
     dict get $result
-} {sfdr_nyquist1_dbc 51.0 sfdr_nyquist1_record 1 sfdr_nyquist2_dbc 43.5 sfdr_nyquist2_record 0 fs_spur_dbc -62.0 fs_spur_record 1}
+} {sfdr_nyquist1_dbc 51.0 sfdr_nyquist1_record 1 sfdr_nyquist2_dbc 43.5 sfdr_nyquist2_record 0 fs_spur_dbc -62.0 fs_spur_record 1 dc_dbc -71.0 dc_record 0}
 
 test worst-3 {the first record can be the worst} {
-    set result [spectrum::worst [list [figures 40.0 30.0 -20.0] [figures 51.0 47.0 -62.0]]]
-    list [dict get $result sfdr_nyquist1_record] [dict get $result sfdr_nyquist2_record] [dict get $result fs_spur_record]
-} {0 0 0}
+    set result [spectrum::worst [list [figures 40.0 30.0 -20.0 -30.0] [figures 51.0 47.0 -62.0 -60.0]]]
+    list [dict get $result sfdr_nyquist1_record] [dict get $result sfdr_nyquist2_record] [dict get $result fs_spur_record] \
+        [dict get $result dc_record]
+} {0 0 0 0}
 
 test worst-4 {no records fail} -body {
     spectrum::worst {}
 } -returnCodes error -match glob -result {no records*}
 
 test worst-5 {a record without a figure fails} -body {
-    spectrum::worst [list [figures 55.0 44.0 -70.0] [dict create sfdr_nyquist1_dbc 50.0 fs_spur_dbc -60.0]]
+    spectrum::worst [list [figures 55.0 44.0 -70.0 -75.0] [dict create sfdr_nyquist1_dbc 50.0 fs_spur_dbc -60.0 dc_dbc -70.0]]
 } -returnCodes error -match glob -result {record 1 has no sfdr_nyquist2_dbc}
+
+test worst-6 {a record without its DC level fails} -body {
+    spectrum::worst [list [figures 55.0 44.0 -70.0 -75.0] [dict create sfdr_nyquist1_dbc 50.0 sfdr_nyquist2_dbc 45.0 fs_spur_dbc -60.0]]
+} -returnCodes error -match glob -result {record 1 has no dc_dbc}
 
 puts "spectrum.test: reading records"
 
@@ -240,6 +273,14 @@ test read-7 {a record shorter than asked fails} -body {
 test read-8 {a record of six values has no spectrum} -body {
     spectrum::amplitudes [spectrum::read_record [file join $cases record_six.dat] 6]
 } -returnCodes error -match glob -result {*6 is not a power of two}
+
+test read-9 {a garbled record of the model fails before any figure} -body {
+    spectrum::analyse [file join $cases record_word.dat]
+} -returnCodes error -match glob -result {*record_word.dat line 3: 'high' is not one number}
+
+test read-10 {a missing record of the model fails} -body {
+    spectrum::analyse [file join $cases no_such_record.dat]
+} -returnCodes error -match glob -result {no record at *no_such_record.dat}
 
 puts "spectrum.test: one record of the model, 32768 points"
 
