@@ -15,7 +15,7 @@ namespace eval model {
 proc model::fit {folder} {
     set root $fit::root
     fit::deck [file join $folder levels.sp] "glorz model fit: static levels" \
-        [list [file join $root benches model_levels.inc]] ""
+        [list [file join $root benches model_levels.inc]] ".option klu"
     fit::simulate [file join $folder levels.sp] levels.dat
     set levels [fit::levels [wave::read [file join $folder levels.dat]]]
 
