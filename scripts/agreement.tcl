@@ -102,7 +102,7 @@ proc agreement::main {} {
     }
     set folder $::env(SIGNOFF_DIR)
     set root $fit::root
-    lassign [model::fit $folder] levels shapes
+    lassign [model::fit $folder 0] levels shapes
     fit::write_parameters [file join $folder model.params] $levels [dict get $shapes rise] [dict get $shapes fall] 0.0
     model::report_fit $levels $shapes
 

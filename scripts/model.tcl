@@ -6,37 +6,77 @@ source [file join [file dirname [info script]] spectrum.tcl]
 namespace eval model {
     variable tones {23 101 199 293 389 487}
 
-    # The sensor bench costs about 90 s of CPU a sample, too much for every model run, so the
-    # comparator carries the sensor's 3-sigma residual offset budget of 0.1 mV in one sign.
-    variable sensor_offset_lsb 0.1275
+    # The sensor's schedule in the search logic, and the trial inputs of its offset fit
+    variable storage_cycles 16
+    variable settle_cycles 6
+    variable trial_lsb 0.06
+
+    # The full-scale steps of the shape fit lie in the first four clock cycles
+    variable steps_end 20.5e-9
 }
 
-# Fit the model from the level and step benches of this corner and sample
-proc model::fit {folder} {
+# Rising edges that fire the StrongARM for the two trials
+proc model::firing_edges {} {
+    variable storage_cycles
+    variable settle_cycles
+    set first [expr {$storage_cycles + $settle_cycles + 1}]
+    return [list $first [expr {$first + $settle_cycles + 2}]]
+}
+
+# Fit the model from the level and whole-circuit decks of this corner and sample. Without the
+# sensor, the whole-circuit deck stops after the steps.
+proc model::fit {folder {with_sensor 1}} {
+    variable storage_cycles
+    variable settle_cycles
+    variable trial_lsb
+    variable steps_end
     set root $fit::root
     fit::deck [file join $folder levels.sp] "glorz model fit: static levels" \
         [list [file join $root benches model_levels.inc]] ".option klu"
     fit::simulate [file join $folder levels.sp] levels.dat
     set levels [fit::levels [wave::read [file join $folder levels.dat]]]
 
-    fit::deck [file join $folder step.sp] "glorz model fit: full-scale steps" \
-        [list [file join $root benches board.inc] [file join $root benches settling_circuit.inc]] \
-        [join {
-            ".option klu"
-            ".tran 5p 20.5n 0 50p"
-            ".save v(clk) v(outp) v(outn) v(dvdd)"
-            ".control"
-            "set num_threads=1"
-            "run"
-            "linearize v(clk) v(outp) v(outn) v(dvdd)"
-            "set wr_singlescale"
-            "set wr_vecnames"
-            "option numdgt=9"
-            "wrdata step.dat v(clk) v(outp) v(outn) v(dvdd)"
-            ".endc"
-        } \n]
-    fit::simulate [file join $folder step.sp] step.dat
-    set table [wave::read [file join $folder step.dat]]
+    # Trials just below and above zero, from the static levels
+    lassign [fit::trials $levels $trial_lsb] low high
+    lassign $low low_sign low_magnitude low_half
+    lassign $high high_sign high_magnitude high_half
+
+    # Steps with the sensor off and the settling bench's time step, then storage and trials with
+    # the calibration bench's, whose looser charge tolerance would blur the edges
+    set steps "v(clk) v(outp) v(outn) v(dvdd)"
+    set analyses [list \
+        "tran 5p $steps_end 0 50p" \
+        "linearize $steps" \
+        "wrdata steps.dat $steps"]
+    if {$with_sensor} {
+        set stop [expr {[lindex [model::firing_edges] 1] * $dac::period + 1.2e-9}]
+        set trials "$steps v(decision) v(xsensor.follow_p) v(xsensor.follow_n)"
+        lappend analyses \
+            "let sense_high = v(dvdd)\[0\]" \
+            "alter vsense_logic dc=\$&sense_high" \
+            "option chgtol=1e-13" \
+            "tran 10p $stop 0 200p" \
+            "linearize $trials" \
+            "wrdata sensor.dat $trials"
+    }
+    fit::deck [file join $folder circuit.sp] "glorz model fit: full-scale steps and sensor trials" \
+        [list [file join $root benches model_circuit.inc]] \
+        [join [list \
+            ".param storage_cycles=$storage_cycles settle_cycles=$settle_cycles" \
+            ".param first_sign=$low_sign first_magnitude=$low_magnitude first_half=$low_half" \
+            ".param second_sign=$high_sign second_magnitude=$high_magnitude second_half=$high_half" \
+            ".option klu" \
+            ".control" \
+            "set num_threads=1" \
+            "set wr_singlescale" \
+            "set wr_vecnames" \
+            "option numdgt=9" \
+            {*}$analyses \
+            ".endc"] \n]
+    fit::simulate [file join $folder circuit.sp] [expr {$with_sensor ? "sensor.dat" : "steps.dat"}]
+
+    # Edge shapes
+    set table [wave::read [file join $folder steps.dat]]
     set shapes {}
     foreach direction {rise fall} {
         lassign [fit::responses $table $direction] grid responses used
@@ -45,7 +85,15 @@ proc model::fit {folder} {
         dict set shapes $direction $shape
         dict set shapes ${direction}_error $error
     }
-    return [list $levels $shapes]
+
+    set sensor {}
+    if {$with_sensor} {
+        set table [wave::read [file join $folder sensor.dat]]
+        set sensor [fit::sensor_offset $table {*}[model::firing_edges]]
+        puts "sensor trials at [format %+.4f [dict get $sensor sensor_trial_low_lsb]] and\
+            [format %+.4f [dict get $sensor sensor_trial_high_lsb]] LSB"
+    }
+    return [list $levels $shapes $sensor]
 }
 
 # Compile the model with the search logic and its testbench
@@ -113,17 +161,18 @@ proc model::log_figures {text names} {
 # Fit, calibrate and take the spectra of the six tones
 proc model::main {{load_mismatch 0.0}} {
     variable tones
-    variable sensor_offset_lsb
     if {![info exists ::env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set"
     }
     set folder $::env(SIGNOFF_DIR)
-    lassign [model::fit $folder] levels shapes
+    lassign [model::fit $folder] levels shapes sensor
     set parameters [file join $folder model.params]
     set load_offset [model::load_offset_lsb $load_mismatch]
-    fit::write_parameters $parameters $levels [dict get $shapes rise] [dict get $shapes fall] $sensor_offset_lsb $load_offset
+    fit::write_parameters $parameters $levels [dict get $shapes rise] [dict get $shapes fall] \
+        [dict get $sensor sensor_offset_lsb] $load_offset
     wave::figure load_offset_lsb $load_offset
     model::report_fit $levels $shapes
+    measure::report $sensor
 
     set binary [model::compile $folder]
     set text [model::run $folder $binary "+parameters=model.params +prefix=tone"]

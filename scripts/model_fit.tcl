@@ -323,3 +323,106 @@ proc fit::picoseconds {shape} {
     lassign $shape delay tau bump bump_delay bump_tau
     return [list [expr {$delay * 1e12}] [expr {$tau * 1e12}] $bump [expr {$bump_delay * 1e12}] [expr {$bump_tau * 1e12}]]
 }
+
+# Zero-half level in LSB at a trim code, as the model sums it
+proc fit::zero_level {levels sign magnitude half} {
+    if {$sign ni {0 1} || $half ni {0 1} || ![string is integer -strict $magnitude] || $magnitude < 0 || $magnitude > 15} {
+        error "trim code sign $sign, magnitude $magnitude, half step $half is not a code of the trim array"
+    }
+    set weights [dict get $levels [expr {$sign ? "trim_plus" : "trim_minus"}]]
+    set level [expr {[dict get $levels code0] + [dict get $levels trim_offset]}]
+    foreach split [dict get $levels splits] {
+        set level [expr {$level + $split}]
+    }
+    if {$sign} {
+        set level [expr {$level + [dict get $levels trim_sign]}]
+    }
+    for {set bit 0} {$bit < 4} {incr bit} {
+        if {($magnitude >> $bit) & 1} {
+            set level [expr {$level + [lindex $weights $bit]}]
+        }
+    }
+    if {$half} {
+        set level [expr {$level + [lindex $weights 4]}]
+    }
+    return $level
+}
+
+# Two trial codes whose zero-half levels lie nearest to -target and +target LSB
+proc fit::trials {levels target} {
+    set result {}
+    foreach goal [list [expr {-$target}] $target] {
+        set best ""
+        foreach sign {0 1} {
+            for {set magnitude 0} {$magnitude < 16} {incr magnitude} {
+                foreach half {0 1} {
+                    set level [fit::zero_level $levels $sign $magnitude $half]
+                    if {$best eq "" || abs($level - $goal) < abs([lindex $best 3] - $goal)} {
+                        set best [list $sign $magnitude $half $level]
+                    }
+                }
+            }
+        }
+
+        # A code farther than a half step from its goal means the offset is out of trim range
+        if {abs([lindex $best 3] - $goal) > 0.0625} {
+            error "no trim code puts the zero half near [format %+.3f $goal] LSB (nearest [format %+.3f [lindex $best 3]] LSB)"
+        }
+        lappend result $best
+    }
+    return $result
+}
+
+# Sensor offset from two trials, each read at the rising CLK edge (counted from 1) that fires the
+# StrongARM. The StrongARM input is interpolated to zero between the trials, and the offset is the
+# value that the model's comparator adds to the zero-half level, in LSB.
+proc fit::sensor_offset {table first_edge second_edge} {
+    set lsb [dac::lsb]
+    set times [wave::column $table time]
+    set level [measure::threshold $table]
+    set vod [measure::vod $table]
+    set latch {}
+    foreach p [wave::column $table v(xsensor.follow_p)] n [wave::column $table v(xsensor.follow_n)] {
+        lappend latch [expr {$p - $n}]
+    }
+    set decision [wave::column $table v(decision)]
+    set edges [wave::crossings $times [wave::column $table v(clk)] $level rise]
+    if {[llength $edges] < $second_edge} {
+        error "the run has [llength $edges] rising edges, the second trial fires at edge $second_edge"
+    }
+
+    # Settled input over the last nanosecond of the zero half, StrongARM input at the firing edge,
+    # and DECISION one nanosecond later
+    set trials {}
+    foreach number [list $first_edge $second_edge] {
+        set edge [lindex $edges [expr {$number - 1}]]
+        set input [expr {[wave::mean $times $vod [expr {$edge - 1.0e-9}] $edge] / $lsb}]
+        set strongarm [wave::at $times $latch $edge]
+        set answer [expr {[wave::at $times $decision [expr {$edge + 1.0e-9}]] > $level}]
+        if {abs($strongarm) > 0.02 && $answer != ($strongarm > 0)} {
+            error "the trial fired at edge $number decided $answer with [format %+.1f [expr {1e3 * $strongarm}]] mV at the StrongARM"
+        }
+        lappend trials [list $input $strongarm $answer]
+    }
+    lassign $trials first second
+    lassign $first input_low latch_low decision_low
+    lassign $second input_high latch_high decision_high
+    if {$input_high - $input_low < 0.01} {
+        error "the trials lie [format %.4f [expr {$input_high - $input_low}]] LSB apart, too close to interpolate"
+    }
+    set slope [expr {($latch_high - $latch_low) / ($input_high - $input_low)}]
+    if {$slope <= 0.0} {
+        error "the StrongARM input does not rise from the lower trial to the upper one"
+    }
+    set switching [expr {$input_low - $latch_low / $slope}]
+    return [dict create \
+        sensor_offset_lsb [expr {-$switching}] \
+        sensor_offset_uv [expr {-$switching * $lsb * 1e6}] \
+        sensor_gain [expr {$slope / $lsb}] \
+        sensor_trial_low_lsb $input_low \
+        sensor_trial_high_lsb $input_high \
+        sensor_latch_low_mv [expr {1e3 * $latch_low}] \
+        sensor_latch_high_mv [expr {1e3 * $latch_high}] \
+        sensor_decision_low $decision_low \
+        sensor_decision_high $decision_high]
+}

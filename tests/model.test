@@ -180,6 +180,109 @@ test load-1 {a 1% load mismatch offsets both halves by 0.64 LSB, and its sign fo
     list [near [model::load_offset_lsb 0.01] 0.6375 1e-4] [near [model::load_offset_lsb -0.01] -0.6375 1e-4]
 } {1 1}
 
+puts "sensor trials"
+
+# Trim codes of known_levels: zero half at -126.69 + split sum, steps of 0.125, 0.25, 0.5, 1 and 0.0625
+test zero-level-1 {a trim code adds its own weights in its own sign} {
+    set levels [fit::levels [levels_table [known_levels]]]
+    set zero [fit::zero_level $levels 0 0 0]
+    list [near [expr {[fit::zero_level $levels 1 5 1] - $zero}] [expr {0.01 + 0.125 + 0.5 + 0.0625}] 1e-9] \
+        [near [expr {[fit::zero_level $levels 0 3 0] - $zero}] [expr {-2.0 * (0.125 + 0.25)}] 1e-9]
+} {1 1}
+
+test zero-level-2 {a code outside the trim array fails} -body {
+    fit::zero_level [fit::levels [levels_table [known_levels]]] 1 16 0
+} -returnCodes error -match glob -result {*magnitude 16*not a code of the trim array}
+
+# Levels of a trim array of ideal 1/8 LSB steps with a given zero-half offset
+proc trim_levels {zero} {
+    dict create code0 0.0 trim_offset $zero splits [lrepeat 19 0.0] trim_sign 0.0 \
+        trim_plus {0.125 0.25 0.5 1.0 0.0625} trim_minus {-0.125 -0.25 -0.5 -1.0 -0.0625}
+}
+
+test trials-1 {the trials lie nearest to -0.06 and +0.06 LSB, for offsets of either sign} {
+    set result {}
+    foreach zero {0.3 -0.3} {
+        foreach trial [fit::trials [trim_levels $zero] 0.06] {
+            lappend result [lrange $trial 0 2] [format %.4f [lindex $trial 3]]
+        }
+    }
+    set result
+} {{0 3 0} -0.0750 {0 2 0} 0.0500 {1 2 0} -0.0500 {1 3 0} 0.0750}
+
+test trials-2 {an offset beyond the trim range fails} -body {
+    fit::trials [trim_levels 2.3] 0.06
+} -returnCodes error -match glob -result {no trim code puts the zero half near -0.060 LSB*}
+
+# Two trials of a sensor whose StrongARM input is gain * (v_od - switching point), firing at
+# rising edges 3 and 7, with the zero-half v_od at the given levels in LSB
+proc sensor_table {low high switching gain {swap 0} {decision_sign 1}} {
+    set lsb [dac::lsb]
+    set table [dict create time {} v(clk) {} v(outp) {} v(outn) {} v(dvdd) {} v(decision) {} \
+        v(xsensor.follow_p) {} v(xsensor.follow_n) {}]
+    for {set index 0} {$index <= 800} {incr index} {
+        set time [expr {$index * 50e-12}]
+        set phase [expr {fmod($time, 5e-9)}]
+        set clock [expr {$time >= 5e-9 && $phase < 2.5e-9 ? 1.8 : 0.0}]
+        set level [expr {$time < 16e-9 ? $low : $high}]
+        set sense [expr {$swap ? -1.0 : 1.0}]
+        set latch [expr {$sense * $gain * ($level - $switching) * $lsb}]
+
+        # DECISION from the firing at 15 ns, then from the one at 35 ns
+        set fired [expr {$time < 35.5e-9 ? $low : $high}]
+        set answer [expr {$decision_sign * $sense * ($fired - $switching) > 0 ? 1.8 : 0.0}]
+        if {$time < 15.5e-9} {
+            set answer 0.0
+        }
+        dict lappend table time $time
+        dict lappend table v(clk) $clock
+        dict lappend table v(outp) [expr {1.7 - $level * $lsb / 2.0}]
+        dict lappend table v(outn) [expr {1.7 + $level * $lsb / 2.0}]
+        dict lappend table v(dvdd) 1.8
+        dict lappend table v(decision) $answer
+        dict lappend table v(xsensor.follow_p) [expr {1.1 + $latch / 2.0}]
+        dict lappend table v(xsensor.follow_n) [expr {1.1 - $latch / 2.0}]
+    }
+    return $table
+}
+
+test sensor-1 {a switching point of +0.05 LSB is an offset of -0.05 LSB, with the gain from the pins} {
+    set result [fit::sensor_offset [sensor_table -0.03 0.04 0.05 1500.0] 3 7]
+    list [near [dict get $result sensor_offset_lsb] -0.05 1e-9] \
+        [near [dict get $result sensor_offset_uv] [expr {-0.05 * [dac::lsb] * 1e6}] 1e-6] \
+        [near [dict get $result sensor_gain] 1500.0 1e-6] \
+        [near [dict get $result sensor_trial_low_lsb] -0.03 1e-9] \
+        [dict get $result sensor_decision_low] [dict get $result sensor_decision_high]
+} {1 1 1 1 0 0}
+
+test sensor-2 {a switching point below zero is a positive offset} {
+    set result [fit::sensor_offset [sensor_table -0.03 0.04 -0.02 800.0] 3 7]
+    list [near [dict get $result sensor_offset_lsb] 0.02 1e-9] [near [dict get $result sensor_gain] 800.0 1e-6] \
+        [dict get $result sensor_decision_low] [dict get $result sensor_decision_high]
+} {1 1 0 1}
+
+test sensor-3 {followers read the wrong way round fail} -body {
+    fit::sensor_offset [sensor_table -0.03 0.04 0.0 1500.0 1 1] 3 7
+} -returnCodes error -match glob -result {*does not rise*}
+
+test sensor-4 {a DECISION against a clear StrongARM input fails} -body {
+    fit::sensor_offset [sensor_table -0.06 0.06 0.0 1500.0 0 -1] 3 7
+} -returnCodes error -match glob -result {the trial fired at edge 3 decided 1 with -70.6 mV*}
+
+test sensor-5 {trials that fire after the run ends fail} -body {
+    fit::sensor_offset [sensor_table -0.03 0.04 0.0 1500.0] 3 12
+} -returnCodes error -match glob -result {*rising edges, the second trial fires at edge 12}
+
+test sensor-6 {trials at the same input fail} -body {
+    fit::sensor_offset [sensor_table 0.02 0.02 0.0 1500.0] 3 7
+} -returnCodes error -match glob -result {*too close to interpolate}
+
+test sensor-7 {a run without the StrongARM input fails} -body {
+    set table [sensor_table -0.03 0.04 0.0 1500.0]
+    dict unset table v(xsensor.follow_n)
+    fit::sensor_offset $table 3 7
+} -returnCodes error -match glob -result {*no column v(xsensor.follow_n)*}
+
 puts "agreement"
 
 # Waveforms of a few cycles; the model is the transistors plus a difference a cycle
