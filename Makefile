@@ -10,7 +10,8 @@ CORNER ?= tt
 JOBS ?= 2
 
 .PHONY: all build netlists logic stimulus check-scripts logic-bench test signoff clean \
-	crossings mismatch-30 calibration-zero recalibration calibration-noise power-up load-mismatch datasheet-figures
+	crossings mismatch-30 calibration-zero recalibration calibration-noise power-up load-mismatch datasheet-figures \
+	model-runs fs-floor model-samples
 
 # main job: the pattern bench at one corner
 all: build
@@ -60,6 +61,7 @@ check-scripts:
 	@tclsh tests/model.test
 	@tclsh tests/flow.test
 	@tclsh tests/datasheet.test
+	@tclsh tests/model_runs.test
 
 # every configuration, whole
 signoff: build
@@ -99,6 +101,22 @@ datasheet-figures:
 
 load-mismatch: build
 	signoff sim signoff/extra/load_mismatch.toml model_load_mismatch --corner tt,ss_cold,ff_hot --out build/load-mismatch -j $(JOBS)
+
+# The model at every corner and sample, run once into build/model-runs and read by fs-floor and
+# model-samples. MODEL_RUNS may name the spec folder of another run, which is then only read.
+MODEL_RUNS ?= build/model-runs/spec
+model-runs: build
+	@if [ ! -d $(MODEL_RUNS)/model ]; then \
+	  if [ "$(MODEL_RUNS)" != build/model-runs/spec ]; then echo "no model runs under $(MODEL_RUNS)"; exit 1; fi; \
+	  signoff sim signoff/glorz.toml model --corner tt,ss_cold,ff_hot --samples 5 --out build/model-runs -j $(JOBS); \
+	fi
+
+fs-floor: model-runs
+	@tclsh scripts/fs_floor.tcl $(MODEL_RUNS)
+
+# the calibration figures come from the sign-off run in SPEC
+model-samples: model-runs
+	@tclsh scripts/model_samples.tcl $(MODEL_RUNS) $(SPEC)
 
 clean:
 	rm -rf build

@@ -113,11 +113,17 @@ module tb_glorz_model;
     if (!$value$plusargs("prefix=%s", prefix)) prefix = "tone";
     for (int tone = 0; tone < ToneCount; tone++) begin
       int file;
+      real data_sum;
       file = $fopen($sformatf("%s_%0d.dat", prefix, tone_bin(tone)), "w");
       for (int index = -WarmUp; index < Cycles; index++)
         cycle(tone_code(tone_bin(tone), (index + Cycles) % Cycles), Points, index >= 0 ? file : 0);
       $fclose(file);
       $display("tone %0d written", tone_bin(tone));
+
+      // Static data-half level over the tone's codes, which the zero half is seen against at fs
+      data_sum = 0.0;
+      for (int index = 0; index < Cycles; index++) data_sum += dut.data_level(tone_code(tone_bin(tone), index));
+      $display("tone%0d_data_mean_lsb = %.6f", tone_bin(tone), data_sum / Cycles);
     end
     $finish;
   end

@@ -178,6 +178,11 @@ proc model::main {{load_mismatch 0.0}} {
     set text [model::run $folder $binary "+parameters=model.params +prefix=tone"]
     set calibration [model::log_figures $text {cycles trim_code trim_half offset_before_lsb offset_after_lsb}]
     measure::report $calibration
+    set means {}
+    foreach tone $tones {
+        lappend means tone${tone}_data_mean_lsb
+    }
+    measure::report [model::log_figures $text $means]
 
     set records {}
     foreach tone $tones {
