@@ -74,6 +74,22 @@ proc datasheet::spectrum_table {record} {
     return $rows
 }
 
+# DC, the spur at fs and the worst spur of each zone, each as its name, frequency in MHz and
+# level in dBc
+proc datasheet::spectrum_marks {amplitudes} {
+    variable sample_rate_mhz
+    set cycles 1024
+    set zones [spectrum::zones $amplitudes $cycles]
+    set carrier [lindex $amplitudes [dict get $zones nyquist1_carrier_bin]]
+    set marks {}
+    foreach {name bin} [list DC 0 fs $cycles "worst spur to fs/2" [dict get $zones nyquist1_spur_bin] \
+            "worst spur above fs/2" [dict get $zones nyquist2_spur_bin]] {
+        set level [expr {20.0 * log10(max([lindex $amplitudes $bin] / $carrier, 1e-6))}]
+        lappend marks [list $name [expr {$bin * $sample_rate_mhz / $cycles}] $level]
+    }
+    return $marks
+}
+
 # INL and DNL of every code from one linearity run
 proc datasheet::linearity_table {table_path} {
     set vod [measure::vod [wave::read $table_path]]
@@ -130,14 +146,27 @@ proc datasheet::main {spec output work} {
         "set key bottom right" \
         "plot '$sfdr' using 1:2 with linespoints title 'first zone (carrier)', '$sfdr' using 3:4 with linespoints title 'second zone (image)', 48 with lines dashtype 2 title 'first-zone limit', 42 with lines dashtype 3 title 'second-zone limit'"]
 
-    # Spectrum of one tone of the same run
+    # Spectrum of one tone of the same run, with DC, fs and the worst spurs marked inside the frame
     set record [file join $spec model $worst tone_$spectrum_tone.dat]
     set spectrum [file join $work spectrum.dat]
     datasheet::write_rows $spectrum [datasheet::spectrum_table $record]
+    set marks [datasheet::spectrum_marks [spectrum::amplitudes [spectrum::read_record $record 32768]]]
+    set bottom -100
+    set series {}
+    set index 0
+    foreach mark $marks {
+        lassign $mark name frequency level
+        set bottom [expr {min($bottom, 10 * floor($level / 10.0) - 10)}]
+        set points [file join $work mark[incr index].dat]
+        datasheet::write_rows $points [list [list $frequency $level]]
+        lappend series [format "'%s' using 1:2 with points pointtype %d pointsize 1.5 title '%s %.1f dBc (%.1f MHz)'" \
+            $points [expr {4 + 2 * $index}] $name $level $frequency]
+    }
     datasheet::plot [file join $output tone_spectrum.png] \
         "Model spectrum, tone at [format %.1f [expr {$spectrum_tone * 200.0 / 1024}]] MHz, $worst" \
-        "frequency (MHz)" "level (dBc)" 0:200 -100:5 [list \
-        "plot '$spectrum' using 1:(-100):(0):(\$2+100) with vectors nohead notitle"]
+        "frequency (MHz)" "level (dBc)" -8:208 $bottom:5 [list \
+        "set key at 100,-12 center top box opaque font ',9' samplen 1" \
+        "plot '$spectrum' using 1:($bottom):(0):(\$2-($bottom)) with vectors nohead notitle, [join $series {, }]"]
 
     # INL and DNL of the first mismatch sample at tt
     set linearity [glob -nocomplain [file join $spec linearity tt_sample_1 linearity.dat]]

@@ -45,6 +45,38 @@ test runs-1 {a folder without model runs fails} -body {
 
 set cases [file join [file dirname [info script]] cases]
 
+# Amplitudes of 4 points a clock cycle over 1024 cycles: tones given as bin and amplitude over DC
+proc spectrum_of {dc tones} {
+    set pi [expr {acos(-1)}]
+    set values {}
+    for {set index 0} {$index < 4096} {incr index} {
+        set value $dc
+        foreach {bin amplitude} $tones {
+            set value [expr {$value + $amplitude * cos(2.0 * $pi * $bin * $index / 4096)}]
+        }
+        lappend values $value
+    }
+    return [spectrum::amplitudes $values]
+}
+
+proc marks_text {marks} {
+    lmap mark $marks {format "%s %.4f %.3f" {*}$mark}
+}
+
+puts "spectrum marks"
+
+test marks-1 {DC, fs and the worst spur of each zone are marked at their frequencies and levels} {
+    marks_text [datasheet::spectrum_marks [spectrum_of 0.01 {101 1.0 923 0.5 1024 0.001 303 0.002 717 0.003}]]
+} {{DC 0.0000 -40.000} {fs 200.0000 -60.000} {worst spur to fs/2 59.1797 -53.979} {worst spur above fs/2 140.0391 -50.458}}
+
+test marks-2 {a DC level above every spur is marked as DC, never as the worst spur} {
+    lrange [marks_text [datasheet::spectrum_marks [spectrum_of -0.05 {101 1.0 923 0.5 1024 0.001 303 0.002 40 0.004}]]] 0 2
+} {{DC 0.0000 -26.021} {fs 200.0000 -60.000} {worst spur to fs/2 7.8125 -47.959}}
+
+test marks-3 {a spectrum whose image is not the largest bin above fs/2 fails} -body {
+    datasheet::spectrum_marks [spectrum_of 0.0 {101 1.0 923 0.2 1024 0.001 700 0.5}]
+} -returnCodes error -match glob -result {*largest bin above fs/2 is 700*}
+
 test linearity-1 {one unary cell 2% high gives a DNL near +0.32 LSB where it turns on and an INL that bends there} {
     set rows [datasheet::linearity_table [file join $cases linearity_one_cell_high.dat]]
     set step [expr {(255.0 + 0.32) / 255.0}]
