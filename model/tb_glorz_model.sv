@@ -66,7 +66,7 @@ module tb_glorz_model;
     return 8'(int'(127.5 + 127.5 * $sin(phase)));
   endfunction
 
-  int signed_trim;
+  real signed_trim;
   int calibration_cycles;
   string codes_path;
   string prefix;
@@ -103,9 +103,10 @@ module tb_glorz_model;
     end
     if (!cal_done) $fatal(1, "FAIL calibration not done within 300 cycles");
     cycle(8'd255, 2, 0);
-    signed_trim = trim[4] ? int'(trim[3:0]) : -int'(trim[3:0]);
+    // Final code in trim steps, the half step that the mean of the two searches can add counting one half
+    signed_trim = (trim[4] ? 1.0 : -1.0) * (trim[3:0] + (trim_half ? 0.5 : 0.0));
     $display("cycles = %0d", calibration_cycles);
-    $display("trim_code = %0d", signed_trim);
+    $display("trim_code = %.1f", signed_trim);
     $display("trim_half = %0d", trim_half);
     $display("offset_after_lsb = %.6f", dut.held);
 

@@ -81,7 +81,7 @@ proc fs_floor::tables {runs} {
     foreach {point found} $runs {
         lassign $point corner sample
         set shares [fs_floor::shares $found]
-        lappend lines [format "%-15s %+6d %+9.4f %+9.4f %+9.4f %+9.4f %10.2f %10.2f" "$corner $sample" \
+        lappend lines [format "%-15s %+6.1f %+9.4f %+9.4f %+9.4f %+9.4f %10.2f %10.2f" "$corner $sample" \
             [dict get $found trim_code] [dict get $shares inl_lsb] [dict get $shares trim_lsb] \
             [dict get $shares sensor_lsb] [dict get $shares difference_lsb] [dict get $shares static_dbc] \
             [dict get $shares model_dbc]]

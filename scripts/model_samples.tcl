@@ -32,7 +32,7 @@ proc samples::table {pairs} {
         lassign $point corner sample
         set before [dict get $model offset_before_lsb]
         set transistor [dict get $calibration offset_before_signed_lsb]
-        lappend lines [format "%-15s %+9.4f %+9.4f %+7d %+7d %+9.4f %+9.4f %+9.4f" "$corner $sample" \
+        lappend lines [format "%-15s %+9.4f %+9.4f %+7.1f %+7.1f %+9.4f %+9.4f %+9.4f" "$corner $sample" \
             $before $transistor [dict get $model trim_code] [dict get $calibration trim_code] \
             [dict get $model offset_after_lsb] [dict get $calibration offset_after_signed_lsb] \
             [dict get $model sensor_offset_lsb]]

@@ -77,12 +77,12 @@ test table-1 {the tables list every run and name the worst spur} {
 
 puts "model_runs.test: model samples"
 
-test samples-1 {each model run sits beside the calibration run of its corner and sample} {
+test samples-1 {each model run sits beside the calibration run of its corner and sample, half steps counted} {
     set model [runs::read [file join $cases runs] model command.log $samples::model_names]
     set calibration [runs::read [file join $cases runs] calibration post.log $samples::calibration_names]
     set lines [samples::table [samples::pairs $model $calibration]]
     list [lindex $lines 4] [lindex $lines end]
-} {{tt 1              -0.2171   -0.2165      +2      +2   +0.0327   +0.0290   -0.0125} {untrimmed offsets differ by 0.0029 LSB rms; 3 of 4 trim codes are equal}}
+} {{tt 1              -0.2171   -0.2165    +2.0    +2.0   +0.0327   +0.0290   -0.0125} {untrimmed offsets differ by 0.0029 LSB rms; 3 of 4 trim codes are equal}}
 
 test samples-2 {a model run without its calibration run fails} -body {
     set model [runs::read [file join $cases runs] model command.log $samples::model_names]
