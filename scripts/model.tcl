@@ -49,7 +49,7 @@ proc model::fit {folder {with_sensor 1}} {
         "linearize $steps" \
         "wrdata steps.dat $steps"]
     if {$with_sensor} {
-        set stop [expr {[lindex [model::firing_edges] 1] * $dac::period + 1.2e-9}]
+        set stop [expr {([lindex [model::firing_edges] 1] + 1) * $dac::period}]
         set trials "$steps v(decision) v(xsensor.follow_p) v(xsensor.follow_n)"
         lappend analyses \
             "let sense_high = v(dvdd)\[0\]" \

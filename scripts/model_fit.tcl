@@ -392,13 +392,14 @@ proc fit::sensor_offset {table first_edge second_edge} {
     }
 
     # Settled input over the last nanosecond of the zero half, StrongARM input at the firing edge,
-    # and DECISION one nanosecond later
+    # and DECISION just before the next rising edge, where the logic reads it. The StrongARM takes
+    # up to 2 ns to resolve at ff_hot.
     set trials {}
     foreach number [list $first_edge $second_edge] {
         set edge [lindex $edges [expr {$number - 1}]]
         set input [expr {[wave::mean $times $vod [expr {$edge - 1.0e-9}] $edge] / $lsb}]
         set strongarm [wave::at $times $latch $edge]
-        set answer [expr {[wave::at $times $decision [expr {$edge + 1.0e-9}]] > $level}]
+        set answer [expr {[wave::at $times $decision [expr {$edge + $dac::period - 0.1e-9}]] > $level}]
         if {abs($strongarm) > 0.02 && $answer != ($strongarm > 0)} {
             error "the trial fired at edge $number decided $answer with [format %+.1f [expr {1e3 * $strongarm}]] mV at the StrongARM"
         }

@@ -220,7 +220,7 @@ proc sensor_table {low high switching gain {swap 0} {decision_sign 1}} {
     set lsb [dac::lsb]
     set table [dict create time {} v(clk) {} v(outp) {} v(outn) {} v(dvdd) {} v(decision) {} \
         v(xsensor.follow_p) {} v(xsensor.follow_n) {}]
-    for {set index 0} {$index <= 800} {incr index} {
+    for {set index 0} {$index <= 820} {incr index} {
         set time [expr {$index * 50e-12}]
         set phase [expr {fmod($time, 5e-9)}]
         set clock [expr {$time >= 5e-9 && $phase < 2.5e-9 ? 1.8 : 0.0}]
@@ -228,11 +228,11 @@ proc sensor_table {low high switching gain {swap 0} {decision_sign 1}} {
         set sense [expr {$swap ? -1.0 : 1.0}]
         set latch [expr {$sense * $gain * ($level - $switching) * $lsb}]
 
-        # DECISION from the firing at 15 ns, then from the one at 35 ns
-        set fired [expr {$time < 35.5e-9 ? $low : $high}]
+        # DECISION 2 ns after the firing at 15 ns, then 2 ns after the one at 35 ns, and high before
+        set fired [expr {$time < 37e-9 ? $low : $high}]
         set answer [expr {$decision_sign * $sense * ($fired - $switching) > 0 ? 1.8 : 0.0}]
-        if {$time < 15.5e-9} {
-            set answer 0.0
+        if {$time < 17e-9} {
+            set answer 1.8
         }
         dict lappend table time $time
         dict lappend table v(clk) $clock
