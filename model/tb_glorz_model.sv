@@ -109,6 +109,7 @@ module tb_glorz_model;
     $display("trim_code = %.1f", signed_trim);
     $display("trim_half = %0d", trim_half);
     $display("offset_after_lsb = %.6f", dut.held);
+    if ($test$plusargs("calibration_only")) $finish;
 
     // Record each tone after a few cycles that load the settling history
     if (!$value$plusargs("prefix=%s", prefix)) prefix = "tone";

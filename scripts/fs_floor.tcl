@@ -8,7 +8,7 @@ namespace eval fs_floor {
 
 proc fs_floor::names {} {
     variable tones
-    set names {sensor_offset_lsb trim_code offset_after_lsb}
+    set names {sensor_offset_lsb trim_code offset_after_lsb offset_after_ideal_sensor_lsb}
     foreach tone $tones {
         lappend names tone${tone}_data_mean_lsb tone${tone}_fs_spur_dbc
     }
@@ -24,13 +24,12 @@ proc fs_floor::static_spur_dbc {zero mean} {
     return [expr {20.0 * log10($step) - 40.0}]
 }
 
-# Shares of the zero half against the data half's mean, for the tone of largest difference.
-# The search stops where the held level plus the sensor offset crosses zero, so the level after
-# calibration is the trim step's remainder less the sensor offset.
+# Shares of the zero half against the data half's mean, for the tone of largest difference. The
+# trim step leaves what a calibration with an ideal sensor leaves, and the sensor the rest.
 proc fs_floor::shares {found} {
     variable tones
     set zero [dict get $found offset_after_lsb]
-    set sensor [expr {0.0 - [dict get $found sensor_offset_lsb]}]
+    set ideal [dict get $found offset_after_ideal_sensor_lsb]
     set worst ""
     foreach tone $tones {
         set mean [dict get $found tone${tone}_data_mean_lsb]
@@ -43,9 +42,9 @@ proc fs_floor::shares {found} {
         lappend spurs [dict get $found tone${tone}_fs_spur_dbc]
     }
     return [dict create \
-        inl_lsb [expr {-$worst}] \
-        trim_lsb [expr {$zero - $sensor}] \
-        sensor_lsb $sensor \
+        inl_lsb [expr {0.0 - $worst}] \
+        trim_lsb $ideal \
+        sensor_lsb [expr {$zero - $ideal}] \
         difference_lsb [expr {$zero - $worst}] \
         static_dbc [fs_floor::static_spur_dbc $zero $worst] \
         model_dbc [tcl::mathfunc::max {*}$spurs]]

@@ -111,10 +111,10 @@ proc model::compile {folder} {
 }
 
 # Run the model on the test tones and read back its figures
-proc model::run {folder binary arguments} {
+proc model::run {folder binary arguments {name model.log}} {
     puts "run the model: $arguments"
-    set log [file join $folder model.log]
-    exec sh -c "cd '$folder' && vvp -n '$binary' $arguments > model.log 2>&1"
+    set log [file join $folder $name]
+    exec sh -c "cd '$folder' && vvp -n '$binary' $arguments > '$name' 2>&1"
     set channel [open $log r]
     set text [read $channel]
     close $channel
@@ -183,6 +183,13 @@ proc model::main {{load_mismatch 0.0}} {
         lappend means tone${tone}_data_mean_lsb
     }
     measure::report [model::log_figures $text $means]
+
+    # Calibrate again with an ideal sensor, which tells the sensor's share of the zero half after
+    # calibration from the trim step's
+    fit::write_parameters [file join $folder ideal_sensor.params] $levels [dict get $shapes rise] \
+        [dict get $shapes fall] 0.0 $load_offset
+    set text [model::run $folder $binary "+parameters=ideal_sensor.params +calibration_only" ideal_sensor.log]
+    wave::figure offset_after_ideal_sensor_lsb [dict get [model::log_figures $text offset_after_lsb] offset_after_lsb]
 
     set records {}
     foreach tone $tones {

@@ -70,6 +70,12 @@ test shares-2 {a tone nearer the zero half does not set the shares} {
     near [dict get [fs_floor::shares $found] inl_lsb] -0.0119 1e-9
 } {1}
 
+test shares-3 {the trim step's share is the ideal sensor's calibration, and the sensor's the rest} {
+    set found [dict get [runs::read [file join $cases runs] model command.log [fs_floor::names]] {tt 2}]
+    set shares [fs_floor::shares $found]
+    list [near [dict get $shares trim_lsb] -0.012 1e-9] [near [dict get $shares sensor_lsb] -0.040 1e-9]
+} {1 1}
+
 test table-1 {the tables list every run and name the worst spur} {
     set lines [fs_floor::tables [runs::read [file join $cases runs] model command.log [fs_floor::names]]]
     list [llength [lsearch -all -regexp $lines {^(tt|ss_cold|ff_hot) [0-9]}]] [lindex $lines end]
