@@ -6,8 +6,11 @@ source [file join [file dirname [info script]] spectrum.tcl]
 namespace eval model {
     variable tones {23 101 199 293 389 487}
 
-    # The sensor's schedule in the search logic, and the trial inputs of its offset fit
-    variable storage_cycles 16
+    # Store for 24 cycles, not the logic's 36, to save CPU time. From the settled operating point
+    # this leaves about 11 uV of the 36-cycle offset at ss_cold and under 2 uV at tt and ff_hot.
+    variable storage_cycles 24
+
+    # Trial schedule of the present sensor cell, and the trial inputs of the offset fit
     variable settle_cycles 6
     variable trial_lsb 0.06
 
