@@ -40,9 +40,12 @@ proc model::fit {folder {with_sensor 1}} {
     set levels [fit::levels [wave::read [file join $folder levels.dat]]]
 
     # Trials just below and above zero, from the static levels
-    lassign [fit::trials $levels $trial_lsb] low high
-    lassign $low low_sign low_magnitude low_half
-    lassign $high high_sign high_magnitude high_half
+    set codes {0 0 0 0 0 0}
+    if {$with_sensor} {
+        lassign [fit::trials $levels $trial_lsb] low high
+        set codes [concat [lrange $low 0 2] [lrange $high 0 2]]
+    }
+    lassign $codes low_sign low_magnitude low_half high_sign high_magnitude high_half
 
     # Steps with the sensor off and the settling bench's time step, then storage and trials with
     # the calibration bench's, whose looser charge tolerance would blur the edges
