@@ -160,17 +160,17 @@ The agreement bench (`scripts/agreement.tcl`) fits the model's levels and edge s
 
 ## CPU time
 
-One model run at tt, with two runs at once on this machine, took these CPU times (the two columns measured side by side):
+One model run at tt, sample 1, took these CPU times on this machine, each deck run alone:
 
 | Part | Before | Now |
 |---|---|---|
-| levels deck | 58 s (sparse solver) | 30 s (KLU, clock buffer and latches added) |
-| steps | 25 s | 18 s |
-| sensor storage and trials | none | 65 s with 16 cycles of storage, about 81 s with 24 |
+| levels deck | 66 s (sparse solver) | 40 s (KLU, clock buffer and latches added) |
+| steps | 25 s | 17 s |
+| sensor storage and trials | none | 60 s |
 | Icarus, fits and FFTs | about 15 s | about 15 s |
-| whole run | about 100 s | about 145 s |
+| whole run | about 106 s | about 132 s |
 
-The 15 runs of `make model-runs` took 2,122 s of CPU, 141 s a run, one at a time.
+The 15 runs of `make model-runs` took 2,122 s of CPU, 141 s a run, one at a time while two calibration runs shared the machine.
 
 ## Failures met
 
