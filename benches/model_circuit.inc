@@ -86,7 +86,7 @@ cwire_vbc vbc 0 15f
 xtrim trim0 trim1 trim2 trim3 trim4 trim_half zero vbn vbc outp outn avdd 0 dvdd 0 trim_array
 
 * offset sensor on the pins, the one line that follows the sensor's ports
-xsensor outn outp clk sense_en autozero strobe_en ibsense decision avdd 0 dvdd 0 offset_sensor
+xsensor outn outp clk sense_en autozero strobe_en swap ibsense decision avdd 0 dvdd 0 offset_sensor
 cwire_outp outp 0 60f
 cwire_outn outn 0 60f
 cwire_sense_p outn 0 15f
@@ -100,6 +100,7 @@ xbuffer_done 0 0 0 dvdd dvdd cal_done sky130_fd_sc_hd__buf_2
 xbuffer_strobe strobe_logic 0 0 dvdd dvdd strobe_en sky130_fd_sc_hd__buf_2
 xbuffer_autozero autozero_logic 0 0 dvdd dvdd autozero sky130_fd_sc_hd__buf_2
 xbuffer_sense sense_logic 0 0 dvdd dvdd sense_en sky130_fd_sc_hd__buf_2
+xbuffer_swap 0 0 0 dvdd dvdd swap sky130_fd_sc_hd__buf_2
 xbuffer_half half_logic 0 0 dvdd dvdd trim_half sky130_fd_sc_hd__buf_2
 xbuffer_trim4 trim4_logic 0 0 dvdd dvdd trim4 sky130_fd_sc_hd__buf_2
 xbuffer_trim3 trim3_logic 0 0 dvdd dvdd trim3 sky130_fd_sc_hd__buf_2
@@ -109,6 +110,7 @@ xbuffer_trim0 trim0_logic 0 0 dvdd dvdd trim0 sky130_fd_sc_hd__buf_2
 cwire_strobe_en strobe_en 0 30f
 cwire_autozero autozero 0 30f
 cwire_sense_en sense_en 0 30f
+cwire_swap swap 0 30f
 cwire_trim_half trim_half 0 30f
 cwire_trim4 trim4 0 30f
 cwire_trim3 trim3 0 30f

@@ -11,7 +11,7 @@ namespace eval model {
     variable storage_cycles 24
 
     # Trial schedule of the present sensor cell, and the trial inputs of the offset fit
-    variable settle_cycles 6
+    variable settle_cycles 5
     variable trial_lsb 0.06
 
     # The full-scale steps of the shape fit lie in the first four clock cycles
