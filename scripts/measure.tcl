@@ -294,28 +294,10 @@ proc measure::run_table {name} {
     return [wave::read [file join $::env(SIGNOFF_DIR) $name]]
 }
 
-# Index of the last sample at or before a time
-proc measure::index_at {times when} {
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    if {$when <= [lindex $times 0]} {
-        return 0
-    }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $when} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return $low
-}
-
 # First rising zero crossing of a signal inside a window, interpolated
 proc measure::first_rise_between {times values from to what} {
-    set start [measure::index_at $times $from]
-    set stop [expr {[measure::index_at $times $to] + 1}]
+    set start [wave::index_at $times $from]
+    set stop [expr {[wave::index_at $times $to] + 1}]
     set found [wave::crossings [lrange $times $start $stop] [lrange $values $start $stop] 0.0 rise]
     if {[llength $found] == 0} {
         error "$what does not happen between [format %.4g $from] and [format %.4g $to] s"

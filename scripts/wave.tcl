@@ -74,15 +74,13 @@ proc wave::crossings {times values level direction} {
     return $result
 }
 
-# Linear interpolation of a signal at one time
-proc wave::at {times values when} {
-    set first [lindex $times 0]
-    set last [lindex $times end]
-    if {$when < $first || $when > $last} {
-        error "time $when lies outside the waveform ($first to $last)"
-    }
+# Index of the last sample at or before a time, by bisection
+proc wave::index_at {times when} {
     set low 0
     set high [expr {[llength $times] - 1}]
+    if {$when <= [lindex $times 0]} {
+        return 0
+    }
     while {$high - $low > 1} {
         set middle [expr {($low + $high) / 2}]
         if {[lindex $times $middle] <= $when} {
@@ -91,6 +89,18 @@ proc wave::at {times values when} {
             set high $middle
         }
     }
+    return $low
+}
+
+# Linear interpolation of a signal at one time
+proc wave::at {times values when} {
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$when < $first || $when > $last} {
+        error "time $when lies outside the waveform ($first to $last)"
+    }
+    set low [wave::index_at $times $when]
+    set high [expr {min($low + 1, [llength $times] - 1)}]
     set t0 [lindex $times $low]
     set t1 [lindex $times $high]
     set v0 [lindex $values $low]
