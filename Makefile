@@ -42,7 +42,7 @@ build/logic/trim_search.so: $(LOGIC)
 	@test -s build/logic/vlnggen/.so || { cat build/logic/vlnggen.log; exit 1; }
 	@mv build/logic/vlnggen/.so $@
 
-build/stim/pattern.vec: scripts/stimulus.tcl scripts/dac.tcl
+build/stim/pattern.vec: scripts/stimulus.tcl scripts/dac.tcl Makefile
 	@mkdir -p $(@D)
 	@tclsh scripts/stimulus.tcl $@ 185
 

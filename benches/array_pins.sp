@@ -17,7 +17,7 @@ xsensor_diode ibsense ibsense 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.5
 * clock held low through its 50 ohm source, so every latch holds both switch gates high
 vclock clock_source 0 0
 rclock clock_source clk 50
-xclock clk clkd dvdd 0 clock_buffer
+xclock clk clkd clkm dvdd 0 clock_buffer
 vdata data 0 0
 rdata0 data d0 50
 rdata1 data d1 50
@@ -38,25 +38,25 @@ rdata15 data d15 50
 rdata16 data d16 50
 rdata17 data d17 50
 rdata18 data d18 50
-xlatch0 d0 clkd dp0 dn0 dvdd 0 rz_latch
-xlatch1 d1 clkd dp1 dn1 dvdd 0 rz_latch
-xlatch2 d2 clkd dp2 dn2 dvdd 0 rz_latch
-xlatch3 d3 clkd dp3 dn3 dvdd 0 rz_latch
-xlatch4 d4 clkd dp4 dn4 dvdd 0 rz_latch
-xlatch5 d5 clkd dp5 dn5 dvdd 0 rz_latch
-xlatch6 d6 clkd dp6 dn6 dvdd 0 rz_latch
-xlatch7 d7 clkd dp7 dn7 dvdd 0 rz_latch
-xlatch8 d8 clkd dp8 dn8 dvdd 0 rz_latch
-xlatch9 d9 clkd dp9 dn9 dvdd 0 rz_latch
-xlatch10 d10 clkd dp10 dn10 dvdd 0 rz_latch
-xlatch11 d11 clkd dp11 dn11 dvdd 0 rz_latch
-xlatch12 d12 clkd dp12 dn12 dvdd 0 rz_latch
-xlatch13 d13 clkd dp13 dn13 dvdd 0 rz_latch
-xlatch14 d14 clkd dp14 dn14 dvdd 0 rz_latch
-xlatch15 d15 clkd dp15 dn15 dvdd 0 rz_latch
-xlatch16 d16 clkd dp16 dn16 dvdd 0 rz_latch
-xlatch17 d17 clkd dp17 dn17 dvdd 0 rz_latch
-xlatch18 d18 clkd dp18 dn18 dvdd 0 rz_latch
+xlatch0 d0 clkd clkm dp0 dn0 dvdd 0 rz_latch
+xlatch1 d1 clkd clkm dp1 dn1 dvdd 0 rz_latch
+xlatch2 d2 clkd clkm dp2 dn2 dvdd 0 rz_latch
+xlatch3 d3 clkd clkm dp3 dn3 dvdd 0 rz_latch
+xlatch4 d4 clkd clkm dp4 dn4 dvdd 0 rz_latch
+xlatch5 d5 clkd clkm dp5 dn5 dvdd 0 rz_latch
+xlatch6 d6 clkd clkm dp6 dn6 dvdd 0 rz_latch
+xlatch7 d7 clkd clkm dp7 dn7 dvdd 0 rz_latch
+xlatch8 d8 clkd clkm dp8 dn8 dvdd 0 rz_latch
+xlatch9 d9 clkd clkm dp9 dn9 dvdd 0 rz_latch
+xlatch10 d10 clkd clkm dp10 dn10 dvdd 0 rz_latch
+xlatch11 d11 clkd clkm dp11 dn11 dvdd 0 rz_latch
+xlatch12 d12 clkd clkm dp12 dn12 dvdd 0 rz_latch
+xlatch13 d13 clkd clkm dp13 dn13 dvdd 0 rz_latch
+xlatch14 d14 clkd clkm dp14 dn14 dvdd 0 rz_latch
+xlatch15 d15 clkd clkm dp15 dn15 dvdd 0 rz_latch
+xlatch16 d16 clkd clkm dp16 dn16 dvdd 0 rz_latch
+xlatch17 d17 clkd clkm dp17 dn17 dvdd 0 rz_latch
+xlatch18 d18 clkd clkm dp18 dn18 dvdd 0 rz_latch
 xarray dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13 dp14 dp15 dp16 dp17 dp18 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16 dn17 dn18 vbn vbc outp outn 0 current_array
 
 * test sources hold both pins 0.1 V below AVDD, where the zero half leaves them

@@ -38,10 +38,11 @@ VCLK clock_source 0 pwl(
 + 30.9625n 0 31.0375n {vddd} 33.4625n {vddd} 33.5375n 0 35.9625n 0 36.0375n {vddd}
 + 38.4625n {vddd} 38.5375n 0 40.9625n 0 41.0375n {vddd})
 RCLK clock_source CLK 50
-XBUF CLK CLKD dvdd 0 clock_buffer
+XBUF CLK CLKD CLKM dvdd 0 clock_buffer
 
 * load the tree with 150 fF of wire (estimate) and the sensor's 20 fF
 CWIRE CLKD 0 150f
+CWIREM CLKM 0 100f
 CSENSE CLKD 0 20f
 
 * launch bits 1 0 1 0 1 1 1 0 at the hold limit
@@ -51,8 +52,7 @@ VHOLD hold_source 0 pwl(
 + 6.2375n {vddd} 11.1625n {vddd} 11.2375n 0 16.1625n 0
 + 16.2375n {vddd} 31.1625n {vddd} 31.2375n 0 60.9625n 0
 + 61.0375n {vddd} 100.9625n {vddd} 101.0375n 0)
-RHOLD hold_source hold_pin 50
-XIN1 hold_pin 0 0 dvdd dvdd hold_d sky130_fd_sc_hd__buf_2
+RHOLD hold_source hold_d 50
 
 * send the same bits at the setup limit
 * These change 0.3 ns before each pin edge, less the few ps that the clock pin's RC adds.
@@ -61,61 +61,82 @@ VSETUP setup_source 0 pwl(
 + 5.7425n 0 10.6675n 0 10.7425n {vddd} 15.6675n {vddd}
 + 15.7425n 0 20.6675n 0 20.7425n {vddd} 35.6675n {vddd}
 + 35.7425n 0)
-RSETUP setup_source setup_pin 50
-XIN2 setup_pin 0 0 dvdd dvdd setup_d sky130_fd_sc_hd__buf_2
+RSETUP setup_source setup_d 50
 
 * place both data latches on switch pairs
-XL1 hold_d CLKD DP DN dvdd_latch 0 rz_latch
+XL1 hold_d CLKD CLKM DP DN dvdd_latch 0 rz_latch
 XS1 DP DN avdd switch_replica
-XL2 setup_d CLKD SDP SDN dvdd 0 rz_latch
+XL2 setup_d CLKD CLKM SDP SDN dvdd 0 rz_latch
 XS2 SDP SDN avdd switch_replica
 
 * add the other 18 latches of the clock tree
-XL3 dvdd CLKD P3 N3 dvdd 0 rz_latch
+XL3 dvdd CLKD CLKM P3 N3 dvdd 0 rz_latch
 XG3 P3 N3 gate_load
-XL4 0 CLKD P4 N4 dvdd 0 rz_latch
+XL4 0 CLKD CLKM P4 N4 dvdd 0 rz_latch
 XG4 P4 N4 gate_load
-XL5 dvdd CLKD P5 N5 dvdd 0 rz_latch
+XL5 dvdd CLKD CLKM P5 N5 dvdd 0 rz_latch
 XG5 P5 N5 gate_load
-XL6 0 CLKD P6 N6 dvdd 0 rz_latch
+XL6 0 CLKD CLKM P6 N6 dvdd 0 rz_latch
 XG6 P6 N6 gate_load
-XL7 dvdd CLKD P7 N7 dvdd 0 rz_latch
+XL7 dvdd CLKD CLKM P7 N7 dvdd 0 rz_latch
 XG7 P7 N7 gate_load
-XL8 0 CLKD P8 N8 dvdd 0 rz_latch
+XL8 0 CLKD CLKM P8 N8 dvdd 0 rz_latch
 XG8 P8 N8 gate_load
-XL9 dvdd CLKD P9 N9 dvdd 0 rz_latch
+XL9 dvdd CLKD CLKM P9 N9 dvdd 0 rz_latch
 XG9 P9 N9 gate_load
-XL10 0 CLKD P10 N10 dvdd 0 rz_latch
+XL10 0 CLKD CLKM P10 N10 dvdd 0 rz_latch
 XG10 P10 N10 gate_load
-XL11 dvdd CLKD P11 N11 dvdd 0 rz_latch
+XL11 dvdd CLKD CLKM P11 N11 dvdd 0 rz_latch
 XG11 P11 N11 gate_load
-XL12 0 CLKD P12 N12 dvdd 0 rz_latch
+XL12 0 CLKD CLKM P12 N12 dvdd 0 rz_latch
 XG12 P12 N12 gate_load
-XL13 dvdd CLKD P13 N13 dvdd 0 rz_latch
+XL13 dvdd CLKD CLKM P13 N13 dvdd 0 rz_latch
 XG13 P13 N13 gate_load
-XL14 0 CLKD P14 N14 dvdd 0 rz_latch
+XL14 0 CLKD CLKM P14 N14 dvdd 0 rz_latch
 XG14 P14 N14 gate_load
-XL15 dvdd CLKD P15 N15 dvdd 0 rz_latch
+XL15 dvdd CLKD CLKM P15 N15 dvdd 0 rz_latch
 XG15 P15 N15 gate_load
-XL16 0 CLKD P16 N16 dvdd 0 rz_latch
+XL16 0 CLKD CLKM P16 N16 dvdd 0 rz_latch
 XG16 P16 N16 gate_load
-XL17 dvdd CLKD P17 N17 dvdd 0 rz_latch
+XL17 dvdd CLKD CLKM P17 N17 dvdd 0 rz_latch
 XG17 P17 N17 gate_load
-XL18 0 CLKD P18 N18 dvdd 0 rz_latch
+XL18 0 CLKD CLKM P18 N18 dvdd 0 rz_latch
 XG18 P18 N18 gate_load
-XL19 dvdd CLKD P19 N19 dvdd 0 rz_latch
+XL19 dvdd CLKD CLKM P19 N19 dvdd 0 rz_latch
 XG19 P19 N19 gate_load
-XL20 0 CLKD P20 N20 dvdd 0 rz_latch
+XL20 0 CLKD CLKM P20 N20 dvdd 0 rz_latch
 XG20 P20 N20 gate_load
 
-.save v(CLK) v(CLKD) v(hold_pin) v(setup_pin) v(DP) v(DN) v(SDP) v(SDN) i(VLATCH)
+.save v(CLK) v(CLKD) v(hold_d) v(setup_d) v(DP) v(DN) v(SDP) v(SDN) i(VLATCH)
 .tran 20p 141n
 
 * check the pin timing
-.meas tran setup_pin_s trig v(setup_pin) val={vddd/2} td=20n rise=1 targ v(CLK) val={vddd/2} td=20n rise=1
-.meas tran hold_pin_s trig v(CLK) val={vddd/2} td=15n rise=1 targ v(hold_pin) val={vddd/2} td=15n cross=1
+.meas tran setup_pin_s trig v(setup_d) val={vddd/2} td=20n rise=1 targ v(CLK) val={vddd/2} td=20n rise=1
+.meas tran hold_pin_s trig v(CLK) val={vddd/2} td=15n rise=1 targ v(hold_d) val={vddd/2} td=15n cross=1
 .meas tran setup_pin_ns param='setup_pin_s*1e9'
 .meas tran hold_pin_ns param='hold_pin_s*1e9'
+
+* read the captured bit in the middle of each data half (edges 1 ns + 5 ns k)
+* DP is high in the data half when the bit was 1; both latches take the bits 1 0 1 0 1 1 1 0
+.meas tran hold_bit0 find v(DP) at=2.25n
+.meas tran setup_bit0 find v(SDP) at=2.25n
+.meas tran hold_bit1 find v(DP) at=7.25n
+.meas tran setup_bit1 find v(SDP) at=7.25n
+.meas tran hold_bit2 find v(DP) at=12.25n
+.meas tran setup_bit2 find v(SDP) at=12.25n
+.meas tran hold_bit3 find v(DP) at=17.25n
+.meas tran setup_bit3 find v(SDP) at=17.25n
+.meas tran hold_bit4 find v(DP) at=22.25n
+.meas tran setup_bit4 find v(SDP) at=22.25n
+.meas tran hold_bit5 find v(DP) at=27.25n
+.meas tran setup_bit5 find v(SDP) at=27.25n
+.meas tran hold_bit6 find v(DP) at=32.25n
+.meas tran setup_bit6 find v(SDP) at=32.25n
+.meas tran hold_bit7 find v(DP) at=37.25n
+.meas tran setup_bit7 find v(SDP) at=37.25n
+.meas tran hold_bit_errors param='(hold_bit0 < vddd/2) + (hold_bit1 > vddd/2) + (hold_bit2 < vddd/2) + (hold_bit3 > vddd/2) + (hold_bit4 < vddd/2) + (hold_bit5 < vddd/2) + (hold_bit6 < vddd/2) + (hold_bit7 > vddd/2)'
+.meas tran setup_bit_errors param='(setup_bit0 < vddd/2) + (setup_bit1 > vddd/2) + (setup_bit2 < vddd/2) + (setup_bit3 > vddd/2) + (setup_bit4 < vddd/2) + (setup_bit5 < vddd/2) + (setup_bit6 < vddd/2) + (setup_bit7 > vddd/2)'
+.meas tran capture_errors param='hold_bit_errors + setup_bit_errors'
 
 * measure DN after a 0 to 1 step
 .meas tran dn_fall_s trig v(CLKD) val={vddd/2} td=20n rise=1 targ v(DN) val={vddd/2} td=20n fall=1

@@ -44,28 +44,29 @@ rdata_b2 data_level d_b2 200
 rdata_b3 data_level d_b3 200
 
 * Wire the blocks and their wire loads as in the top cell
-xclock clk clkd dvdd 0 clock_buffer
+xclock clk clkd clkm dvdd 0 clock_buffer
 cwire_clkd clkd 0 120f
-xlatch0 d_t0 clkd dp0 dn0 dvdd 0 rz_latch
-xlatch1 d_t1 clkd dp1 dn1 dvdd 0 rz_latch
-xlatch2 d_t2 clkd dp2 dn2 dvdd 0 rz_latch
-xlatch3 d_t3 clkd dp3 dn3 dvdd 0 rz_latch
-xlatch4 d_t4 clkd dp4 dn4 dvdd 0 rz_latch
-xlatch5 d_t5 clkd dp5 dn5 dvdd 0 rz_latch
-xlatch6 d_t6 clkd dp6 dn6 dvdd 0 rz_latch
-xlatch7 d_t7 clkd dp7 dn7 dvdd 0 rz_latch
-xlatch8 d_t8 clkd dp8 dn8 dvdd 0 rz_latch
-xlatch9 d_t9 clkd dp9 dn9 dvdd 0 rz_latch
-xlatch10 d_t10 clkd dp10 dn10 dvdd 0 rz_latch
-xlatch11 d_t11 clkd dp11 dn11 dvdd 0 rz_latch
-xlatch12 d_t12 clkd dp12 dn12 dvdd 0 rz_latch
-xlatch13 d_t13 clkd dp13 dn13 dvdd 0 rz_latch
-xlatch14 d_t14 clkd dp14 dn14 dvdd 0 rz_latch
-xlatch15 d_b0 clkd dp15 dn15 dvdd 0 rz_latch
-xlatch16 d_b1 clkd dp16 dn16 dvdd 0 rz_latch
-xlatch17 d_b2 clkd dp17 dn17 dvdd 0 rz_latch
-xlatch18 d_b3 clkd dp18 dn18 dvdd 0 rz_latch
-xlatch_zero dvdd clkd zero_high zero dvdd 0 rz_latch
+cwire_clkm clkm 0 100f
+xlatch0 d_t0 clkd clkm dp0 dn0 dvdd 0 rz_latch
+xlatch1 d_t1 clkd clkm dp1 dn1 dvdd 0 rz_latch
+xlatch2 d_t2 clkd clkm dp2 dn2 dvdd 0 rz_latch
+xlatch3 d_t3 clkd clkm dp3 dn3 dvdd 0 rz_latch
+xlatch4 d_t4 clkd clkm dp4 dn4 dvdd 0 rz_latch
+xlatch5 d_t5 clkd clkm dp5 dn5 dvdd 0 rz_latch
+xlatch6 d_t6 clkd clkm dp6 dn6 dvdd 0 rz_latch
+xlatch7 d_t7 clkd clkm dp7 dn7 dvdd 0 rz_latch
+xlatch8 d_t8 clkd clkm dp8 dn8 dvdd 0 rz_latch
+xlatch9 d_t9 clkd clkm dp9 dn9 dvdd 0 rz_latch
+xlatch10 d_t10 clkd clkm dp10 dn10 dvdd 0 rz_latch
+xlatch11 d_t11 clkd clkm dp11 dn11 dvdd 0 rz_latch
+xlatch12 d_t12 clkd clkm dp12 dn12 dvdd 0 rz_latch
+xlatch13 d_t13 clkd clkm dp13 dn13 dvdd 0 rz_latch
+xlatch14 d_t14 clkd clkm dp14 dn14 dvdd 0 rz_latch
+xlatch15 d_b0 clkd clkm dp15 dn15 dvdd 0 rz_latch
+xlatch16 d_b1 clkd clkm dp16 dn16 dvdd 0 rz_latch
+xlatch17 d_b2 clkd clkm dp17 dn17 dvdd 0 rz_latch
+xlatch18 d_b3 clkd clkm dp18 dn18 dvdd 0 rz_latch
+xlatch_zero dvdd clkd clkm zero_high zero dvdd 0 rz_latch
 cwire_dp0 dp0 0 8f
 cwire_dn0 dn0 0 8f
 cwire_dp1 dp1 0 8f

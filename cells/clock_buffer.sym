@@ -17,6 +17,9 @@ T {CLK} -55 -26 0 0 0.2 0.2 {}
 B 5 77.5 -22.5 82.5 -17.5 {name=CLKD dir=out}
 L 4 60 -20 80 -20 {}
 T {CLKD} 55 -26 0 1 0.2 0.2 {}
+B 5 77.5 -2.5 82.5 2.5 {name=CLKM dir=out}
+L 4 60 0 80 0 {}
+T {CLKM} 55 -6 0 1 0.2 0.2 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=DVDD dir=inout}
 L 4 -80 0 -60 0 {}
 T {DVDD} -55 -6 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {RZ latch} 0 -120 0 0 0.5 0.5 {}
-T {clock inverse} 0 -40 0 0 0.35 0.35 {}
+T {master clock inverse} 0 -40 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 60 0 0 {name=MCKP
 L=0.15
 W=1
@@ -21,10 +21,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 80 30 0 1 {name=l1 sig_type=std_logic lab=DVDD}
-C {devices/lab_pin.sym} 40 60 0 0 {name=l2 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 40 60 0 0 {name=l2 sig_type=std_logic lab=CLKM}
 C {devices/lab_pin.sym} 80 90 0 1 {name=l3 sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} 80 60 0 1 {name=l4 sig_type=std_logic lab=DVDD}
-T {CLKB for the master only} 170 50 0 0 0.2 0.2 {}
+T {CLKB for the master and keeper only, from CLKM} 170 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 210 0 0 {name=MCKN
 L=0.15
 W=0.5
@@ -40,10 +40,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 80 180 0 1 {name=l5 sig_type=std_logic lab=CLKB}
-C {devices/lab_pin.sym} 40 210 0 0 {name=l6 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 40 210 0 0 {name=l6 sig_type=std_logic lab=CLKM}
 C {devices/lab_pin.sym} 80 240 0 1 {name=l7 sig_type=std_logic lab=DVSS}
 C {devices/lab_pin.sym} 80 210 0 1 {name=l8 sig_type=std_logic lab=DVSS}
-T {CLKB for the master only} 170 200 0 0 0.2 0.2 {}
+T {CLKB for the master and keeper only, from CLKM} 170 200 0 0 0.2 0.2 {}
 T {master input} 520 -40 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 580 60 0 0 {name=MTP
 L=0.15
@@ -60,7 +60,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 600 30 0 1 {name=l9 sig_type=std_logic lab=D}
-C {devices/lab_pin.sym} 560 60 0 0 {name=l10 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 560 60 0 0 {name=l10 sig_type=std_logic lab=CLKM}
 C {devices/lab_pin.sym} 600 90 0 1 {name=l11 sig_type=std_logic lab=STORE}
 C {devices/lab_pin.sym} 600 60 0 1 {name=l12 sig_type=std_logic lab=DVDD}
 T {drives one inverter} 690 50 0 0 0.2 0.2 {}
@@ -175,7 +175,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1120 330 0 1 {name=l33 sig_type=std_logic lab=STORE}
-C {devices/lab_pin.sym} 1080 360 0 0 {name=l34 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 1080 360 0 0 {name=l34 sig_type=std_logic lab=CLKM}
 C {devices/lab_pin.sym} 1120 390 0 1 {name=l35 sig_type=std_logic lab=KEEP_N}
 C {devices/lab_pin.sym} 1120 360 0 1 {name=l36 sig_type=std_logic lab=DVSS}
 T {minimum, holds STORE only} 1210 350 0 0 0.2 0.2 {}
@@ -393,6 +393,7 @@ C {devices/lab_pin.sym} 1120 1210 0 1 {name=l80 sig_type=std_logic lab=DVSS}
 T {same width as the series CLK device} 1210 1200 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 60 1440 0 0 {name=p1 lab=D}
 C {devices/ipin.sym} 60 1480 0 0 {name=p2 lab=CLK}
+C {devices/ipin.sym} 60 1680 0 0 {name=p7 lab=CLKM}
 C {devices/opin.sym} 60 1520 0 0 {name=p3 lab=DP}
 C {devices/opin.sym} 60 1560 0 0 {name=p4 lab=DN}
 C {devices/iopin.sym} 60 1600 0 0 {name=p5 lab=DVDD}

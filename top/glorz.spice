@@ -3,33 +3,35 @@
 .subckt glorz AVDD AVSS DVDD DVSS CLK D_T0 D_T1 D_T2 D_T3 D_T4 D_T5 D_T6 D_T7 D_T8 D_T9 D_T10 D_T11 D_T12 D_T13 D_T14 D_B0 D_B1 D_B2 D_B3 RST_N IREF OUTP OUTN CAL_DONE
 
 * clock
-xclock CLK CLKD DVDD DVSS clock_buffer
+xclock CLK CLKD CLKM DVDD DVSS clock_buffer
 * tree from the buffer to 20 latches and the sensor, about 600 um of met2
 cwire_clkd CLKD DVSS 120f
+* masters' capture clock to the 20 latches, about 500 um of met2
+cwire_clkm CLKM DVSS 100f
 
 * return-to-zero latches, one per cell
-xlatch0 D_T0 CLKD DP0 DN0 DVDD DVSS rz_latch
-xlatch1 D_T1 CLKD DP1 DN1 DVDD DVSS rz_latch
-xlatch2 D_T2 CLKD DP2 DN2 DVDD DVSS rz_latch
-xlatch3 D_T3 CLKD DP3 DN3 DVDD DVSS rz_latch
-xlatch4 D_T4 CLKD DP4 DN4 DVDD DVSS rz_latch
-xlatch5 D_T5 CLKD DP5 DN5 DVDD DVSS rz_latch
-xlatch6 D_T6 CLKD DP6 DN6 DVDD DVSS rz_latch
-xlatch7 D_T7 CLKD DP7 DN7 DVDD DVSS rz_latch
-xlatch8 D_T8 CLKD DP8 DN8 DVDD DVSS rz_latch
-xlatch9 D_T9 CLKD DP9 DN9 DVDD DVSS rz_latch
-xlatch10 D_T10 CLKD DP10 DN10 DVDD DVSS rz_latch
-xlatch11 D_T11 CLKD DP11 DN11 DVDD DVSS rz_latch
-xlatch12 D_T12 CLKD DP12 DN12 DVDD DVSS rz_latch
-xlatch13 D_T13 CLKD DP13 DN13 DVDD DVSS rz_latch
-xlatch14 D_T14 CLKD DP14 DN14 DVDD DVSS rz_latch
-xlatch15 D_B0 CLKD DP15 DN15 DVDD DVSS rz_latch
-xlatch16 D_B1 CLKD DP16 DN16 DVDD DVSS rz_latch
-xlatch17 D_B2 CLKD DP17 DN17 DVDD DVSS rz_latch
-xlatch18 D_B3 CLKD DP18 DN18 DVDD DVSS rz_latch
+xlatch0 D_T0 CLKD CLKM DP0 DN0 DVDD DVSS rz_latch
+xlatch1 D_T1 CLKD CLKM DP1 DN1 DVDD DVSS rz_latch
+xlatch2 D_T2 CLKD CLKM DP2 DN2 DVDD DVSS rz_latch
+xlatch3 D_T3 CLKD CLKM DP3 DN3 DVDD DVSS rz_latch
+xlatch4 D_T4 CLKD CLKM DP4 DN4 DVDD DVSS rz_latch
+xlatch5 D_T5 CLKD CLKM DP5 DN5 DVDD DVSS rz_latch
+xlatch6 D_T6 CLKD CLKM DP6 DN6 DVDD DVSS rz_latch
+xlatch7 D_T7 CLKD CLKM DP7 DN7 DVDD DVSS rz_latch
+xlatch8 D_T8 CLKD CLKM DP8 DN8 DVDD DVSS rz_latch
+xlatch9 D_T9 CLKD CLKM DP9 DN9 DVDD DVSS rz_latch
+xlatch10 D_T10 CLKD CLKM DP10 DN10 DVDD DVSS rz_latch
+xlatch11 D_T11 CLKD CLKM DP11 DN11 DVDD DVSS rz_latch
+xlatch12 D_T12 CLKD CLKM DP12 DN12 DVDD DVSS rz_latch
+xlatch13 D_T13 CLKD CLKM DP13 DN13 DVDD DVSS rz_latch
+xlatch14 D_T14 CLKD CLKM DP14 DN14 DVDD DVSS rz_latch
+xlatch15 D_B0 CLKD CLKM DP15 DN15 DVDD DVSS rz_latch
+xlatch16 D_B1 CLKD CLKM DP16 DN16 DVDD DVSS rz_latch
+xlatch17 D_B2 CLKD CLKM DP17 DN17 DVDD DVSS rz_latch
+xlatch18 D_B3 CLKD CLKM DP18 DN18 DVDD DVSS rz_latch
 
 * zero-half signal of the trim array, from a latch with its data tied high
-xlatch_zero DVDD CLKD ZERO_HIGH ZERO DVDD DVSS rz_latch
+xlatch_zero DVDD CLKD CLKM ZERO_HIGH ZERO DVDD DVSS rz_latch
 
 * latch to switch gate, about 40 um of met1 each
 cwire_dp0 DP0 DVSS 8f
