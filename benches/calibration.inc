@@ -35,9 +35,12 @@ xdut avdd 0 dvdd 0 clk d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d
 * Use KLU for this long transient; no noise analysis runs in this deck
 .option klu
 * Relax the time step's charge tolerance from 1e-14 C, which the many small gate nodes meet
-* first. At 1e-13 C the tt calibration run takes half the time points and its offsets move
-* by under 1 uV.
-.option chgtol=1e-13
+* first. At 1e-13 C the tt calibration run took half the time points of 1e-14 C and its
+* offsets moved by under 1 uV. At 1e-12 C it takes 38% less CPU than at 1e-13 C; on samples 1
+* and 2 at tt and ss_cold the untrimmed offsets moved by under 0.6 uV and the offsets after
+* calibration by under 1.3 uV, except ss_cold sample 2, whose search ended a half step apart
+* (integration note, CPU time).
+.option chgtol=1e-12
 .tran 10p {reset_time+587.5n} 0 200p
 .save v(clk) v(outp) v(outn) v(rst_n) v(cal_done) v(dvdd) v(avdd) i(vavdd) i(vdvdd) v(xdut.autozero) v(xdut.trim_half) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4)
 .control

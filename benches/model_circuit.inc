@@ -18,6 +18,11 @@ rclock clock_source clk 50
 
 * Create the blocks in the top cell's order, because ngspice draws mismatch per device in
 * creation order. Sample N of this deck is then sample N of every whole-circuit testbench.
+xarray dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13 dp14 dp15 dp16 dp17 dp18 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16 dn17 dn18 vbn vbc outp outn 0 current_array
+xbias iref sense_en vbn vbc ibsense avdd 0 bias_gen
+cwire_vbn vbn 0 15f
+cwire_vbc vbc 0 15f
+xtrim trim0 trim1 trim2 trim3 trim4 trim_half zero vbn vbc outp outn avdd 0 dvdd 0 trim_array
 xclock clk clkd clkm dvdd 0 clock_buffer
 cwire_clkd clkd 0 120f
 cwire_clkm clkm 0 100f
@@ -80,11 +85,6 @@ cwire_dn17 dn17 0 8f
 cwire_dp18 dp18 0 8f
 cwire_dn18 dn18 0 8f
 cwire_zero zero 0 25f
-xarray dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13 dp14 dp15 dp16 dp17 dp18 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16 dn17 dn18 vbn vbc outp outn 0 current_array
-xbias iref sense_en vbn vbc ibsense avdd 0 bias_gen
-cwire_vbn vbn 0 15f
-cwire_vbc vbc 0 15f
-xtrim trim0 trim1 trim2 trim3 trim4 trim_half zero vbn vbc outp outn avdd 0 dvdd 0 trim_array
 
 * offset sensor on the pins, the one line that follows the sensor's ports
 xsensor outn outp clk sense_en autozero strobe_en swap ibsense decision avdd 0 dvdd 0 offset_sensor

@@ -14,32 +14,8 @@ rload_d outp outn 100
 cload_p outp 0 1p
 cload_n outn 0 1p
 
-* Create the clock buffer and the 20 latches first, as the top cell does, because ngspice draws
-* mismatch per device in creation order. They idle with their outputs open, and the array,
-* bias and trim array that follow then get the same draws as in a whole-circuit testbench.
-xclock 0 idle_clkd idle_clkm dvdd 0 clock_buffer
-xlatch0 0 idle_clkd idle_clkm idle_dp0 idle_dn0 dvdd 0 rz_latch
-xlatch1 0 idle_clkd idle_clkm idle_dp1 idle_dn1 dvdd 0 rz_latch
-xlatch2 0 idle_clkd idle_clkm idle_dp2 idle_dn2 dvdd 0 rz_latch
-xlatch3 0 idle_clkd idle_clkm idle_dp3 idle_dn3 dvdd 0 rz_latch
-xlatch4 0 idle_clkd idle_clkm idle_dp4 idle_dn4 dvdd 0 rz_latch
-xlatch5 0 idle_clkd idle_clkm idle_dp5 idle_dn5 dvdd 0 rz_latch
-xlatch6 0 idle_clkd idle_clkm idle_dp6 idle_dn6 dvdd 0 rz_latch
-xlatch7 0 idle_clkd idle_clkm idle_dp7 idle_dn7 dvdd 0 rz_latch
-xlatch8 0 idle_clkd idle_clkm idle_dp8 idle_dn8 dvdd 0 rz_latch
-xlatch9 0 idle_clkd idle_clkm idle_dp9 idle_dn9 dvdd 0 rz_latch
-xlatch10 0 idle_clkd idle_clkm idle_dp10 idle_dn10 dvdd 0 rz_latch
-xlatch11 0 idle_clkd idle_clkm idle_dp11 idle_dn11 dvdd 0 rz_latch
-xlatch12 0 idle_clkd idle_clkm idle_dp12 idle_dn12 dvdd 0 rz_latch
-xlatch13 0 idle_clkd idle_clkm idle_dp13 idle_dn13 dvdd 0 rz_latch
-xlatch14 0 idle_clkd idle_clkm idle_dp14 idle_dn14 dvdd 0 rz_latch
-xlatch15 0 idle_clkd idle_clkm idle_dp15 idle_dn15 dvdd 0 rz_latch
-xlatch16 0 idle_clkd idle_clkm idle_dp16 idle_dn16 dvdd 0 rz_latch
-xlatch17 0 idle_clkd idle_clkm idle_dp17 idle_dn17 dvdd 0 rz_latch
-xlatch18 0 idle_clkd idle_clkm idle_dp18 idle_dn18 dvdd 0 rz_latch
-xlatch_zero dvdd idle_clkd idle_clkm idle_zero_high idle_zero dvdd 0 rz_latch
-
-* array, bias and trim array in the top cell's order, the sensor's bias into its nfet diode
+* array, bias and trim array, created first as in the top cell, because ngspice draws mismatch
+* per device in creation order; the sensor's bias goes into its nfet diode
 xarray dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13 dp14 dp15 dp16 dp17 dp18 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16 dn17 dn18 vbn vbc outp outn 0 current_array
 xbias iref 0 vbn vbc ibsense avdd 0 bias_gen
 xtrim trim0 trim1 trim2 trim3 trim4 trim_half zero vbn vbc outp outn avdd 0 dvdd 0 trim_array

@@ -11,9 +11,10 @@ rreset reset_source rst_n 50
 * Use KLU for this long transient; no noise analysis runs in this deck
 .option klu
 * Relax the time step's charge tolerance from 1e-14 C, which the many small gate nodes meet
-* first. At 1e-13 C the tt calibration run takes half the time points and its offsets move
-* by under 1 uV.
-.option chgtol=1e-13
+* first. At 1e-12 C the tt run takes 31% less CPU than at 1e-13 C, and its worst sample
+* moves by 0.0014 LSB and its fitted offset by 0.016 LSB, with the calibration in it
+* (integration note, CPU time).
+.option chgtol=1e-12
 .tran 10p 900n 0 200p
 .save v(clk) v(outp) v(outn) v(rst_n) v(cal_done) v(dvdd) v(avdd) i(vavdd) i(vdvdd)
 .control

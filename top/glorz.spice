@@ -2,6 +2,18 @@
 
 .subckt glorz AVDD AVSS DVDD DVSS CLK D_T0 D_T1 D_T2 D_T3 D_T4 D_T5 D_T6 D_T7 D_T8 D_T9 D_T10 D_T11 D_T12 D_T13 D_T14 D_B0 D_B1 D_B2 D_B3 RST_N IREF OUTP OUTN CAL_DONE
 
+* current array and its bias, created first so that the model's level deck, which holds only
+* these three blocks, draws the same mismatch for them (ngspice draws per device in creation order)
+xarray DP0 DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15 DP16 DP17 DP18 DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15 DN16 DN17 DN18 VBN VBC OUTP OUTN AVSS current_array
+xbias IREF SENSE_EN VBN VBC IBSENSE AVDD AVSS bias_gen
+* bias lines from the generator to the array, about 100 um of met2 each; the lines across the
+* array are in its extracted layout
+cwire_vbn VBN AVSS 15f
+cwire_vbc VBC AVSS 15f
+
+* zero-half trim
+xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF ZERO VBN VBC OUTP OUTN AVDD AVSS DVDD DVSS trim_array
+
 * clock
 xclock CLK CLKD CLKM DVDD DVSS clock_buffer
 * tree from the buffer to 20 latches and the sensor, about 600 um of met2
@@ -75,16 +87,6 @@ cwire_dn18 DN18 DVSS 8f
 * the zero-half signal crosses the trim array, about 150 um
 cwire_zero ZERO DVSS 25f
 
-* current array and its bias
-xarray DP0 DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15 DP16 DP17 DP18 DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15 DN16 DN17 DN18 VBN VBC OUTP OUTN AVSS current_array
-xbias IREF SENSE_EN VBN VBC IBSENSE AVDD AVSS bias_gen
-* bias lines from the generator to the array, about 100 um of met2 each; the lines across the
-* array are in its extracted layout
-cwire_vbn VBN AVSS 15f
-cwire_vbc VBC AVSS 15f
-
-* zero-half trim
-xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF ZERO VBN VBC OUTP OUTN AVDD AVSS DVDD DVSS trim_array
 
 * offset sensor, reading v_od = OUTN - OUTP
 * Its clock is taken ahead of the clock buffer, so that the hold opens before the

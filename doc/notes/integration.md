@@ -48,3 +48,23 @@ The figures before and after, from runs made side by side on one machine with th
 | | CPU time (s) | 1004 | 303 |
 
 Each figure moves by less than a tenth of its margin. The pattern's power falls by 0.05 mW because the bench's own buffers no longer draw from DVDD. The kit buffers draw mismatch too, so with mismatch on, a deck with and one without them simulate different samples; the driver change is therefore compared on the pattern run, which has no mismatch.
+
+### Charge tolerance of 1e-12 C in the calibration and pattern runs
+
+With the chopped search (110 cycles) and the sensor's fast hold clock, CI took 16177 s of CPU on 8 cores (269.6 min as `.ci/run` prints it) against 10631 s before them, over the 190 minutes that CI allows. Runs made side by side on one machine, eight at a time, moved the calibration and pattern decks from 1e-13 C to 1e-12 C:
+
+| Run | Figure | 1e-13 C | 1e-12 C |
+|---|---|---|---|
+| calibration, tt, samples 1 and 2 | trim code | -2.5, -4 | -2.5, -4 |
+| | offset before (LSB) | 0.3508, 0.5129 | 0.3495, 0.5115 |
+| | offset after (LSB) | 0.03808, 0.00513 | 0.03926, 0.007195 |
+| calibration, ss_cold, samples 1 and 2 | trim code | -3, -4 | -3, -4.5 |
+| | offset before (LSB) | 0.4056, 0.5913 | 0.4050, 0.5912 |
+| | offset after (LSB) | -0.00041, 0.0503 | 0.00289, -0.0158 |
+| | CPU time of the two tt runs (s) | 943 | 588 |
+| pattern, tt | worst sample (LSB) | 0.1076 | 0.1062 |
+| | fitted offset (LSB) | -0.0011 | -0.0171 |
+| | power (mW) | 10.05 | 10.05 |
+| | CPU time (s) | 644 | 446 |
+
+The untrimmed offsets move by under 0.6 uV and the calibrated ones by under 1.3 uV where the code holds. At ss_cold, sample 2, the search ended a half step lower: its two candidate codes lie on either side of +0.017 LSB, and one of its ten decisions met an input within the solver's own error of the sensor's threshold. Both results lie within the 0.1 LSB row. The same change was tried and not kept on three other decks: in the sensor bench (1e-14 to 1e-13 C) the hold margin moved by 12 ps and the disabled power from 0.98 to 0.35 uW, and in the model's sensor fit (1e-13 to 1e-12 C) the fitted trials moved by 0.4 LSB; a 200 ps maximum step in the sensor bench moved its hold margin by 25 ps.

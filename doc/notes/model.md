@@ -70,14 +70,18 @@ make model-samples SPEC=build/signoff/glorz/spec
 
 ## Mismatch samples
 
-ngspice draws mismatch per device in the order in which the netlist creates devices. Both decks of the fit therefore create the top cell's devices in the top cell's order before anything else that draws mismatch: the clock buffer, the 20 latches, the array, the bias generator, the trim array, then the sensor and the kit buffers of the search logic. The levels deck has no use for the clock buffer and latches, so they idle there with their outputs open. Sample N of the model is then sample N of the calibration, pattern and agreement benches.
+ngspice draws mismatch per device in the order in which the netlist creates devices. The top cell creates the array, the bias generator and the trim array first, then the clock buffer, the 20 latches, the sensor and the kit buffers of the search logic. The levels deck creates only the first three, and the whole-circuit deck of the fit all of them, in that order, before anything else that draws mismatch. Sample N of the model is then sample N of the calibration, pattern and agreement benches.
 
-This was checked by parsing each deck with `listing e` at tt with seed 1 and comparing the `delvto` of every MOS device with the calibration deck's, with ngspice's start-up file from the sign-off run. Note that the draws also change with `ngbehavior`, so a deck run by hand must use that file (`SPICE_USERINIT_DIR` set to the run's `spice` folder).
+This was checked by parsing each deck with `listing e` at tt with seed 1 and comparing the `delvto` of every MOS device with the calibration deck's. Note that the draws also change with `ngbehavior`, so a deck run by hand must use the sign-off run's start-up file (`SPICE_USERINIT_DIR` set to the run's `spice` folder).
 
 | Deck | MOS devices of the top cell compared | Equal |
 |---|---|---|
-| levels deck before this order | 758 (array, bias, trim array) | 0 |
-| levels deck | 1,162 (clock buffer, latches, array, bias, trim array) | 1,162 |
+| levels deck before the top cell's order | 758 (array, bias, trim array) | 0 |
+| levels deck, with the clock buffer and latches created first in both | 1,162 (clock buffer, latches, array, bias, trim array) | 1,162 |
+| levels deck, with the array, bias and trim array created first in both (this revision) | 758 | 758 |
+| whole-circuit deck of the fit (this revision) | 1,516 (every MOS device of the top cell) | 1,516 |
+
+The latches and clock buffer left the levels deck because they cost its DC sweep a dynamic gmin stepping at every one of its 52 points: in a hand run at tt, sample 1, the deck took 44 s of CPU with them, idle, and 25 s without.
 | whole-circuit deck | 1,473 (the above, sensor and kit buffers) | 1,473 |
 
 With the draws shared, the model's untrimmed offsets reproduce the calibration bench's. You compare every sample with `make model-samples`, which prints the model's untrimmed offset, trim code and offset after calibration beside the calibration bench's figures from the sign-off run in `SPEC` (default `build/signoff/glorz/spec`). Over the 15 runs of `make model-runs` below, against a calibration run of the same circuit before the chopped search was merged (`signoff sim signoff/glorz.toml calibration` at the three corners with five samples, extracted array), the untrimmed offsets differ by 0.0007 LSB rms and at most 0.0011 LSB. The trim codes differ there because the model runs the chopped search and that calibration run the single search. With the single search run in the model on the same parameter files, 12 of the 15 codes are equal:
