@@ -156,12 +156,12 @@ vstrobe_logic strobe_logic 0 pwl(0 0
 + {edge(start3+settle_cycles+1)} {vddd*enabled} {edge(start3+settle_cycles+1)+edge_time} 0
 + {edge(start4+settle_cycles)} 0 {edge(start4+settle_cycles)+edge_time} {vddd*enabled}
 + {edge(start4+settle_cycles+1)} {vddd*enabled} {edge(start4+settle_cycles+1)+edge_time} 0)
-vtrim4_logic trim4_logic 0 pwl(0 {vddd*sign_bit(code2)}
+vtrim4_logic trim4_pwl 0 pwl(0 {vddd*sign_bit(code2)}
 + {edge(start1)} {vddd*sign_bit(code2)} {edge(start1)+edge_time} {vddd*sign_bit(code1)}
 + {edge(start2)} {vddd*sign_bit(code1)} {edge(start2)+edge_time} {vddd*sign_bit(code2)}
 + {edge(start3)} {vddd*sign_bit(code2)} {edge(start3)+edge_time} {vddd*sign_bit(code3)}
 + {edge(start4)} {vddd*sign_bit(code3)} {edge(start4)+edge_time} {vddd*sign_bit(code4)})
-vtrim3_logic trim3_logic 0 pwl(0 {vddd*magnitude_bit(code2,3)}
+vtrim3_logic trim3_pwl 0 pwl(0 {vddd*magnitude_bit(code2,3)}
 + {edge(start1)} {vddd*magnitude_bit(code2,3)} {edge(start1)+edge_time} {vddd*magnitude_bit(code1,3)}
 + {edge(start2)} {vddd*magnitude_bit(code1,3)} {edge(start2)+edge_time} {vddd*magnitude_bit(code2,3)}
 + {edge(start3)} {vddd*magnitude_bit(code2,3)} {edge(start3)+edge_time} {vddd*magnitude_bit(code3,3)}
@@ -186,6 +186,10 @@ vhalf_logic half_logic 0 pwl(0 {vddd*half_bit(code2)}
 + {edge(start2)} {vddd*half_bit(code1)} {edge(start2)+edge_time} {vddd*half_bit(code2)}
 + {edge(start3)} {vddd*half_bit(code2)} {edge(start3)+edge_time} {vddd*half_bit(code3)}
 + {edge(start4)} {vddd*half_bit(code3)} {edge(start4)+edge_time} {vddd*half_bit(code4)})
+* Zero-volt sources in series with TRIM4 and TRIM3, which the control block raises by alter to set
+* codes +8 and -8 for the operating points without reloading the circuit
+vtrim4_op trim4_logic trim4_pwl 0
+vtrim3_op trim3_logic trim3_pwl 0
 xbuffer_sense sense_logic 0 0 dvdd dvdd sense_en sky130_fd_sc_hd__buf_2
 xbuffer_autozero autozero_logic 0 0 dvdd dvdd autozero sky130_fd_sc_hd__buf_2
 xbuffer_strobe strobe_logic 0 0 dvdd dvdd strobe_en sky130_fd_sc_hd__buf_2
@@ -223,17 +227,17 @@ let lsb = 2*4m/255*25
 * Take the 3-sigma offset of the followers and StrongARM from a 30-sample Monte Carlo of that part alone
 let latch_offset_3sigma = 13.3m
 
-* Measure the array's own zero-half offset at codes 0, +8 and -8, sensor storing
-alterparam code2=0
-reset
+* Measure the array's own zero-half offset at codes 0, +8 and -8, sensor storing. The deck starts at
+* code 0 (code2 = 0); the series sources then set TRIM3 for magnitude 8 and TRIM4 for its sign, since
+* a reset would reload the circuit, which takes longer than an operating point.
 op
 set offset_zero = "$&v(outn)-$&v(outp)"
-alterparam code2=16
-reset
+let logic_high = v(dvdd)
+alter vtrim3_op dc = $&logic_high
+alter vtrim4_op dc = $&logic_high
 op
 set offset_up = "$&v(outn)-$&v(outp)"
-alterparam code2=-16
-reset
+alter vtrim4_op dc = 0
 op
 let offset_zero = ($offset_zero)/lsb
 let step_up = (($offset_up)/lsb-offset_zero)/8
@@ -371,7 +375,7 @@ let settling_pos = abs(latch[i_pos]-latch[i_pos-cycle])
 let settling_uv = 1e6*(settling_neg+(settling_pos-settling_neg)*(settling_pos gt settling_neg))/gain_total
 
 * Measure the pedestal as the hold opens and the part of it that storage missed (the same edge two cycles
-* before storage ends), the kickback while the StrongARM fires, and the feedthrough over a data half without firing
+* before storage ends), the kickback while the StrongARM fires, and the change over a data half without firing
 let i_store = floor(storage_edge/step+0.5)
 let i_stored = i_store-2*cycle
 let j_neg = floor(fire_neg/step)
@@ -383,8 +387,11 @@ let pedestal_stored = held[i_stored+j_neg-i_neg]-held[i_stored-2]
 let error_neg = abs(pedestal_neg-pedestal_stored)
 let error_pos = abs(pedestal_pos-pedestal_stored)
 let pedestal_error_uv = 1e6*(error_neg+(error_pos-error_neg)*(error_pos gt error_neg))
-let kick_neg = vecmax(abs(held[j_neg,j_neg+2*ns]-held[j_neg]))
-let kick_pos = vecmax(abs(held[j_pos,j_pos+2*ns]-held[j_pos]))
+* The held input settles during every hold, firing or not, as stage 1 answers the pedestal (about 16 to
+* 49 uV over the data half at ff_hot). The kickback is what the firing adds: the change after the firing
+* edge less the change over the same times one cycle earlier, at the same trial code, without firing.
+let kick_neg = vecmax(abs(held[j_neg,j_neg+2*ns]-held[j_neg]-(held[j_neg-cycle,j_neg-cycle+2*ns]-held[j_neg-cycle])))
+let kick_pos = vecmax(abs(held[j_pos,j_pos+2*ns]-held[j_pos]-(held[j_pos-cycle,j_pos-cycle+2*ns]-held[j_pos-cycle])))
 let kickback_uv = 1e6*(kick_neg+(kick_pos-kick_neg)*(kick_pos gt kick_neg))
 let quiet = i_pos-cycle
 let feedthrough_uv = 1e6*vecmax(abs(held[quiet+floor(0.5n/step),quiet+floor(2.45n/step)]-held[quiet+floor(0.5n/step)]))

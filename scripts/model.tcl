@@ -184,6 +184,8 @@ proc model::main {{load_mismatch 0.0}} {
     set text [model::run $folder $binary "+parameters=model.params +prefix=tone"]
     set calibration [model::log_figures $text {cycles trim_code trim_half offset_before_lsb offset_after_lsb}]
     measure::report $calibration
+    # The size of the offset after calibration, for rows that hold it to a limit of either sign
+    wave::figure offset_after_size_lsb [expr {abs([dict get $calibration offset_after_lsb])}]
     set means {}
     foreach tone $tones {
         lappend means tone${tone}_data_mean_lsb

@@ -26,7 +26,7 @@ The cross select switches MSELXP and MSELXN connect INN to the INP side and INP 
 
 Tracking starts when a current ramp from the bias crosses an inverter threshold, 1.12 ns after the falling CLK edge at tt and 1.54 ns at ss_cold. The clamp switches open one gate ahead of the select switches. Had they closed together, the midpoint would divide the pin difference for a moment and the held difference would lose part of itself at every tracking start.
 
-The hold must stop tracking before the data half reaches the pins. The series switches' gate is driven by a NAND with a 40 um pull-up, whose clock input comes from a stage of its own (a 20/10 um NAND on the CLK pin), so the hold opens one fast gate after the pin. A pfet switch cuts off when its gate rises within its threshold of the higher terminal, so the bench reads the cut-off from the switches' own threshold and terminal voltages: 62 ps after the CLK pin's edge at tt, 72 ps at ss_cold and 63 ps at ff_hot. The clock buffer holds the data half back by two extra inverters, so the pins first move by 10 uV 151 ps after the pin's edge at tt, 191 ps at ss_cold and 122 ps at ff_hot. The select switches open about 0.1 ns after the series switches, so the select switches' own kick on the pins never reaches the hold.
+The hold must stop tracking before the data half reaches the pins. The series switches' gate is driven by a NAND with a 40 um pull-up, whose clock input comes from a stage of its own (a 20/10 um NAND on the CLK pin), so the hold opens one fast gate after the pin. A pfet switch cuts off when its gate rises within its threshold of the higher terminal, so the bench reads the cut-off from the switches' own threshold and terminal voltages: 62 ps after the CLK pin's edge at tt, 72 ps at ss_cold and 63 ps at ff_hot. The clock buffer holds the data half back by two extra inverters, while the latches capture the data on a clock of their own (clock buffer note), so the pins first move by 10 uV 185 ps after the pin's edge at tt, 237 ps at ss_cold and 124 ps at ff_hot. The select switches open about 0.1 ns after the series switches, so the select switches' own kick on the pins never reaches the hold.
 
 ## Preamplifier and offset storage
 
@@ -76,25 +76,25 @@ You run it from the project root with `signoff sim signoff/glorz.toml sensor --c
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
-| positive trial input, smallest (LSB) | 0.115 | 0.115 | 0.128 | at least 0.1 |
-| negative trial input, smallest size (LSB) | 0.119 | 0.112 | 0.151 | at least 0.1 |
+| positive trial input, smallest (LSB) | 0.120 | 0.119 | 0.123 | at least 0.1 |
+| negative trial input, smallest size (LSB) | 0.111 | 0.132 | 0.112 | at least 0.1 |
 | decisions, positive and negative, all samples | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
-| trials that bracket zero (LSB) | -0.053 to +0.054 | -0.049 to +0.045 | -0.048 to +0.032 | |
-| gain of stage 1, smallest | 22.3 | 26.5 | 16.2 | 8 |
-| gain of stage 2, smallest | 14.1 | 16.2 | 11.8 | 8 |
-| gain of stage 3 at the strobe | 4.7 to 5.4 | 4.4 to 5.2 | 4.3 to 4.8 | |
-| gain from the pins to the StrongARM at the strobe, smallest | 1354 | 1658 | 768 | |
-| residual input offset, from the trials near zero (uV) | -45.4 to +10.7 | -90.2 to +14.4 | -36.1 to +5.2 | 100 |
-| residual from the outer trials, for comparison (uV) | -39.3 to +18.2 | -86.7 to +25.4 | -27.3 to +11.4 | |
-| StrongARM offset referred to the input, 3 sigma, largest (uV) | 9.8 | 8.0 | 17.3 | 39 |
-| hold pedestal not removed by storage, largest (uV) | 15.2 | 17.2 | 12.1 | 39 |
+| trials that bracket zero (LSB) | -0.055 to +0.060 | -0.035 to +0.070 | -0.057 to +0.059 | |
+| gain of stage 1, smallest | 21.6 | 26.2 | 16.2 | 8 |
+| gain of stage 2, smallest | 13.7 | 16.0 | 11.5 | 8 |
+| gain of stage 3 at the strobe | 5.1 to 5.4 | 4.9 to 5.4 | 4.5 to 4.8 | |
+| gain from the pins to the StrongARM at the strobe, smallest | 1453 | 1955 | 778 | |
+| residual input offset, from the trials near zero (uV) | -39.3 to +0.6 | -66.6 to +67.1 | -28.8 to +6.0 | 100 |
+| residual from the outer trials, for comparison (uV) | -30.8 to +4.9 | -60.2 to +53.5 | -23.7 to +10.8 | |
+| StrongARM offset referred to the input, 3 sigma, largest (uV) | 9.2 | 6.8 | 17.1 | 39 |
+| hold pedestal not removed by storage, largest (uV) | 7.9 | 6.3 | 9.5 | 39 |
 | kickback while the StrongARM fires, largest (uV) | 6.6 | 5.5 | 23.8 | 39 |
-| hold feedthrough over a data half, largest (uV) | 4.4 | 4.7 | 11.6 | 39 |
-| hold cut-off after the CLK pin's edge, latest (ps) | 62.1 | 72.4 | 63.1 | |
-| first 10 uV of pin movement after the edge, earliest (ps) | 151.2 | 191.3 | 122.1 | |
-| hold margin, smallest (ps) | 89.2 | 119.0 | 59.0 | 50 |
-| power enabled (mW) | 0.96 to 0.99 | 0.78 to 0.81 | 1.23 to 1.26 | 1 at tt |
-| power disabled (uW) | 0.43 to 0.75 | 0.39 to 4.8 | 8.7 to 9.6 | 1 at tt |
+| change of the held input over a data half, largest (uV) | 6.9 | 3.2 | 33.5 | 39 |
+| hold cut-off after the CLK pin's edge, latest (ps) | 61.7 | 72.4 | 62.7 | |
+| first 10 uV of pin movement after the edge, earliest (ps) | 184.8 | 236.6 | 123.6 | |
+| hold margin, smallest (ps) | 123.4 | 164.6 | 61.1 | 50 |
+| power enabled (mW) | 0.94 to 0.99 | 0.76 to 0.82 | 1.21 to 1.27 | 1 at tt |
+| power disabled (uW) | -0.05 to 0.35 | 0.09 to 3.0 | 8.4 to 9.2 | 1 at tt |
 
 The residual is the offset of one search. The calibration runs the two searches with SWAP low and high and keeps the mean of their codes, which removes it.
 
@@ -123,7 +123,7 @@ The stored noise is the same in both searches of a calibration and keeps its sig
 
 ## Known limits
 
-Power is within budget at tt. At ff_hot the sensor takes 1.26 mW enabled and 9.6 uW disabled, the latter from the leakage of about 80 minimum-size gates at 125 C. The disabled power is read in the third cycle after a static start. In one ss_cold sample that cycle still carries a start-up transient of the DVDD logic (4.8 uW), which falls to the 0.1 uW level by the sixth cycle in an earlier hand rerun.
+Power is within budget at tt. At ff_hot the sensor takes 1.26 mW enabled and 9.6 uW disabled, the latter from the leakage of about 80 minimum-size gates at 125 C. The disabled power is read in the third cycle after a static start. In one ss_cold sample that cycle still carries a start-up transient of the DVDD logic (3.0 uW in the CI run of this revision; 4.8 uW in an earlier one, which fell to the 0.1 uW level by the sixth cycle in a hand rerun). At tt the reading is within the solver's error of zero, and one sample reads -0.05 uW.
 
 The testbench starts offset storage from a settled operating point, which stands for the storage during the 16-cycle wait, and then stores for 8 clocked cycles so that the clocked pedestal settles. It does not simulate the bias turning on.
 
@@ -162,8 +162,11 @@ The decision noise missed its 60 uV budget at ff_hot before the chopped search, 
 
 **The residual in the whole DAC came from the hold path.** With one search, the calibration runs implied sensor offsets of 60 to 100 uV of both signs. Rerunning the calibration deck with the sensor's nodes saved showed that the hold sat 10 to 33 uV below the pins at every opening edge, whatever the trial input, and that the step across the opening differed between tracking and storage (-78 against -100 uV at ss_cold). Storage cannot see either, because the select switches stay open while storing. The sensor testbench's line through its two outer trials read the same switching point up to 14 uV low. The testbench now interpolates between trials near zero, and the calibration takes the mean of two searches with the inputs exchanged, which removes every offset after the select switches.
 
-**The hold opened after the pins had moved.** The series switches' gate came through two gates from the CLK pin, and their pfets cut off only when the gate had risen within a threshold of the pins' level, 126 ps after the pin's edge at tt, 146 ps at ss_cold and 130 ps at ff_hot. The pins had moved by 10 uV 42 to 62 ps after the edge, and by -4 mV at 120 ps at ff_hot, where the held difference took -37 uV of the data half's edge. That part depends on the code and reverses between codes 255 and 0, so no offset cancellation removes it. A NAND of its own on the CLK pin now drives the series switches' NAND, whose pull-up is 40 um (cut-off at 62 to 72 ps), and two inverters ahead of the clock buffer delay the data half by 0.1 ns at tt. The hold margin is now 59 ps at ff_hot and more elsewhere.
+**The hold opened after the pins had moved.** The series switches' gate came through two gates from the CLK pin, and their pfets cut off only when the gate had risen within a threshold of the pins' level, 126 ps after the pin's edge at tt, 146 ps at ss_cold and 130 ps at ff_hot. The pins had moved by 10 uV 42 to 62 ps after the edge, and by -4 mV at 120 ps at ff_hot, where the held difference took -37 uV of the data half's edge. That part depends on the code and reverses between codes 255 and 0, so no offset cancellation removes it. A NAND of its own on the CLK pin now drives the series switches' NAND, whose pull-up is 40 um (cut-off at 62 to 72 ps), and two inverters ahead of the clock buffer delay the data half by 0.1 ns at tt. The hold margin was then 59 ps at ff_hot and more elsewhere. That delay also delayed the latches' capture, and the data pins lost their hold (RZ latch note, Problems met); the latches now capture on CLKM, and the margin is 61 ps at ff_hot.
 
 **Four settling cycles left an offset from the clear.** With the slow pole on stage 2 and its outputs shorted by the clear, a trial of four settling cycles read offsets up to 118 uV at tt and 138 uV at ss_cold, against 64 and 74 uV with six cycles. Stage 2's outputs carry a stored offset of up to 90 mV, and the short pulled them away from it, so every trial began with a recovery of about 400 uV at the input that decayed with the 13 ns pole. The pole and the clear moved to stage 3, whose recovery is divided by the gain of stages 1 and 2, and stage 1's own clear was removed, because it kicked stage 2, which no longer has a slow node to smooth it, into stage 3. Five settling cycles keep the residual within 90 uV at every corner and sample, where four still reached 138 uV at ss_cold.
 
 **The enabled power rose with the fast hold driver.** The first sizes of the fast stage (24/12 um NAND, 50 um pull-up) took the enabled power at tt to 1.000 mW in one sample. A 20/10 um NAND and a 40 um pull-up bring it to 0.99 mW at the same cut-off time within 1 ps.
+
+**The kickback figure counted the hold's own settling.** In the CI run before this change, one ff_hot sample read 47.6 uV of kickback against 39 uV. A rerun with the held nodes saved showed the held difference moving by 16 to 49 uV over every hold at ff_hot, from the opening step towards a level of its own with a time constant near 0.6 ns, and by the same amount in the cycle before the firing, with the same trial code and no firing. That settling is the same in every cycle, so storage takes it in (the pedestal not removed by storage stays under 10 uV). The kickback is now the change after the firing edge less the change over the same times one cycle earlier: 0.2 to 0.5 uV in the three ff_hot samples of that rerun. The change over a data half keeps its old definition and so includes the settling (33.5 uV in the same sample).
+
