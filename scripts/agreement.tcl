@@ -106,16 +106,14 @@ proc agreement::main {} {
     fit::write_parameters [file join $folder model.params] $levels [dict get $shapes rise] [dict get $shapes fall] 0.0
     model::report_fit $levels $shapes
 
-    # Transistors with calibration held in reset, so the trim stays at code 0 as in the model. The
-    # charge tolerance is the pattern bench's; the 50 ps step stays, because a 200 ps step moved the
-    # whole-cycle figure from 2.01 to 2.19 LSB at ss_cold (integration note, CPU time)
+    # Transistors with calibration held in reset, so the trim stays at code 0 as in the model
     set stop [expr {(6.5 + $cycles * 5.0) * 1e-9}]
     fit::deck [file join $folder pattern.sp] "glorz agreement: the pattern on transistors" \
         [list [file join $root benches board.inc] [file join $root benches agreement.inc] \
             [file join $root benches pattern_stimulus.inc]] \
         [join [list \
             ".option klu" \
-            ".option chgtol=1e-12" \
+            ".option chgtol=1e-13" \
             ".tran 10p $stop 0 50p" \
             ".save v(clk) v(outp) v(outn) v(dvdd)" \
             ".control" \
