@@ -164,10 +164,353 @@ Findings of the review of the changes
      - not mended: the settling row keeps 0.5 ns of margin at ss_cold. Contacting the gates at both ends is the layout's next change.
      - the array's ``pins`` bench
 
+Findings of the review of the built specification
+--------------------------------------------------
+
+Findings 29 (the bias bench's neighbours) and 30 (schematics as drawings) are not repaired by this change and stay with the drawn driver row and the schematic redraw that follow it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 19
+     - The hold stopped tracking after the data half had reached the pins. At ff_hot the series switches cut off 130 ps after the CLK pin's edge, while v_od had moved by 10 uV at 42 ps and by -4 mV at 120 ps, and the held difference took -37 uV of the data half's edge (126 against 52 ps at tt, 146 against 62 ps at ss_cold).
+     - serious
+     - A NAND of its own on the CLK pin drives the series switches' gate through a 40 um pull-up, so the switches cut off 62 to 72 ps after the pin's edge, and two inverters ahead of CLKD hold the data half back by 0.13 to 0.19 ns (clock buffer note). The select switches open about 0.1 ns after the series switches. The first version of this fix delayed the latches' capture with the data half, and the data pins lost their 0.2 ns hold at every corner: in CI the array's settling bench read no full-scale step at ss_cold, and the whole-circuit pattern at ss_cold ended 159.6 LSB off, while the latch bench, whose data passed through a kit buffer, still passed. The masters now capture on CLKM, two gates after the pin, and the latch bench drives D straight from 50 ohm and counts wrong bits (RZ latch note, Problems met).
+     - row sensor_hold_margin (at least 50 ps, every corner, five samples): smallest margin 123.4, 164.6 and 61.1 ps at tt, ss_cold and ff_hot in the CI run; row latch_capture (no wrong bit with 0.3 ns setup and 0.2 ns hold at the D pins): 0 at every corner. ``make calibration-zero`` against the calibration bench, sample by sample, in Calibration at code 0 below.
+   * - 20
+     - The calibration often ended on the farther of the two nearest codes, up to +0.146 LSB, because the sensor's effective offset in the whole DAC was 60 to 100 uV of both signs, mostly from the hold path that offset storage cannot see.
+     - serious
+     - The search runs twice, the second time with the sensor's inputs exchanged by SWAP ahead of the hold, and keeps the mean of the two codes in half steps. Every offset after the select switches cancels, and the mean leaves half a trim step. Each trial now settles for five cycles (four left a recovery offset after the clear, offset sensor note). Calibration takes 110 cycles. The sensor bench takes its residual from the two trials that bracket zero.
+     - rows zero_offset_accuracy (now 0.1 LSB) and zero_offset over the 15 calibration runs of CI: at most 0.041 LSB (ss_cold, sample 4). Crossings below.
+   * - 21
+     - The noise estimate treated the held samples as independent, although the hold keeps 0.2 to 0.35 of its error from cycle to cycle.
+     - serious
+     - The noise bench measures the hold's memory a in a short transient and grows the held kT/C power by (1 + a)/(1 - a). The stored noise cancels in the mean of the two searches, and their fresh noise averages down by the square root of two.
+     - row sensor_noise: 32.7, 29.3 and 39.1 uV at tt, ss_cold and ff_hot (one search alone, stored noise included, 59.3, 51.7 and 73.5 uV). ``make calibration-noise``, below.
+   * - 22
+     - Every model sample carried one sensor offset of +0.1275 LSB.
+     - serious
+     - The model bench fits the sensor's offset at each corner and sample from a whole-circuit deck on the same draw: 24 cycles of offset storage from a settled operating point, then two trials just below and just above zero, chosen from the static levels, with the offset interpolated at the StrongARM input (model note). The pending row model-sensor-offset is closed.
+     - CI run: fitted offsets from -107 uV (ss_cold, sample 4) to +66 uV (ss_cold, sample 2). ``make model-samples`` on the CI run's records: the model's trim code equals the transistors' in 13 of 15 samples, in Model and transistors below.
+   * - 23
+     - The first zone counted the DC bin as a spur.
+     - moderate
+     - Spurs are searched from bin 1, as SFDR is defined in the field, and the DC level is printed as a figure of its own (``dc_dbc``). The datasheet's tone spectrum marks DC, fs and the worst spur.
+     - CI run: worst first-zone SFDR 57.7, 56.3 and 59.0 dBc at tt, ss_cold and ff_hot, DC between -57.7 and -101.5 dBc; spectrum tests in ``tests/spectrum.test``.
+   * - 24
+     - Model sample N was not transistor sample N, because its decks created the devices in another order than the top cell.
+     - serious
+     - The top cell creates the array, the bias generator and the trim array first, and both fit decks create the top cell's devices in the top cell's order before anything else that draws mismatch; the levels deck holds only the first three blocks. A first version kept the clock buffer and the 20 latches idle in the levels deck, which cost its DC sweep a gmin stepping at every point.
+     - ``listing e`` of both fit decks and the calibration deck at tt, sample 1: ``delvto`` equal for 758 of 758 MOS devices of the levels deck and 1,516 of 1,516 of the whole-circuit deck (model note). ``make model-samples``: untrimmed offsets within 0.0048 LSB rms of the transistors', 13 of 15 trim codes equal.
+   * - 25
+     - The model could not be picked up by a system designer.
+     - moderate
+     - not repaired by this change; it stays with the schematic redraw and the model's user guide that follow.
+     - none yet
+   * - 26
+     - The reset test counted unknown outputs only while reset was held.
+     - serious
+     - Unknowns are counted on every output at every clock edge after reset release and at every CAL_DONE, and an unknown code, SWAP or CAL_DONE at CAL_DONE is a failure. With ``ones <= '0`` removed from the reset branch by hand, the bench now prints 20 lines naming the unknown bits, ``failures = 1`` and ``unknown_outputs = 132``.
+     - rows logic_bench and logic_reset
+   * - 27
+     - DECISION was loaded into ``sign`` and ``first_decision`` on the same edge.
+     - moderate
+     - One register keeps the sign trial's decision, and the sign is derived from it.
+     - row logic_bench
+   * - 28
+     - The spur at fs is the zero half against the data half's mean over the tone, so a perfect zero-half null still leaves the static INL over the tone's codes.
+     - serious for the stretch row
+     - Decided by analysis, not mended. ``make fs-floor`` splits the zero half against the data half's mean into the INL's share, the trim step's share (a calibration with an ideal sensor) and the sensor's. In the three samples that miss (sample 3 at each corner) the data half's mean over the tone's codes is 0.097 to 0.132 LSB from the static INL alone, so even a perfect zero-half null leaves -58 dBc. A target at the data half's midscale (codes 127 and 128 in alternate cycles) would null the zero half against the mean of two codes, not against the tone's mean, which depends on the signal; a smaller INL needs larger unit sources. The zero-half target is kept, and with it the binding 0.5 LSB row.
+     - ``make fs-floor`` on the CI run's records, in Model and transistors below: worst spur at fs -57.13 dBc (ff_hot, sample 3), 12 of 15 samples at -60 dBc or below. The stretch row stays open in ``signoff/pending`` (fs-spur-stretch).
+   * - 31
+     - The calibration was never run at the crossings, and ended at +0.31 LSB at ff, 125 C, 1.98 V with high passives.
+     - serious
+     - ``make crossings`` now runs the calibration bench over five samples at each of the seven crossings. The cause at ff with high passives was the hold capturing the start of the data half (finding 19), which the fast hold opening and the later data half mend, and the two searches remove what is left of the sensor's offset. The worst crossing is recorded, not kept as a CI row, because five more calibration runs would take CI past its CPU budget.
+     - ``make crossings``: all 35 runs within 0.048 LSB (ff, 125 C, 1.98 V, high passives, sample 2), in Crossings below.
+
+Model and transistors
+---------------------
+
+``make model-samples MODEL_RUNS=... SPEC=...`` and ``make fs-floor MODEL_RUNS=...`` were run on the records of the CI run that the README names. The first table sets the model's untrimmed offset, trim code and offset after calibration beside the calibration bench's on the same corner and sample; the model's sensor offset is the one fitted on that sample. Untrimmed offsets differ by 0.0048 LSB rms, and 13 of 15 trim codes are equal. The two that differ, ss_cold sample 5 and ff_hot sample 1, differ by a half step, and the model ends 0.031 and 0.046 LSB from zero where the transistors end 0.038 and 0.014 LSB away.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 9 9 12 12 12
+
+   * - Run
+     - Untrimmed, model (LSB)
+     - Untrimmed, transistors (LSB)
+     - Trim code, model
+     - Trim code, transistors
+     - After, model (LSB)
+     - After, transistors (LSB)
+     - Sensor offset, model (LSB)
+   * - tt 1
+     - +0.2952
+     - +0.2938
+     - -2.5
+     - -2.5
+     - -0.0205
+     - -0.0190
+     - -0.0105
+   * - tt 2
+     - -0.1888
+     - -0.1899
+     - +1.5
+     - +1.5
+     - -0.0007
+     - +0.0015
+     - +0.0265
+   * - tt 3
+     - +0.3053
+     - +0.3047
+     - -2.5
+     - -2.5
+     - -0.0066
+     - -0.0045
+     - +0.0162
+   * - tt 4
+     - +0.8990
+     - +0.8987
+     - -7.0
+     - -7.0
+     - +0.0234
+     - +0.0246
+     - -0.0396
+   * - tt 5
+     - -0.3158
+     - -0.3176
+     - +2.5
+     - +2.5
+     - -0.0040
+     - -0.0017
+     - +0.0099
+   * - ss_cold 1
+     - +0.3421
+     - +0.3422
+     - -2.5
+     - -2.5
+     - +0.0042
+     - +0.0038
+     - -0.0193
+   * - ss_cold 2
+     - -0.2192
+     - -0.2196
+     - +1.5
+     - +1.5
+     - -0.0175
+     - -0.0161
+     - +0.0836
+   * - ss_cold 3
+     - +0.3541
+     - +0.3537
+     - -2.5
+     - -2.5
+     - +0.0207
+     - +0.0225
+     - +0.0090
+   * - ss_cold 4
+     - +1.0380
+     - +1.0390
+     - -7.5
+     - -7.5
+     - +0.0417
+     - +0.0413
+     - -0.1365
+   * - ss_cold 5
+     - -0.3644
+     - -0.3650
+     - +2.5
+     - +3.0
+     - -0.0314
+     - +0.0382
+     - -0.0112
+   * - ff_hot 1
+     - +0.2506
+     - +0.2590
+     - -2.5
+     - -2.0
+     - -0.0464
+     - +0.0135
+     - -0.0031
+   * - ff_hot 2
+     - -0.1595
+     - -0.1516
+     - +1.5
+     - +1.5
+     - +0.0168
+     - +0.0230
+     - +0.0073
+   * - ff_hot 3
+     - +0.2588
+     - +0.2669
+     - -2.5
+     - -2.5
+     - -0.0351
+     - -0.0314
+     - +0.0198
+   * - ff_hot 4
+     - +0.7658
+     - +0.7748
+     - -6.5
+     - -6.5
+     - -0.0018
+     - +0.0017
+     - -0.0277
+   * - ff_hot 5
+     - -0.2700
+     - -0.2621
+     - +2.5
+     - +2.5
+     - +0.0238
+     - +0.0232
+     - +0.0092
+
+The second table splits, for the tone of largest difference, the zero half after calibration against the data half's mean over the tone's codes: the INL's share (minus the data half's mean), what a calibration with an ideal sensor leaves (the trim step) and the sensor's share. The static spur is a square wave of that difference at fs against a full-scale RZ tone; the model's spur at fs is the worst of the six tones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 9 12 12 12 14 12 12
+
+   * - Run
+     - Trim code
+     - INL share, minus the data half mean (LSB)
+     - Trim step (LSB)
+     - Sensor (LSB)
+     - Zero half against the mean (LSB)
+     - Static spur at fs (dBc)
+     - Model spur at fs (dBc)
+   * - tt 1
+     - -2.5
+     - -0.0038
+     - -0.0205
+     - +0.0000
+     - -0.0243
+     - -72.29
+     - -71.86
+   * - tt 2
+     - +1.5
+     - +0.0911
+     - -0.0007
+     - +0.0000
+     - +0.0905
+     - -60.87
+     - -60.38
+   * - tt 3
+     - -2.5
+     - -0.1141
+     - -0.0066
+     - +0.0000
+     - -0.1207
+     - -58.36
+     - -57.84
+   * - tt 4
+     - -7.0
+     - +0.0361
+     - -0.0364
+     - +0.0598
+     - +0.0595
+     - -64.52
+     - -63.94
+   * - tt 5
+     - +2.5
+     - -0.0285
+     - -0.0040
+     - +0.0000
+     - -0.0325
+     - -69.76
+     - -69.23
+   * - ss_cold 1
+     - -2.5
+     - -0.0039
+     - +0.0042
+     - +0.0000
+     - +0.0003
+     - -110.72
+     - -110.40
+   * - ss_cold 2
+     - +1.5
+     - +0.1062
+     - -0.0175
+     - +0.0000
+     - +0.0887
+     - -61.04
+     - -60.66
+   * - ss_cold 3
+     - -2.5
+     - -0.1322
+     - +0.0207
+     - +0.0000
+     - -0.1115
+     - -59.05
+     - -58.64
+   * - ss_cold 4
+     - -7.5
+     - +0.0420
+     - +0.0417
+     - +0.0000
+     - +0.0837
+     - -61.55
+     - -61.07
+   * - ss_cold 5
+     - +2.5
+     - -0.0328
+     - -0.0314
+     - +0.0000
+     - -0.0642
+     - -63.85
+     - -63.43
+   * - ff_hot 1
+     - -2.5
+     - -0.0035
+     - -0.0464
+     - +0.0000
+     - -0.0499
+     - -66.03
+     - -65.66
+   * - ff_hot 2
+     - +1.5
+     - +0.0772
+     - +0.0168
+     - +0.0000
+     - +0.0940
+     - -60.53
+     - -60.11
+   * - ff_hot 3
+     - -2.5
+     - -0.0971
+     - -0.0351
+     - +0.0000
+     - -0.1323
+     - -57.57
+     - -57.13
+   * - ff_hot 4
+     - -6.5
+     - +0.0305
+     - -0.0018
+     - +0.0000
+     - +0.0287
+     - -70.83
+     - -70.34
+   * - ff_hot 5
+     - +2.5
+     - -0.0244
+     - +0.0238
+     - +0.0000
+     - -0.0006
+     - -104.44
+     - -103.90
+
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest testbench once, without mismatch, at seven crossings of the specification's ranges (``signoff/extra/crossings.toml``). The table was run with 0.3 um switch pairs, before they were lengthened to 0.45 um (finding 7), and was not repeated with them. Every bench uses the extracted array except the unit bench, whose probes on the drains inside the array exist only in the schematic. Supplies are AVDD and DVDD, passives are the kit's resistor and capacitor corners.
+``make crossings`` runs each block's shortest testbench once, without mismatch, at seven crossings of the specification's ranges (``signoff/extra/crossings.toml``), and the calibration bench over five mismatch samples at each of them. The tables below come from a run made outside CI on the circuit before the latches' capture clock (CLKM), with 0.45 um switch pairs, the clock buffer's delay stage, the sensor with SWAP and the 110-cycle search; its mismatch draws are not those of the README's CI run. Every bench uses the extracted array except the unit bench, whose probes on the drains inside the array exist only in the schematic. Supplies are AVDD and DVDD, passives are the kit's resistor and capacitor corners.
 
 .. list-table::
    :header-rows: 1
@@ -182,51 +525,57 @@ Crossings
      - AVDD 1.98, DVDD 1.62
      - ss, low passives
      - ff, high passives
+
    * - clock delay (ns)
-     - 0.15 at tt
-     - 0.183
-     - 0.112
-     - 0.150
-     - 0.128
-     - 0.167
+     - 0.25 at tt
+     - 0.330
      - 0.193
-     - 0.122
+     - 0.262
+     - 0.222
+     - 0.293
+     - 0.341
+     - 0.212
+
    * - clock duty error (%)
      - 2.5
-     - 0.01
-     - 0.07
-     - 0.05
+     - 0.11
+     - 0.04
      - 0.03
      - 0.05
-     - 0.13
-     - 0.04
+     - 0.09
+     - 0.17
+     - 0.02
+
    * - clock power (mW)
      - 1.2
-     - 0.49
-     - 0.73
      - 0.52
-     - 0.74
+     - 0.77
+     - 0.54
+     - 0.78
+     - 0.50
      - 0.48
-     - 0.46
-     - 0.79
+     - 0.84
+
    * - latch clock to output (ns)
      - 0.45 at ss_cold
-     - 0.144
-     - 0.066
-     - 0.113
-     - 0.080
-     - 0.116
-     - 0.125
-     - 0.084
+     - 0.159
+     - 0.072
+     - 0.124
+     - 0.088
+     - 0.128
+     - 0.136
+     - 0.092
+
    * - latch power (mW)
      - 0.06
-     - 0.031
-     - 0.045
+     - 0.035
+     - 0.049
+     - 0.036
+     - 0.049
+     - 0.034
      - 0.033
-     - 0.045
-     - 0.030
-     - 0.030
-     - 0.051
+     - 0.055
+
    * - unit current (uA), schematic
      - 15.69
      - 15.65
@@ -236,42 +585,47 @@ Crossings
      - 15.67
      - 15.65
      - 15.68
+
    * - source margin (mV), schematic
      - 100
-     - 148
+     - 147
      - 135
      - 141
-     - 137
-     - 159
+     - 136
+     - 158
      - 121
      - 190
+
    * - unit output resistance (Mohm), schematic
      - 10
-     - 166
-     - 145
-     - 228
-     - 191
-     - 148
-     - 142
-     - 230
+     - 128
+     - 120
+     - 170
+     - 155
+     - 120
+     - 120
+     - 180
+
    * - bias settling (ns)
      - 100
-     - **126.7**
-     - 46.9
-     - **113.0**
+     - **126.9**
+     - 46.8
+     - **113.2**
      - **106.0**
-     - 62.4
-     - **102.4**
-     - 77.5
+     - 62.6
+     - **102.5**
+     - 77.4
+
    * - VBC ripple (mV)
      - 2
-     - **2.15**
-     - **2.13**
-     - **2.26**
-     - **2.16**
-     - **2.06**
-     - 1.69
-     - **2.38**
+     - **2.82**
+     - **2.55**
+     - **2.84**
+     - **2.51**
+     - **2.53**
+     - **2.03**
+     - **2.86**
+
    * - IBSENSE (uA)
      - 20 to 22
      - 20.01
@@ -281,6 +635,7 @@ Crossings
      - 20.77
      - 20.31
      - 21.22
+
    * - bias power (mW)
      - 0.4
      - 0.316
@@ -290,24 +645,97 @@ Crossings
      - 0.397
      - 0.321
      - 0.395
+
    * - trim step (LSB)
      - 0.125
      - 0.121
-     - 0.132
+     - 0.133
      - 0.119
-     - 0.125
+     - 0.126
      - 0.126
      - 0.134
      - 0.119
+
    * - half-step cell (LSB)
      - 0.0625
      - 0.056
-     - 0.064
-     - 0.055
+     - 0.065
+     - 0.056
      - 0.060
      - 0.060
      - 0.065
      - 0.055
+
+   * - sensor residual, trials near zero (uV)
+     - 100
+     - -21.7
+     - -4.4
+     - -5.8
+     - -11.8
+     - -9.5
+     - -9.0
+     - -15.0
+
+   * - sensor hold margin (ps)
+     - 50
+     - 123.9
+     - 71.0
+     - 85.4
+     - 74.9
+     - 106.8
+     - 124.3
+     - 61.6
+
+   * - sensor power enabled (mW)
+     - 1 at tt
+     - 0.82
+     - 1.13
+     - 0.87
+     - 0.83
+     - 1.12
+     - 0.80
+     - 1.24
+
+   * - sensor power disabled (uW)
+     - 1 at tt
+     - 0.86
+     - -0.11
+     - 4.62
+     - 0.58
+     - 0.91
+     - 0.46
+     - 8.93
+
+   * - hold memory a
+     - 
+     - 0.286
+     - 0.085
+     - 0.139
+     - 0.224
+     - 0.114
+     - 0.292
+     - 0.176
+
+   * - sensor decision noise (uV rms, estimate)
+     - 60
+     - 40.2
+     - 27.9
+     - 40.6
+     - 34.2
+     - 31.9
+     - 30.5
+     - 37.6
+
+   * - settling, full-scale step (ns)
+     - 1.5
+     - 1.25
+     - 0.68
+     - 0.94
+     - 0.82
+     - 1.01
+     - 1.13
+     - 0.76
+
    * - sensor decisions at +0.1 and -0.1 LSB
      - 1 and 0
      - 1, 0
@@ -317,116 +745,239 @@ Crossings
      - 1, 0
      - 1, 0
      - 1, 0
-   * - sensor power enabled (mW)
-     - 1 at tt
-     - 0.77
-     - 1.05
-     - 0.81
-     - 0.78
-     - 1.04
-     - 0.74
-     - 1.14
-   * - sensor power disabled (uW)
-     - 1 at tt
-     - 0.34
-     - -0.14
-     - 3.39
-     - 0.65
-     - 0.81
-     - 0.12
-     - 7.39
-   * - sensor noise (uV rms, estimate)
-     - 60
-     - 58.9
-     - 50.6
-     - **69.2**
-     - 53.2
-     - 53.9
-     - 46.8
-     - **60.9**
-   * - settling, full-scale step (ns)
-     - 1.5
-     - 0.98
-     - 0.55
-     - 0.72
-     - 0.67
-     - 0.81
-     - 0.92
-     - 0.58
 
-Every block works at every crossing. The misses, in bold, are the bias generator's settling and VBC ripple, its power at ff with -40 C and 1.98 V, and the sensor noise at the fast hot crossings. These have the same causes as the corner misses in ``signoff/pending`` and stand there as rows of their own (bias_gen-crossings, offset_sensor-crossings). The power budgets of the glorz architecture (Budgets) are set at tt, so the sensor's enabled power at a 1.98 V supply and its leakage at 125 C are shown for the datasheet, not judged. The sensor's disabled power of -0.14 uW at ff with -40 C is printed as the bench measured it, as a mean over 5 ns of the supply power, and its sign was not looked into.
+Every block works at every crossing. The misses, in bold, are the bias generator's settling and VBC ripple and its power at ff with -40 C and 1.98 V. These have the same causes as the corner misses in ``signoff/pending`` and stand there as the row bias_gen-crossings. The ripple is over 2 mV at all seven crossings, where the earlier table, run with 0.3 um switch pairs, had six. The hold margin is 61.6 ps or more and the decision noise 40.6 uV or less everywhere, so the sensor's earlier noise misses at the fast hot crossings are gone. The power budgets of the glorz architecture (Blocks) are set at tt, so the sensor's enabled power at a 1.98 V supply and its leakage at 125 C are shown for the datasheet, not judged. The full-scale step settles in 1.25 ns at ss with 125 C and 1.62 V, the slowest point, because the delay stage of the clock buffer is slowest there.
+
+The calibration bench at the crossings (finding 31):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 26 24
+
+   * - Crossing
+     - Trim codes of samples 1 to 5 (steps)
+     - After calibration, samples 1 to 5 (LSB)
+     - Largest (LSB)
+
+   * - ss, 125 C, 1.62 V
+     - +4, +2, -2.5, -0.5, -2
+     - -0.024, +0.026, +0.019, -0.033, +0.011
+     - 0.033
+   * - ff, -40 C, 1.98 V
+     - +5.5, +2.5, -3.5, -0.5, -2.5
+     - -0.009, +0.016, -0.003, -0.031, +0.037
+     - 0.037
+   * - ff, 125 C, 1.62 V
+     - +4, +1.5, -2.5, -0.5, -2
+     - -0.038, -0.044, +0.028, -0.031, +0.021
+     - 0.044
+   * - AVDD 1.62, DVDD 1.98
+     - +5, +2, -3, -0.5, -2.5
+     - +0.020, -0.005, +0.006, -0.030, -0.003
+     - 0.030
+   * - AVDD 1.98, DVDD 1.62
+     - +5, +2, -3, -0.5, -2.5
+     - +0.013, -0.009, +0.007, -0.032, -0.003
+     - 0.032
+   * - ss, low passives
+     - +5.5, +2, -3.5, -0.5, -3
+     - +0.026, -0.031, -0.022, -0.032, -0.044
+     - 0.044
+   * - ff, high passives
+     - +4, +1.5, -2.5, 0, -2.5
+     - -0.047, -0.048, +0.031, +0.024, -0.030
+     - 0.048
+
+All 35 runs end within 0.048 LSB and take 110 cycles. Before the two searches, two unseen draws ended at +0.308 and +0.238 LSB at ff, 125 C, 1.98 V with high passives. There the hold captured the start of the data half, which the fast hold opening and the later data half now keep out (finding 19). The worst crossing is not kept as a row in CI: five more calibration runs would add about 27 CPU minutes, which the budget of 190 minutes does not allow (README, Run times).
+
+Calibration at code 0
+---------------------
+
+``make calibration-zero`` runs the calibration bench with every data bit low, at every corner over the same five mismatch samples as the calibration bench, which holds code 255. The hold sees the largest data-half swing of one sign at code 255 and of the other at code 0, so a code that differs between the two would show the data half leaking into the hold (finding 19). The figures at code 255 are those of a CI run, at code 0 those of a run outside CI, both on the circuit before the latches' capture clock (CLKM), whose mismatch draws are not those of the README's CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 19 19 19 19
+
+   * - Corner
+     - Sample
+     - Untrimmed (LSB), code 255 / code 0
+     - Trim code (steps), code 255 / code 0
+     - After calibration (LSB), code 255 / code 0
+     - Verdict
+   * - tt
+     - 1
+     - -0.619 / -0.618
+     - +5 / +5
+     - +0.013 / +0.012
+     - same code
+   * - tt
+     - 2
+     - -0.260 / -0.260
+     - +2 / +2
+     - -0.009 / -0.010
+     - same code
+   * - tt
+     - 3
+     - +0.384 / +0.384
+     - -3 / -3
+     - +0.007 / +0.006
+     - same code
+   * - tt
+     - 4
+     - +0.028 / +0.029
+     - -0.5 / -0.5
+     - -0.032 / -0.033
+     - same code
+   * - tt
+     - 5
+     - +0.310 / +0.309
+     - -2.5 / -2.5
+     - -0.003 / -0.004
+     - same code
+   * - ss_cold
+     - 1
+     - -0.716 / -0.716
+     - +5 / +5
+     - -0.039 / -0.041
+     - same code
+   * - ss_cold
+     - 2
+     - -0.302 / -0.302
+     - +2 / +2
+     - -0.031 / -0.034
+     - same code
+   * - ss_cold
+     - 3
+     - +0.445 / +0.445
+     - -3.5 / -3.5
+     - -0.022 / -0.024
+     - same code
+   * - ss_cold
+     - 4
+     - +0.032 / +0.033
+     - -0.5 / -0.5
+     - -0.032 / -0.035
+     - same code
+   * - ss_cold
+     - 5
+     - +0.358 / +0.358
+     - -2.5 / -3
+     - +0.023 / -0.046
+     - half step apart, 0.014 LSB from the boundary
+   * - ff_hot
+     - 1
+     - -0.524 / -0.526
+     - +4 / +4
+     - -0.047 / -0.045
+     - same code
+   * - ff_hot
+     - 2
+     - -0.220 / -0.223
+     - +2 / +2
+     - +0.017 / +0.018
+     - same code
+   * - ff_hot
+     - 3
+     - +0.327 / +0.324
+     - -2.5 / -2.5
+     - +0.031 / +0.032
+     - same code
+   * - ff_hot
+     - 4
+     - +0.024 / +0.024
+     - -0.5 / -0.5
+     - -0.031 / -0.031
+     - same code
+   * - ff_hot
+     - 5
+     - +0.266 / +0.263
+     - -2 / -2.5
+     - +0.025 / -0.031
+     - half step apart, 0.006 LSB from the boundary
+
+Thirteen of the fifteen codes are equal. The two that differ, ss_cold sample 5 and ff_hot sample 5, differ by the half-step cell, and in both the untrimmed offset lies within 0.02 LSB of the level at which the two codes leave equal offsets (0.014 LSB at ss_cold and 0.006 LSB at ff_hot, from each run's trim step), so neither is a finding. The untrimmed offsets of the two runs agree within 0.003 LSB.
 
 Calibration with the sensor's noise
 -----------------------------------
 
-ngspice's devices are silent in a transient, so ``make calibration-noise`` first runs the ``sensor_noise`` bench at the corner and reads the noise per cycle at the pins that the chain filters down to the decision noise. It then runs the calibration bench with that noise added as a differential current at the pins, a new Gaussian value each clock cycle (trrandom), five mismatch samples a corner with the noise seeds 1 to 5. The pin noise was 90.2 uV rms at ss_cold, for a decision noise of 39.7 uV, and 149.7 uV rms at ff_hot, for 69.2 uV, which misses its 60 uV row and was injected as it is. The table below was run with 0.3 um switch pairs. The same run with 0.45 um switch pairs (pin noise 89.6 and 149.4 uV rms) ends with at most 0.116 LSB at ss_cold and 0.225 LSB at ff_hot over the five samples, and its per-sample table was not written out here.
+ngspice's devices are silent in a transient, so ``make calibration-noise`` first runs the ``sensor_noise`` bench at the corner and reads ``pin_noise_uv``, the per-cycle noise at the pins that the chain filters down to one search's fresh decision noise. It then runs the calibration bench with that noise added as a differential current at the pins, a new Gaussian value each clock cycle (trrandom), over five mismatch samples a corner with the noise seeds 1 to 5. The noise stored during offset storage is not injected, because it keeps its sign while SWAP reverses the DAC's and the mean of the two searches cancels it. The injected noise stops at CAL_DONE, so the offset after calibration is read without it, while the offset before calibration still carries it. The pin noise was 99.2, 90.8 and 114.2 uV rms at tt, ss_cold and ff_hot. The noise-free columns are the calibration bench of a CI run, on the same samples, both on the circuit before the latches' capture clock (CLKM), whose mismatch draws are not those of the README's CI run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 12 18 14 22
+   :widths: 14 10 38 38
 
    * - Corner
      - Sample
-     - Untrimmed (LSB)
-     - Trim code
-     - After calibration (LSB)
+     - Without noise: code (steps), after calibration (LSB)
+     - With noise: code (steps), after calibration (LSB)
+   * - tt
+     - 1
+     - +5, +0.013
+     - +4.5, -0.053
+   * - tt
+     - 2
+     - +2, -0.009
+     - +2.5, +0.050
+   * - tt
+     - 3
+     - -3, +0.007
+     - -3, +0.007
+   * - tt
+     - 4
+     - -0.5, -0.032
+     - +0.5, +0.089
+   * - tt
+     - 5
+     - -2.5, -0.003
+     - -2.5, -0.003
    * - ss_cold
      - 1
-     - -0.742
-     - +6
-     - +0.164
+     - +5, -0.039
+     - +5, -0.039
    * - ss_cold
      - 2
-     - +1.154
-     - -10
-     - +0.006
+     - +2, -0.031
+     - +2, -0.031
    * - ss_cold
      - 3
-     - -0.362
-     - +3
-     - +0.040
+     - -3.5, -0.022
+     - -3.5, -0.022
    * - ss_cold
      - 4
-     - -0.239
-     - 0
-     - -0.314
+     - -0.5, -0.032
+     - -0.5, -0.032
    * - ss_cold
      - 5
-     - -0.110
-     - +1
-     - +0.033
+     - -2.5, +0.023
+     - -2.5, +0.022
    * - ff_hot
      - 1
-     - -0.541
-     - +5
-     - +0.228
+     - +4, -0.047
+     - +4, -0.047
    * - ff_hot
      - 2
-     - +0.822
-     - -8
-     - +0.178
+     - +2, +0.017
+     - +2.5, +0.072
    * - ff_hot
      - 3
-     - -0.280
-     - +3
-     - +0.082
+     - -2.5, +0.031
+     - -3, -0.033
    * - ff_hot
      - 4
-     - -0.197
-     - +1
-     - -0.202
+     - -0.5, -0.031
+     - +0.5, +0.080
    * - ff_hot
      - 5
-     - -0.009
-     - +1
-     - +0.126
+     - -2, +0.025
+     - -1.5, +0.091
 
-Every sample stays within the specification's 0.5 LSB, and three of the ten exceed the 0.2 LSB that every noise-free run meets, the worst by 0.31 LSB. Sample 4 at ss_cold ended at trim 0 for an untrimmed -0.239 LSB, so its sign decision went the wrong way. The offsets after calibration are averages over zero halves that carry the injected noise as well.
+Every run ends within 0.091 LSB (ff_hot, sample 5). Eight of the fifteen codes are those of the noise-free runs, five moved by half a step and two (sample 4 at tt and at ff_hot, whose untrimmed offset is near 0.03 LSB) by one step. The noise that decides the final code is estimated at 32.8, 29.3 and 39.0 uV rms (0.042, 0.037 and 0.050 LSB), so with half a trim step of quantisation a calibration ends within 0.1 LSB in most but not all draws: the spread of these fifteen runs, with a largest offset of 0.091 LSB and an rms of 0.052 LSB, is what the spur at fs sees with noise (Spur at fs, below).
 
 Recalibration
 -------------
 
-``make recalibration`` calibrates five mismatch samples at tt and -40 C, then holds each sample's trim code and measures the zero-half offset with it at 27 C and 125 C, beside a fresh calibration at each temperature. It was run with 0.3 um switch pairs, before they were lengthened to 0.45 um (finding 7), and was not repeated with them.
+``make recalibration`` calibrates five mismatch samples at tt and -40 C, then holds each sample's trim code and measures the zero-half offset with it at 27 C and 125 C, beside a fresh calibration at each temperature. It was run with 0.3 um switch pairs and the single search, before the switch pairs were lengthened to 0.45 um (finding 7) and before the two searches with SWAP, and was not repeated with either.
 
 .. list-table::
    :header-rows: 1
@@ -550,7 +1101,7 @@ The untrimmed offset shrinks by about a quarter from -40 C to 125 C, so a held c
 From power-up
 -------------
 
-``make power-up`` ramps the supplies and IREF from zero in 10 ns and releases reset 152.5 ns later, between two clock edges and past the 150 ns that a chip must wait after power-up. It runs the calibration bench at code 255 with the extracted array and 0.45 um switch pairs at ss_cold and at ss with 125 C and 1.62 V (ss_hot_low), the two corners where the bias settles last, five mismatch samples each.
+``make power-up`` ramps the supplies and IREF from zero in 10 ns and releases reset 152.5 ns later, between two clock edges and past the 150 ns that a chip must wait after power-up. It runs the calibration bench at code 255 with the extracted array and 0.45 um switch pairs at ss_cold and at ss with 125 C and 1.62 V (ss_hot_low), the two corners where the bias settles last, five mismatch samples each. The table below was run with the single search of 85 cycles, before the two searches with SWAP, and was not repeated with them.
 
 .. list-table::
    :header-rows: 1

@@ -3,7 +3,7 @@
 glorz is an 8-bit, 200 MS/s return-to-zero current-steering transmit DAC on SKY130, for the IF transmit path of an automotive V2X transceiver. Full scale is 4 mA into a doubly terminated 50 ohm differential load. Each cell's switch pair is driven by a pseudo-differential RZ latch whose two extra transistors force both switch gates high while the clock is low, so every cell's current splits and the output returns to zero each cycle. After reset the IP nulls its own zero-half offset with a signed trim array, an offset sensor and a successive-approximation search.
 
 ```
- CLK ──┬─► clock_buffer ──CLKD──► rz_latch x19 ──DP/DN──► current_array ──┬──► OUTP, OUTN
+ CLK ──┬─► clock_buffer ──CLKD, CLKM──► rz_latch x20 ──DP/DN──► current_array ──┬──► OUTP, OUTN
        │   D_T[14:0], D_B[3:0] ──►                            ▲ VBN, VBC   │
        │   IREF ──► bias_gen ─────────────────────────────────┘            │
        │               └── IBSENSE ──┐   trim_array (zero half only) ◄─────┤
@@ -14,31 +14,33 @@ glorz is an 8-bit, 200 MS/s return-to-zero current-steering transmit DAC on SKY1
 
 ## Results
 
-Every figure below comes from the CI run of commit 247e81d (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/glorz.toml` and `signoff run signoff/current_array.toml`). The commits after it add the datasheet, its plot script and tests, and documents, merge the two layout renderers, and drop a parameter that the model read but never used. They change no circuit, bench or logic. The model bench was rerun by hand at tt after the last of them, and CI was not rerun. The current array is simulated from its layout, extracted by Magic for capacitance, and every other block from its schematic. Offset rows use five fixed-seed mismatch samples a corner, INL and DNL ten.
+Every figure below comes from the CI run of commit 4fd8671 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/current_array.toml` and `signoff run signoff/glorz.toml`). The current array is simulated from its layout, extracted by Magic for capacitance, and every other block from its schematic. Offset rows use five fixed-seed mismatch samples a corner, INL and DNL ten. The model's mismatch sample N is the transistors' sample N, and its comparator carries the sensor offset fitted on that sample.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Pattern, worst data-half sample against the ideal line | 0.5 LSB | 0.097 | 0.099 | 0.126 | extracted array | pattern |
-| Zero-half offset after calibration, worst sample | 0.5 LSB | 0.082 | 0.146 | 0.069 | extracted array | calibration |
-| Zero-half offset before calibration, largest sample | printed | 0.567 | 0.657 | 0.483 | extracted array | calibration |
-| Cycles from reset release to CAL_DONE | 200 | 87 | 87 | 87 | extracted array | calibration |
+| Pattern, worst data-half sample against the ideal line | 0.5 LSB | 0.106 | 0.148 | 0.084 | extracted array | pattern |
+| Zero-half offset after calibration, worst sample | 0.5 LSB | 0.025 | 0.041 | 0.031 | extracted array | calibration |
+| Same, row of the project's own | 0.1 LSB | 0.025 | 0.041 | 0.031 | extracted array | calibration |
+| Zero-half offset before calibration, largest sample | printed | 0.899 | 1.039 | 0.775 | extracted array | calibration |
+| Cycles from reset release to CAL_DONE | 200 | 110 | 110 | 110 | extracted array | calibration |
 | INL, untrimmed, worst sample | 1 LSB | 0.273 | 0.318 | 0.232 | extracted array | linearity |
 | DNL, untrimmed, worst sample | 0.75 LSB | 0.180 | 0.208 | 0.153 | extracted array | linearity |
-| Full-scale step settled to 1 LSB | 1.5 ns | 0.783 | 0.978 | 0.673 | extracted array | settling |
-| Same, array alone with its drivers | 1.5 ns | 0.769 | 0.964 | 0.658 | extracted array | current_array settling |
-| Total power at 200 MS/s | 18 mW at tt | 9.77 | | | extracted array | pattern |
-| Sensor noise, estimate from `.noise` and kT/C | 60 uV rms | 53.4 | 39.4 | **69.1** | schematic | sensor_noise |
+| Full-scale step settled to 1 LSB | 1.5 ns | 0.907 | 1.157 | 0.776 | extracted array | settling |
+| Total power at 200 MS/s | 18 mW at tt | 10.05 | | | extracted array | pattern |
+| Sensor noise that decides the code, estimate from `.noise` and kT/C | 60 uV rms | 32.7 | 29.3 | 39.1 | schematic | sensor_noise |
 | VBC ripple while switching | 2 mV | **2.45** | **2.03** | **2.83** | extracted array | bias |
 | Bias settling after power-up | 100 ns | 96.1 | **101.1** | 79.3 | extracted array | bias |
-| SFDR, DC to fs/2, worst of six tones | 48 dBc | 54.5 | 53.9 | 54.0 | model | model |
-| SFDR, fs/2 to fs, worst of six images | 42 dBc | 51.6 | 55.7 | 53.8 | model | model |
-| Spur at fs after calibration (stretch) | -60 dBc | **-54.8** | **-59.1** | **-56.9** | model | model |
-| Model against transistors, 64 data-half samples | 0.3 LSB rms | 0.147 | 0.139 | 0.155 | model and extracted array | agreement |
-| Same over whole cycles (row of the project's own) | 2.5 LSB rms | 1.70 | 2.03 | 1.42 | model and extracted array | agreement |
-| Search logic, routed: setup slack (slow), hold slack (fast), violations | 0 ns, 0 ns, 0 | 0.285, 0.088, 0 | | | routed sky130_fd_sc_hd | flow |
+| SFDR, DC to fs/2, worst of six tones | 48 dBc | 57.7 | 56.3 | 59.0 | model | model |
+| SFDR, fs/2 to fs, worst of six images | 42 dBc | 54.7 | 55.4 | 53.9 | model | model |
+| Spur at fs after calibration (stretch) | -60 dBc | **-57.8** | **-58.6** | **-57.1** | model | model |
+| Model against transistors, 64 data-half samples | 0.3 LSB rms | 0.138 | 0.140 | 0.157 | model and extracted array | agreement |
+| Same over whole cycles (row of the project's own) | 2.5 LSB rms | 1.66 | 2.01 | 1.56 | model and extracted array | agreement |
+| Search logic, routed: setup slack (slow), hold slack (fast), violations | 0 ns, 0 ns, 0 | 0.210, 0.120, 0 | | | routed sky130_fd_sc_hd | flow |
 | Search logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus | logic |
 
-Figures in bold miss their limits and stand in `signoff/pending` with their recorded attempts. The spur at fs is a stretch row, and the model reaches it pessimistically, because its sensor carries the sensor's offset budget in one sign in place of a fitted offset (pending row model-sensor-offset). The datasheet, `doc/datasheet.md`, gives the pins, timing, curves and power by block. The noise of the offset sensor is an estimate from `.noise` on the schematic plus kT/C of the hold capacitors, because ngspice's devices are silent in a transient. The untrimmed offset over 30 samples a corner, with the extracted array (`make mismatch-30`, run outside CI on this revision's circuit), has a 3 sigma of 0.79, 0.91 and 0.67 LSB, and the design review gives the runs that are made outside CI.
+Figures in bold miss their limits and stand in `signoff/pending` with their recorded attempts. The spur at fs is a stretch row: 12 of the 15 model samples meet it, and the three that miss (sample 3 at each corner) carry a data-half mean of about 0.1 LSB over the tone's codes, from the array's static INL, which a zero-half null cannot remove (design review, finding 28). The zero-half offset after calibration is at most 0.041 LSB, because the search runs twice with the sensor's inputs exchanged and keeps the mean of the two codes. The datasheet, `doc/datasheet.md`, gives the pins, timing, curves and power by block. The noise of the offset sensor is an estimate from `.noise` on the schematic plus kT/C of the hold capacitors, because ngspice's devices are silent in a transient. The untrimmed offset over 30 samples a corner, with the extracted array (`make mismatch-30`, run outside CI on the circuit before the chopped search), has a 3 sigma of 0.79, 0.91 and 0.67 LSB, and the design review gives the runs that are made outside CI.
+
+Mismatch samples are drawn per device in the order in which the netlist creates devices. The latches' capture clock (CLKM) added devices to the clock buffer, and the top cell now creates the array, bias and trim array first, so every sample differs from the ones of earlier revisions; the design review's tables come from runs of this revision.
 
 You must release RST_N at least 150 ns after the supplies and IREF are up, so that offset storage starts from a settled bias (design review, From power-up).
 
@@ -94,4 +96,4 @@ make test
 
 ## Run times
 
-The CI run of this revision took 1593 s of wall time on 8 cores of an AMD EPYC machine, with 9260 s (154.3 min) of CPU time, user and system, children included, as `.ci/run` prints it. On a two-core machine of the same speed that is about 77 minutes, inside the 120 minutes that CI allows. The model and agreement benches, the flow and the trim-sign fault add about 24 CPU minutes to the 129.9 of the run before them. The calibration and pattern runs still take most of it (integration note, CPU time).
+The CI run of commit 4fd8671 took 1381 s of wall time on 8 cores of an AMD EPYC machine, with 9632 s (160.5 min) of CPU time, user and system, children included, as `.ci/run` prints it. The run before the chopped search (commit 9988959), on the same kind of machine, printed 10631 s (177.2 min), so this revision takes 91% of it; the first CI run of the chopped search printed 16177 s (269.6 min). On a two-core machine of the same speed that is about 80 minutes, inside the 120 minutes that CI allows. The same machine's speed varies from run to run: a CI run of the commit before, which differed only in the agreement bench's charge tolerance, printed 11810 s (196.8 min). The calibration runs take about a third of the CPU, the model bench a fifth and the sensor bench a tenth (integration note, CPU time).

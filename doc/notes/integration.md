@@ -68,3 +68,10 @@ With the chopped search (110 cycles) and the sensor's fast hold clock, CI took 1
 | | CPU time (s) | 644 | 446 |
 
 The untrimmed offsets move by under 0.6 uV and the calibrated ones by under 1.3 uV where the code holds. At ss_cold, sample 2, the search ended a half step lower: its two candidate codes lie on either side of +0.017 LSB, and one of its ten decisions met an input within the solver's own error of the sensor's threshold. Both results lie within the 0.1 LSB row. The same change was tried and not kept on three other decks: in the sensor bench (1e-14 to 1e-13 C) the hold margin moved by 12 ps and the disabled power from 0.98 to 0.35 uW, and in the model's sensor fit (1e-13 to 1e-12 C) the fitted trials moved by 0.4 LSB; a 200 ps maximum step in the sensor bench moved its hold margin by 25 ps.
+
+The agreement bench's transistor run, which is the pattern run with calibration held in reset, keeps 1e-13 C. At 1e-12 C its figures moved at tt from 0.1383 to 0.1521 LSB rms on the 64 samples and from 1.659 to 1.583 LSB rms over whole cycles, and in a CI run the whole-cycle figure at ss_cold read 2.553 LSB against the 2.5 LSB row of the project's own (2.009 at 1e-13 C), so the change was undone. A 200 ps maximum step in that run as well had moved the whole-cycle figure at ss_cold to 2.192 LSB.
+
+Two more cuts change no figure. The model's levels deck no longer creates the clock buffer and the 20 latches (model note, Mismatch samples), which took it from 44 to 25 s of CPU at tt in a hand run, because the idle latches cost its DC sweep a dynamic gmin stepping at every one of its 52 points. The sensor bench reloaded the circuit with `reset` for each of its three operating points; each load takes about 17 s of CPU, most of it in ngspice's front end (a `perf` profile of a parse showed 43% of the time in string comparison). The first load now serves the first operating point, and zero-volt sources in series with TRIM3 and TRIM4, raised by `alter`, set the other two codes, so a run loads the circuit three times, not six. Its figures are those of the old deck to the printed digit (tt, samples 1 and 2; ff_hot, samples 1 to 3, where only the redefined kickback moved).
+
+With these changes the CI run of the README took 9632 s (160.5 min) of CPU as `.ci/run` prints it, against 10631 s (177.2 min) for the run before the chopped search. A CI run of the commit before it, which differed only in the agreement bench's charge tolerance, printed 196.8 min on the same machine, so one machine's figure moves by a fifth from run to run.
+

@@ -68,7 +68,7 @@ Any offset that the sensor adds after its select switches keeps its sign while S
 
 ## Results
 
-The `sensor` testbench runs the sensor with its neighbours as wired in the top cell: the current array, the bias generator, the clock buffer, the 19 RZ latches, the trim array's latch and the trim array, with the top cell's wire loads and the board load on the pins. CLK comes from a 50 ohm source with 60 ps edges, the data sit at code 255 behind 200 ohm, and the logic outputs come from bench sources through sky130_fd_sc_hd__buf_2 as in the top cell. Its control block first finds the array's own zero-half offset at codes 0, +8 and -8 from three operating points and picks four trial codes in half steps: just beyond -0.1 LSB, just beyond +0.1 LSB, and the two that bracket zero most closely. It then runs three cycles with the sensor disabled and reads power and v_od in the last one. The main run starts from a settled operating point with AUTOZERO high, stores for 8 clocked cycles, and runs the four trials with S = 5 and N = 1 and SWAP low. The runs add up to 197.5 ns, and a run takes about 140 s of CPU.
+The `sensor` testbench runs the sensor with its neighbours as wired in the top cell: the current array, the bias generator, the clock buffer, the 19 RZ latches, the trim array's latch and the trim array, with the top cell's wire loads and the board load on the pins. CLK comes from a 50 ohm source with 60 ps edges, the data sit at code 255 behind 200 ohm, and the logic outputs come from bench sources through sky130_fd_sc_hd__buf_2 as in the top cell. Its control block first finds the array's own zero-half offset at codes 0, +8 and -8 from three operating points and picks four trial codes in half steps: just beyond -0.1 LSB, just beyond +0.1 LSB, and the two that bracket zero most closely. It then runs three cycles with the sensor disabled and reads power and v_od in the last one. The main run starts from a settled operating point with AUTOZERO high, stores for 8 clocked cycles, and runs the four trials with S = 5 and N = 1 and SWAP low. The runs add up to 197.5 ns, and a run took about 120 s in the CI run of the README, three loads of the circuit included.
 
 The residual is the input at which the StrongARM input is zero, interpolated between the two trials that bracket zero, where the chain is still linear. The outer trials at 0.1 LSB and more drive the StrongARM input to a few hundred millivolts, where the chain compresses, and a line through them reads the residual up to 40 uV low (ss_cold, sample 1). The gains come from the outer trials. The hold margin takes each series switch's cut-off at every firing edge and the first 10 uV of v_od movement one edge later, where the hold is cleared and its select switches are open, so that the pins move only with the DAC's own data half. At the firing edge itself the series switches' gate edge reaches the pins through the closed select switches by 10 to 25 uV, which the margin leaves out (`scripts/sensor.tcl`, tested in `tests/measure.test`).
 
@@ -88,7 +88,7 @@ You run it from the project root with `signoff sim signoff/glorz.toml sensor --c
 | residual from the outer trials, for comparison (uV) | -30.8 to +4.9 | -60.2 to +53.5 | -23.7 to +10.8 | |
 | StrongARM offset referred to the input, 3 sigma, largest (uV) | 9.2 | 6.8 | 17.1 | 39 |
 | hold pedestal not removed by storage, largest (uV) | 7.9 | 6.3 | 9.5 | 39 |
-| kickback while the StrongARM fires, largest (uV) | 6.6 | 5.5 | 23.8 | 39 |
+| kickback while the StrongARM fires, beyond the cycle before, largest (uV) | 0.11 | 0.18 | 0.55 | 39 |
 | change of the held input over a data half, largest (uV) | 6.9 | 3.2 | 33.5 | 39 |
 | hold cut-off after the CLK pin's edge, latest (ps) | 61.7 | 72.4 | 62.7 | |
 | first 10 uV of pin movement after the edge, earliest (ps) | 184.8 | 236.6 | 123.6 | |

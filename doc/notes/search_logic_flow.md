@@ -60,21 +60,21 @@ It prints progress lines and then `setup_slack_ns`, `hold_slack_ns` and `violati
 
 ## Results
 
-Figures from `make flow-bench`:
+Figures from the flow bench of the CI run that the README names (`make flow-bench`, settling wait of five cycles a trial):
 
 | Figure | Value | Row |
 |---|---|---|
-| setup_slack_ns, slow corner, 5% derate | 0.181 | at least 0 |
-| hold_slack_ns, fast corner, 5% derate | 0.104 | at least 0 |
+| setup_slack_ns, slow corner, 5% derate | 0.210 | at least 0 |
+| hold_slack_ns, fast corner, 5% derate | 0.120 | at least 0 |
 | violations | 0 | at most 0 |
-| cells, without fill and tap cells | 278 | |
-| cell area | 2638 um2 | |
+| cells, without fill and tap cells | 269 | |
+| cell area | 2527 um2 | |
 | die | 79.2 um x 79.2 um | |
-| CPU time, user and system | 142 s | |
+| CPU time, user and system | 142 s (the hand run with a four-cycle wait; the CI run's flow bench took about 174 s of wall time on a loaded machine) | |
 
-The table comes from `make flow-bench` run on the chopped search, with SWAP, the second search's registers and the mean, and then `make flow-picture`. The block has 40 registers, 8 clock buffers and inverters, 17 repair buffers and 213 logic gates, inverters and tie cells. The single search with a rounding trial that came before had 175 cells in 1942 um2, with 0.285 ns of setup slack and 0.088 ns of hold slack.
+The block is the chopped search, with SWAP, the second search's registers and the mean. A hand run of `make flow-bench` with a four-cycle wait, from which the cell counts, paths and picture (`make flow-picture`) below come, had 278 cells in 2638 um2, with 0.181 and 0.104 ns of slack: 40 registers, 8 clock buffers and inverters, 17 repair buffers and 213 logic gates, inverters and tie cells. The single search with a rounding trial that came before had 175 cells in 1942 um2, with 0.285 ns of setup slack and 0.088 ns of hold slack.
 
-The worst setup paths run from DECISION into trim[3] (0.181 ns) and trim[2] (0.230 ns). The hold repair put a delay gate on DECISION (dlygate4sd3_1, 1.16 ns at the slow corner), because DECISION may change right at the edge and the clock reaches the registers later. The three outputs that the sensor retimes follow, at 0.250 to 0.287 ns. The worst hold slack is the removal check from the second synchroniser stage. The clock tree has two levels of clkbuf_16 and a latency of 0.76 ns at the slow corner.
+In that hand run the worst setup paths ran from DECISION into trim[3] (0.181 ns) and trim[2] (0.230 ns). The hold repair put a delay gate on DECISION (dlygate4sd3_1, 1.16 ns at the slow corner), because DECISION may change right at the edge and the clock reaches the registers later. The three outputs that the sensor retimes follow, at 0.250 to 0.287 ns. The worst hold slack is the removal check from the second synchroniser stage. The clock tree has two levels of clkbuf_16 and a latency of 0.76 ns at the slow corner.
 
 ![Routed search logic](../search_logic_layout.png)
 
