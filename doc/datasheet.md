@@ -71,11 +71,11 @@ The spur at fs is met in 12 of the 15 model samples. In sample 3 of each corner 
 
 ![SFDR against output frequency](sfdr_vs_frequency.png)
 
-SFDR of the six test tones and their images in the model run with the least margin, ss_cold sample 2 of the CI run. Each record is 1,024 cycles at 32 points a cycle.
+SFDR of the six test tones and their images in the model run with the least margin, ss_cold sample 3 of the CI run. Each record is 1,024 cycles at 32 points a cycle.
 
 ![Spectrum of one tone](tone_spectrum.png)
 
-The 19.7 MHz tone of the same run, up to fs. The image at 180.3 MHz is the second zone's carrier.
+The 19.7 MHz tone of the same run, up to fs, with DC, the spur at fs and the worst spur of each zone marked. The image at 180.3 MHz is the second zone's carrier.
 
 ![INL and DNL](inl_dnl.png)
 
