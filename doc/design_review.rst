@@ -182,7 +182,7 @@ Findings 29 (the bias bench's neighbours) and 30 (schematics as drawings) are no
      - The hold stopped tracking after the data half had reached the pins. At ff_hot the series switches cut off 130 ps after the CLK pin's edge, while v_od had moved by 10 uV at 42 ps and by -4 mV at 120 ps, and the held difference took -37 uV of the data half's edge (126 against 52 ps at tt, 146 against 62 ps at ss_cold).
      - serious
      - A NAND of its own on the CLK pin drives the series switches' gate through a 40 um pull-up, so the switches cut off 62 to 72 ps after the pin's edge, and two inverters ahead of CLKD hold the data half back by 0.13 to 0.19 ns (clock buffer note). The select switches open about 0.1 ns after the series switches. The first version of this fix delayed the latches' capture with the data half, and the data pins lost their 0.2 ns hold at every corner: in CI the array's settling bench read no full-scale step at ss_cold, and the whole-circuit pattern at ss_cold ended 159.6 LSB off, while the latch bench, whose data passed through a kit buffer, still passed. The masters now capture on CLKM, two gates after the pin, and the latch bench drives D straight from 50 ohm and counts wrong bits (RZ latch note, Problems met).
-     - row sensor_hold_margin (at least 50 ps, every corner, five samples): smallest margin 123.4, 164.6 and 61.1 ps at tt, ss_cold and ff_hot in the CI run; row latch_capture (no wrong bit with 0.3 ns setup and 0.2 ns hold at the D pins): 0 at every corner. ``make calibration-zero`` against the calibration bench, sample by sample, in Calibration at code 0 below.
+     - row sensor_hold_margin (at least 50 ps, every corner, five samples): smallest margin 123.4, 164.6 and 61.1 ps at tt, ss_cold and ff_hot in the CI run; row latch_capture (no wrong bit with 0.3 ns setup and 0.2 ns hold at the D pins): 0 at every corner. ``make calibration-zero`` against the calibration bench, sample by sample, in Calibration at code 0 below: 14 of 15 codes equal, one a half step apart.
    * - 20
      - The calibration often ended on the farther of the two nearest codes, up to +0.146 LSB, because the sensor's effective offset in the whole DAC was 60 to 100 uV of both signs, mostly from the hold path that offset storage cannot see.
      - serious
@@ -192,7 +192,7 @@ Findings 29 (the bias bench's neighbours) and 30 (schematics as drawings) are no
      - The noise estimate treated the held samples as independent, although the hold keeps 0.2 to 0.35 of its error from cycle to cycle.
      - serious
      - The noise bench measures the hold's memory a in a short transient and grows the held kT/C power by (1 + a)/(1 - a). The stored noise cancels in the mean of the two searches, and their fresh noise averages down by the square root of two.
-     - row sensor_noise: 32.7, 29.3 and 39.1 uV at tt, ss_cold and ff_hot (one search alone, stored noise included, 59.3, 51.7 and 73.5 uV). ``make calibration-noise``, below.
+     - row sensor_noise: 32.7, 29.3 and 39.1 uV at tt, ss_cold and ff_hot (one search alone, stored noise included, 59.3, 51.7 and 73.5 uV). ``make calibration-noise``, below: with that noise injected, 13 of 15 calibrations end within 0.1 LSB, the worst at 0.124 LSB, 0.056 LSB rms.
    * - 22
      - Every model sample carried one sensor offset of +0.1275 LSB.
      - serious
@@ -232,7 +232,7 @@ Findings 29 (the bias bench's neighbours) and 30 (schematics as drawings) are no
      - The calibration was never run at the crossings, and ended at +0.31 LSB at ff, 125 C, 1.98 V with high passives.
      - serious
      - ``make crossings`` now runs the calibration bench over five samples at each of the seven crossings. The cause at ff with high passives was the hold capturing the start of the data half (finding 19), which the fast hold opening and the later data half mend, and the two searches remove what is left of the sensor's offset. The worst crossing is recorded, not kept as a CI row, because five more calibration runs would take CI past its CPU budget.
-     - ``make crossings``: all 35 runs within 0.048 LSB (ff, 125 C, 1.98 V, high passives, sample 2), in Crossings below.
+     - ``make crossings``: all 35 runs within 0.065 LSB (AVDD 1.62 V, DVDD 1.98 V, sample 5), in Crossings below.
 
 Model and transistors
 ---------------------
@@ -510,7 +510,7 @@ The second table splits, for the tone of largest difference, the zero half after
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest testbench once, without mismatch, at seven crossings of the specification's ranges (``signoff/extra/crossings.toml``), and the calibration bench over five mismatch samples at each of them. The tables below come from a run made outside CI on the circuit before the latches' capture clock (CLKM), with 0.45 um switch pairs, the clock buffer's delay stage, the sensor with SWAP and the 110-cycle search; its mismatch draws are not those of the README's CI run. Every bench uses the extracted array except the unit bench, whose probes on the drains inside the array exist only in the schematic. Supplies are AVDD and DVDD, passives are the kit's resistor and capacitor corners.
+``make crossings`` runs each block's shortest testbench once, without mismatch, at seven crossings of the specification's ranges (``signoff/extra/crossings.toml``), and the calibration bench over five mismatch samples at each of them. The clock, latch, sensor, sensor noise and settling rows and the calibration table come from a run made outside CI on the revision of the README's CI run, with the latches on their own capture clock (CLKM). The unit, bias and trim rows come from the run before it, with 0.45 um switch pairs; their testbenches hold none of the blocks that changed since, and without mismatch the order in which devices are created does not matter. Every bench uses the extracted array except the unit bench, whose probes on the drains inside the array exist only in the schematic. Supplies are AVDD and DVDD, passives are the kit's resistor and capacitor corners.
 
 .. list-table::
    :header-rows: 1
@@ -527,48 +527,48 @@ Crossings
      - ff, high passives
 
    * - clock delay (ns)
-     - 0.25 at tt
-     - 0.330
-     - 0.193
-     - 0.262
-     - 0.222
-     - 0.293
-     - 0.341
-     - 0.212
+     - 0.15 at tt
+     - 0.357
+     - 0.210
+     - 0.284
+     - 0.241
+     - 0.322
+     - 0.381
+     - 0.228
 
    * - clock duty error (%)
      - 2.5
-     - 0.11
-     - 0.04
-     - 0.03
-     - 0.05
-     - 0.09
-     - 0.17
-     - 0.02
+     - 0.38
+     - 0.38
+     - 0.34
+     - 0.35
+     - 0.58
+     - 0.95
+     - 0.24
 
    * - clock power (mW)
      - 1.2
-     - 0.52
-     - 0.77
-     - 0.54
-     - 0.78
-     - 0.50
-     - 0.48
-     - 0.84
+     - 0.64
+     - 0.95
+     - 0.68
+     - 0.96
+     - 0.63
+     - 0.60
+     - 1.05
 
    * - latch clock to output (ns)
      - 0.45 at ss_cold
-     - 0.159
-     - 0.072
-     - 0.124
-     - 0.088
-     - 0.128
-     - 0.136
-     - 0.092
+     - 0.154
+     - 0.070
+     - 0.120
+     - 0.085
+     - 0.123
+     - 0.131
+     - 0.090
 
    * - latch power (mW)
      - 0.06
-     - 0.035
+     - 0.034
      - 0.049
      - 0.036
      - 0.049
@@ -668,28 +668,28 @@ Crossings
 
    * - sensor residual, trials near zero (uV)
      - 100
-     - -21.7
-     - -4.4
-     - -5.8
-     - -11.8
+     - -22.0
+     - -4.5
+     - -5.9
+     - -12.1
      - -9.5
-     - -9.0
-     - -15.0
+     - -8.5
+     - -15.3
 
    * - sensor hold margin (ps)
      - 50
-     - 123.9
-     - 71.0
-     - 85.4
-     - 74.9
-     - 106.8
-     - 124.3
-     - 61.6
+     - 159.9
+     - 92.8
+     - 127.1
+     - 98.7
+     - 155.6
+     - 166.1
+     - 87.9
 
    * - sensor power enabled (mW)
      - 1 at tt
      - 0.82
-     - 1.13
+     - 1.14
      - 0.87
      - 0.83
      - 1.12
@@ -698,43 +698,43 @@ Crossings
 
    * - sensor power disabled (uW)
      - 1 at tt
-     - 0.86
-     - -0.11
-     - 4.62
-     - 0.58
-     - 0.91
-     - 0.46
-     - 8.93
+     - 0.547
+     - -0.378
+     - 4.16
+     - 0.511
+     - 0.737
+     - 0.342
+     - 8.67
 
    * - hold memory a
      - 
-     - 0.286
-     - 0.085
-     - 0.139
-     - 0.224
-     - 0.114
-     - 0.292
-     - 0.176
+     - 0.29
+     - 0.08
+     - 0.14
+     - 0.23
+     - 0.12
+     - 0.29
+     - 0.18
 
    * - sensor decision noise (uV rms, estimate)
      - 60
-     - 40.2
+     - 40.3
      - 27.9
-     - 40.6
-     - 34.2
-     - 31.9
+     - 40.7
+     - 34.4
+     - 32.1
      - 30.5
      - 37.6
 
    * - settling, full-scale step (ns)
      - 1.5
-     - 1.25
-     - 0.68
-     - 0.94
-     - 0.82
-     - 1.01
-     - 1.13
-     - 0.76
+     - 1.272
+     - 0.691
+     - 0.956
+     - 0.837
+     - 1.037
+     - 1.162
+     - 0.776
 
    * - sensor decisions at +0.1 and -0.1 LSB
      - 1 and 0
@@ -746,7 +746,7 @@ Crossings
      - 1, 0
      - 1, 0
 
-Every block works at every crossing. The misses, in bold, are the bias generator's settling and VBC ripple and its power at ff with -40 C and 1.98 V. These have the same causes as the corner misses in ``signoff/pending`` and stand there as the row bias_gen-crossings. The ripple is over 2 mV at all seven crossings, where the earlier table, run with 0.3 um switch pairs, had six. The hold margin is 61.6 ps or more and the decision noise 40.6 uV or less everywhere, so the sensor's earlier noise misses at the fast hot crossings are gone. The power budgets of the glorz architecture (Blocks) are set at tt, so the sensor's enabled power at a 1.98 V supply and its leakage at 125 C are shown for the datasheet, not judged. The full-scale step settles in 1.25 ns at ss with 125 C and 1.62 V, the slowest point, because the delay stage of the clock buffer is slowest there.
+Every block works at every crossing. The misses, in bold, are the bias generator's settling and VBC ripple and its power at ff with -40 C and 1.98 V. These have the same causes as the corner misses in ``signoff/pending`` and stand there as the row bias_gen-crossings. The ripple is over 2 mV at all seven crossings, where the earlier table, run with 0.3 um switch pairs, had six. The hold margin is 87.9 ps or more and the decision noise 40.7 uV or less everywhere. The clock buffer's delay of 0.21 to 0.38 ns is over the 0.15 ns that the glorz architecture (Blocks) sets at tt, on purpose, as the pending row clock_buffer-delay says. The power budgets of the glorz architecture (Blocks) are set at tt, so the sensor's enabled power at a 1.98 V supply and its leakage at 125 C are shown for the datasheet, not judged; its disabled power at ff with -40 C reads -0.38 uW, within the bench's error of zero, as the sensor note describes at tt. The full-scale step settles in 1.27 ns at ss with 125 C and 1.62 V, the slowest point, because the delay stage of the clock buffer is slowest there.
 
 The calibration bench at the crossings (finding 31):
 
@@ -760,40 +760,40 @@ The calibration bench at the crossings (finding 31):
      - Largest (LSB)
 
    * - ss, 125 C, 1.62 V
-     - +4, +2, -2.5, -0.5, -2
-     - -0.024, +0.026, +0.019, -0.033, +0.011
-     - 0.033
+     - -2, +1.5, -2, -6, +2
+     - -0.006, +0.018, +0.004, +0.014, -0.024
+     - 0.024
    * - ff, -40 C, 1.98 V
-     - +5.5, +2.5, -3.5, -0.5, -2.5
-     - -0.009, +0.016, -0.003, -0.031, +0.037
-     - 0.037
+     - -2.5, +1.5, -2.5, -8.5, +2.5
+     - +0.025, -0.017, +0.042, -0.038, -0.040
+     - 0.042
    * - ff, 125 C, 1.62 V
-     - +4, +1.5, -2.5, -0.5, -2
-     - -0.038, -0.044, +0.028, -0.031, +0.021
-     - 0.044
+     - -2, +1.5, -2.5, -6.5, +2.5
+     - +0.008, +0.021, -0.036, -0.011, +0.029
+     - 0.036
    * - AVDD 1.62, DVDD 1.98
-     - +5, +2, -3, -0.5, -2.5
-     - +0.020, -0.005, +0.006, -0.030, -0.003
-     - 0.030
+     - -2.5, +1.5, -2.5, -7, +3
+     - -0.022, +0.002, -0.008, +0.017, +0.065
+     - 0.065
    * - AVDD 1.98, DVDD 1.62
-     - +5, +2, -3, -0.5, -2.5
-     - +0.013, -0.009, +0.007, -0.032, -0.003
-     - 0.032
+     - -2.5, +1.5, -2.5, -7, +2.5
+     - -0.023, -0.008, -0.009, +0.023, -0.011
+     - 0.023
    * - ss, low passives
-     - +5.5, +2, -3.5, -0.5, -3
-     - +0.026, -0.031, -0.022, -0.032, -0.044
-     - 0.044
+     - -2.5, +1.5, -2.5, -8, +3
+     - +0.004, -0.016, +0.022, -0.028, +0.038
+     - 0.038
    * - ff, high passives
-     - +4, +1.5, -2.5, 0, -2.5
-     - -0.047, -0.048, +0.031, +0.024, -0.030
-     - 0.048
+     - -2, +1, -2.5, -6.5, +2
+     - +0.014, -0.033, -0.031, +0.002, -0.032
+     - 0.033
 
-All 35 runs end within 0.048 LSB and take 110 cycles. Before the two searches, two unseen draws ended at +0.308 and +0.238 LSB at ff, 125 C, 1.98 V with high passives. There the hold captured the start of the data half, which the fast hold opening and the later data half now keep out (finding 19). The worst crossing is not kept as a row in CI: five more calibration runs would add about 27 CPU minutes, which the budget of 190 minutes does not allow (README, Run times).
+All 35 runs end within 0.065 LSB and take 110 cycles. The largest, sample 5 at AVDD 1.62 V and DVDD 1.98 V, kept +3 where +2.5 would have left about 0.005 LSB, so it ended on the farther of the two nearest codes, inside the 0.1 LSB row. Before the two searches, two unseen draws ended at +0.308 and +0.238 LSB at ff, 125 C, 1.98 V with high passives. There the hold captured the start of the data half, which the fast hold opening and the later data half now keep out (finding 19). The worst crossing is not kept as a row in CI: five more calibration runs would add about 27 CPU minutes, which the budget of 190 minutes does not allow (README, Run times).
 
 Calibration at code 0
 ---------------------
 
-``make calibration-zero`` runs the calibration bench with every data bit low, at every corner over the same five mismatch samples as the calibration bench, which holds code 255. The hold sees the largest data-half swing of one sign at code 255 and of the other at code 0, so a code that differs between the two would show the data half leaking into the hold (finding 19). The figures at code 255 are those of a CI run, at code 0 those of a run outside CI, both on the circuit before the latches' capture clock (CLKM), whose mismatch draws are not those of the README's CI run.
+``make calibration-zero`` runs the calibration bench with every data bit low, at every corner over the same five mismatch samples as the calibration bench, which holds code 255. The hold sees the largest data-half swing of one sign at code 255 and of the other at code 0, so a code that differs between the two would show the data half leaking into the hold (finding 19). The figures at code 255 are those of the CI run that the README names, at code 0 those of a run outside CI on the same revision and the same mismatch draws.
 
 .. list-table::
    :header-rows: 1
@@ -807,101 +807,101 @@ Calibration at code 0
      - Verdict
    * - tt
      - 1
-     - -0.619 / -0.618
-     - +5 / +5
-     - +0.013 / +0.012
+     - +0.294 / +0.299
+     - -2.5 / -2.5
+     - -0.019 / -0.021
      - same code
    * - tt
      - 2
-     - -0.260 / -0.260
-     - +2 / +2
-     - -0.009 / -0.010
+     - -0.190 / -0.187
+     - +1.5 / +1.5
+     - +0.002 / -0.001
      - same code
    * - tt
      - 3
-     - +0.384 / +0.384
-     - -3 / -3
-     - +0.007 / +0.006
+     - +0.305 / +0.308
+     - -2.5 / -2.5
+     - -0.004 / -0.009
      - same code
    * - tt
      - 4
-     - +0.028 / +0.029
-     - -0.5 / -0.5
-     - -0.032 / -0.033
+     - +0.899 / +0.902
+     - -7 / -7
+     - +0.025 / +0.022
      - same code
    * - tt
      - 5
-     - +0.310 / +0.309
-     - -2.5 / -2.5
-     - -0.003 / -0.004
+     - -0.318 / -0.314
+     - +2.5 / +2.5
+     - -0.002 / -0.004
      - same code
    * - ss_cold
      - 1
-     - -0.716 / -0.716
-     - +5 / +5
-     - -0.039 / -0.041
+     - +0.342 / +0.343
+     - -2.5 / -2.5
+     - +0.004 / +0.002
      - same code
    * - ss_cold
      - 2
-     - -0.302 / -0.302
-     - +2 / +2
-     - -0.031 / -0.034
+     - -0.220 / -0.220
+     - +1.5 / +1.5
+     - -0.016 / -0.018
      - same code
    * - ss_cold
      - 3
-     - +0.445 / +0.445
-     - -3.5 / -3.5
-     - -0.022 / -0.024
+     - +0.354 / +0.354
+     - -2.5 / -2.5
+     - +0.022 / +0.020
      - same code
    * - ss_cold
      - 4
-     - +0.032 / +0.033
-     - -0.5 / -0.5
-     - -0.032 / -0.035
+     - +1.039 / +1.040
+     - -7.5 / -7.5
+     - +0.041 / +0.041
      - same code
    * - ss_cold
      - 5
-     - +0.358 / +0.358
-     - -2.5 / -3
-     - +0.023 / -0.046
-     - half step apart, 0.014 LSB from the boundary
+     - -0.365 / -0.365
+     - +3 / +3
+     - +0.038 / +0.038
+     - same code
    * - ff_hot
      - 1
-     - -0.524 / -0.526
-     - +4 / +4
-     - -0.047 / -0.045
-     - same code
-   * - ff_hot
-     - 2
-     - -0.220 / -0.223
-     - +2 / +2
-     - +0.017 / +0.018
-     - same code
-   * - ff_hot
-     - 3
-     - +0.327 / +0.324
-     - -2.5 / -2.5
-     - +0.031 / +0.032
-     - same code
-   * - ff_hot
-     - 4
-     - +0.024 / +0.024
-     - -0.5 / -0.5
-     - -0.031 / -0.031
-     - same code
-   * - ff_hot
-     - 5
-     - +0.266 / +0.263
+     - +0.259 / +0.243
      - -2 / -2.5
-     - +0.025 / -0.031
-     - half step apart, 0.006 LSB from the boundary
+     - +0.013 / -0.052
+     - 0.5 step apart (CHECK)
+   * - ff_hot
+     - 2
+     - -0.152 / -0.168
+     - +1.5 / +1.5
+     - +0.023 / +0.011
+     - same code
+   * - ff_hot
+     - 3
+     - +0.267 / +0.251
+     - -2.5 / -2.5
+     - -0.031 / -0.041
+     - same code
+   * - ff_hot
+     - 4
+     - +0.775 / +0.759
+     - -6.5 / -6.5
+     - +0.002 / -0.008
+     - same code
+   * - ff_hot
+     - 5
+     - -0.262 / -0.278
+     - +2.5 / +2.5
+     - +0.023 / +0.022
+     - same code
 
-Thirteen of the fifteen codes are equal. The two that differ, ss_cold sample 5 and ff_hot sample 5, differ by the half-step cell, and in both the untrimmed offset lies within 0.02 LSB of the level at which the two codes leave equal offsets (0.014 LSB at ss_cold and 0.006 LSB at ff_hot, from each run's trim step), so neither is a finding. The untrimmed offsets of the two runs agree within 0.003 LSB.
+Fourteen of the fifteen codes are equal. The one that differs, ff_hot sample 1, differs by the half-step cell, less than the one step that the review asks to mend: at code 0 the search kept -2.5 and ended at -0.052 LSB, where -2 would have left about -0.003 LSB (from the code-255 run's step), so this run ended on the farther of the two nearest codes, inside the 0.1 LSB row. At ff_hot the zero half before calibration sits 0.016 LSB lower with the data at code 0 than at code 255 in every sample, and at most 0.005 LSB apart at tt and ss_cold: the zero half keeps a trace of the data half before it, and both calibrations follow it, so the offsets after calibration at ff_hot differ by about 0.01 LSB as well.
 
 Calibration with the sensor's noise
 -----------------------------------
 
-ngspice's devices are silent in a transient, so ``make calibration-noise`` first runs the ``sensor_noise`` bench at the corner and reads ``pin_noise_uv``, the per-cycle noise at the pins that the chain filters down to one search's fresh decision noise. It then runs the calibration bench with that noise added as a differential current at the pins, a new Gaussian value each clock cycle (trrandom), over five mismatch samples a corner with the noise seeds 1 to 5. The noise stored during offset storage is not injected, because it keeps its sign while SWAP reverses the DAC's and the mean of the two searches cancels it. The injected noise stops at CAL_DONE, so the offset after calibration is read without it, while the offset before calibration still carries it. The pin noise was 99.2, 90.8 and 114.2 uV rms at tt, ss_cold and ff_hot. The noise-free columns are the calibration bench of a CI run, on the same samples, both on the circuit before the latches' capture clock (CLKM), whose mismatch draws are not those of the README's CI run.
+ngspice's devices are silent in a transient, so ``make calibration-noise`` first runs the ``sensor_noise`` bench at the corner and reads ``pin_noise_uv``, the per-cycle noise at the pins that the chain filters down to one search's fresh decision noise. It then runs the calibration bench with that noise added as a differential current at the pins, a new Gaussian value each clock cycle (trrandom), over five mismatch samples a corner with the noise seeds 1 to 5. The noise stored during offset storage is not injected, because it keeps its sign while SWAP reverses the DAC's and the mean of the two searches cancels it. The injected noise stops at CAL_DONE, so the offset after calibration is read without it, while the offset before calibration still carries it. The pin noise was 98.9, 90.6, 114.5 uV rms at tt, ss_cold and ff_hot. The noise-free columns are the calibration bench of the CI run that the README names, on the same samples; the noisy runs were made outside CI on the same revision.
 
 .. list-table::
    :header-rows: 1
@@ -913,66 +913,66 @@ ngspice's devices are silent in a transient, so ``make calibration-noise`` first
      - With noise: code (steps), after calibration (LSB)
    * - tt
      - 1
-     - +5, +0.013
-     - +4.5, -0.053
+     - -2.5, -0.019
+     - -2, +0.042
    * - tt
      - 2
-     - +2, -0.009
-     - +2.5, +0.050
+     - +1.5, +0.002
+     - +1.5, +0.002
    * - tt
      - 3
-     - -3, +0.007
-     - -3, +0.007
+     - -2.5, -0.004
+     - -2.5, -0.005
    * - tt
      - 4
-     - -0.5, -0.032
-     - +0.5, +0.089
+     - -7, +0.025
+     - -7, +0.025
    * - tt
      - 5
-     - -2.5, -0.003
-     - -2.5, -0.003
+     - +2.5, -0.002
+     - +3.5, +0.124
    * - ss_cold
      - 1
-     - +5, -0.039
-     - +5, -0.039
+     - -2.5, +0.004
+     - -2, +0.070
    * - ss_cold
      - 2
-     - +2, -0.031
-     - +2, -0.031
+     - +1.5, -0.016
+     - +1.5, -0.017
    * - ss_cold
      - 3
-     - -3.5, -0.022
-     - -3.5, -0.022
-   * - ss_cold
-     - 4
-     - -0.5, -0.032
-     - -0.5, -0.032
-   * - ss_cold
-     - 5
-     - -2.5, +0.023
      - -2.5, +0.022
+     - -2.5, +0.022
+   * - ss_cold
+     - 4
+     - -7.5, +0.041
+     - -7.5, +0.041
+   * - ss_cold
+     - 5
+     - +3, +0.038
+     - +3.5, +0.104
    * - ff_hot
      - 1
-     - +4, -0.047
-     - +4, -0.047
+     - -2, +0.013
+     - -2, +0.014
    * - ff_hot
      - 2
-     - +2, +0.017
-     - +2.5, +0.072
+     - +1.5, +0.023
+     - +0.5, -0.098
    * - ff_hot
      - 3
-     - -2.5, +0.031
-     - -3, -0.033
+     - -2.5, -0.031
+     - -2.5, -0.031
    * - ff_hot
      - 4
-     - -0.5, -0.031
-     - +0.5, +0.080
+     - -6.5, +0.002
+     - -6.5, +0.002
    * - ff_hot
      - 5
-     - -2, +0.025
-     - -1.5, +0.091
+     - +2.5, +0.023
+     - +2.5, +0.023
 
-Every run ends within 0.091 LSB (ff_hot, sample 5). Eight of the fifteen codes are those of the noise-free runs, five moved by half a step and two (sample 4 at tt and at ff_hot, whose untrimmed offset is near 0.03 LSB) by one step. The noise that decides the final code is estimated at 32.8, 29.3 and 39.0 uV rms (0.042, 0.037 and 0.050 LSB), so with half a trim step of quantisation a calibration ends within 0.1 LSB in most but not all draws: the spread of these fifteen runs, with a largest offset of 0.091 LSB and an rms of 0.052 LSB, is what the spur at fs sees with noise (Spur at fs, below).
+Thirteen of the fifteen runs end within 0.1 LSB. Sample 5 at tt ends at +0.124 LSB and sample 5 at ss_cold at +0.104 LSB, and the rms over the fifteen is 0.056 LSB. Ten codes are those of the noise-free runs, three moved by half a step and two (tt sample 5 and ff_hot sample 2) by one step. The noise that decides the final code is estimated at 32.7, 29.3 and 39.1 uV rms (0.042, 0.037 and 0.050 LSB; CI run, sensor_noise bench), inside its 60 uV row, and with half a step of quantisation a calibration ends within 0.1 LSB in most draws but not in all. Every run meets the binding 0.5 LSB row four times over. Four searches in place of two would lower that noise by a factor of 1.4 and take about 180 cycles, inside the 200-cycle budget, but CI's calibration runs would grow by about 60% and its pattern runs by about 40%, which takes CI past its CPU budget of 190 minutes (README, Run times), so it was not tried. The spread of these fifteen runs is what the spur at fs sees with noise (Model and transistors, above), and it stands in ``signoff/pending`` beside the INL's share, under fs-spur-stretch.
 
 Recalibration
 -------------

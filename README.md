@@ -38,9 +38,9 @@ Every figure below comes from the CI run of commit 4fd8671 (`.ci/run` on a clean
 | Search logic, routed: setup slack (slow), hold slack (fast), violations | 0 ns, 0 ns, 0 | 0.210, 0.120, 0 | | | routed sky130_fd_sc_hd | flow |
 | Search logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus | logic |
 
-Figures in bold miss their limits and stand in `signoff/pending` with their recorded attempts. The spur at fs is a stretch row: 12 of the 15 model samples meet it, and the three that miss (sample 3 at each corner) carry a data-half mean of about 0.1 LSB over the tone's codes, from the array's static INL, which a zero-half null cannot remove (design review, finding 28). The zero-half offset after calibration is at most 0.041 LSB, because the search runs twice with the sensor's inputs exchanged and keeps the mean of the two codes. The datasheet, `doc/datasheet.md`, gives the pins, timing, curves and power by block. The noise of the offset sensor is an estimate from `.noise` on the schematic plus kT/C of the hold capacitors, because ngspice's devices are silent in a transient. The untrimmed offset over 30 samples a corner, with the extracted array (`make mismatch-30`, run outside CI on the circuit before the chopped search), has a 3 sigma of 0.79, 0.91 and 0.67 LSB, and the design review gives the runs that are made outside CI.
+Figures in bold miss their limits and stand in `signoff/pending` with their recorded attempts. The spur at fs is a stretch row: 12 of the 15 model samples meet it, and the three that miss (sample 3 at each corner) carry a data-half mean of about 0.1 LSB over the tone's codes, from the array's static INL, which a zero-half null cannot remove (design review, finding 28). The zero-half offset after calibration is at most 0.041 LSB, because the search runs twice with the sensor's inputs exchanged and keeps the mean of the two codes. With the sensor's estimated noise injected, 13 of 15 calibrations end within 0.1 LSB and all within 0.124 LSB (`make calibration-noise`, run outside CI on this revision). The datasheet, `doc/datasheet.md`, gives the pins, timing, curves and power by block. The noise of the offset sensor is an estimate from `.noise` on the schematic plus kT/C of the hold capacitors, because ngspice's devices are silent in a transient. The untrimmed offset over 30 samples a corner, with the extracted array (`make mismatch-30`, run outside CI on the circuit before the chopped search), has a 3 sigma of 0.79, 0.91 and 0.67 LSB, and the design review gives the runs that are made outside CI.
 
-Mismatch samples are drawn per device in the order in which the netlist creates devices. The latches' capture clock (CLKM) added devices to the clock buffer, and the top cell now creates the array, bias and trim array first, so every sample differs from the ones of earlier revisions; the design review's tables come from runs of this revision.
+Mismatch samples are drawn per device in the order in which the netlist creates devices. The latches' capture clock (CLKM) added devices to the clock buffer, and the top cell now creates the array, bias and trim array first, so every sample differs from the ones of earlier revisions; the design review says beside each table which circuit it was run on.
 
 You must release RST_N at least 150 ns after the supplies and IREF are up, so that offset storage starts from a settled bias (design review, From power-up).
 

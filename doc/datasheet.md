@@ -109,7 +109,7 @@ The clock bench is not run in CI, and its figure comes from the run that its not
 
 The trim is a signed array of 0.125 LSB steps over plus or minus 1.875 LSB, with a half-step cell. The search runs twice, the second time with the sensor's inputs exchanged ahead of its hold, and keeps the mean of the two codes in half steps, which removes the sensor's own offset, its hold path included. In the CI run every calibration ends within 0.041 LSB of zero. The largest untrimmed offset of the CI run's 15 samples is 1.039 LSB (ss_cold, sample 4, trim code -7.5). Over 30 samples a corner, on the circuit before the chopped search, the untrimmed offset has a 3 sigma of 0.79, 0.91 and 0.67 LSB at tt, ss_cold and ff_hot (`make mismatch-30`, extracted array), inside the range.
 
-The noise that decides the code is an estimate from `.noise` on the schematic plus kT/C of the hold capacitors, because ngspice's devices are silent in a transient: 32.7, 29.3 and 39.1 uV rms at tt, ss_cold and ff_hot (CI run, sensor_noise bench), against a budget of 60 uV. It counts the hold's memory from cycle to cycle and the mean of the two searches. With the per-cycle noise injected as a seeded random current at the pins, 15 runs (five seeds at each corner, `make calibration-noise`) end within NOISEMAX LSB, NOISERMS LSB rms, against the 0.5 LSB limit (design review, Calibration with the sensor's noise).
+The noise that decides the code is an estimate from `.noise` on the schematic plus kT/C of the hold capacitors, because ngspice's devices are silent in a transient: 32.7, 29.3 and 39.1 uV rms at tt, ss_cold and ff_hot (CI run, sensor_noise bench), against a budget of 60 uV. It counts the hold's memory from cycle to cycle and the mean of the two searches. With the per-cycle noise injected as a seeded random current at the pins, 15 runs (five seeds at each corner, `make calibration-noise`) end within 0.124 LSB, 0.056 LSB rms, against the 0.5 LSB limit; 13 of them end within 0.1 LSB (design review, Calibration with the sensor's noise; runs outside CI on the revision of the CI run).
 
 The real-number model's comparator carries the sensor offset fitted on each corner and sample, and the model's trim code equals the transistors' in 13 of 15 samples (design review, Model and transistors).
 
