@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} -960 430 0 1 {name=l100 sig_type=std_logic lab=DVDD}
 C {devices/lab_pin.sym} -1000 460 0 0 {name=l101 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} -960 490 0 1 {name=l102 sig_type=std_logic lab=CLK_EARLY_B}
 C {devices/lab_pin.sym} -960 460 0 1 {name=l103 sig_type=std_logic lab=DVDD}
-T {fast inverter on the pin for the masters only} -870 450 0 0 0.2 0.2 {}
+T {12/6 um: fanout 2.4 into the 32/12 um NAND input, 18 um of gate on the 50 ohm pin} -870 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -980 610 0 0 {name=MEN
 L=0.15
 W=6
@@ -198,7 +198,7 @@ C {devices/lab_pin.sym} -960 580 0 1 {name=l104 sig_type=std_logic lab=CLK_EARLY
 C {devices/lab_pin.sym} -1000 610 0 0 {name=l105 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} -960 640 0 1 {name=l106 sig_type=std_logic lab=DVSS}
 C {devices/lab_pin.sym} -960 610 0 1 {name=l107 sig_type=std_logic lab=DVSS}
-T {fast inverter on the pin for the masters only} -870 600 0 0 0.2 0.2 {}
+T {12/6 um: fanout 2.4 into the 32/12 um NAND input, 18 um of gate on the 50 ohm pin} -870 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -460 460 0 0 {name=MFP
 L=0.15
 W=2
@@ -217,7 +217,7 @@ C {devices/lab_pin.sym} -440 430 0 1 {name=l108 sig_type=std_logic lab=DVDD}
 C {devices/lab_pin.sym} -480 460 0 0 {name=l109 sig_type=std_logic lab=CLKD}
 C {devices/lab_pin.sym} -440 490 0 1 {name=l110 sig_type=std_logic lab=CLKD_LATE_B}
 C {devices/lab_pin.sym} -440 460 0 1 {name=l111 sig_type=std_logic lab=DVDD}
-T {CLKD inverse, holds the masters shut after CLKD falls} -350 450 0 0 0.2 0.2 {}
+T {2/1 um, one small load on CLKD; slow into the 16/12 um NAND input on purpose, so CLKM falls only after CLKD} -350 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -460 610 0 0 {name=MFN
 L=0.15
 W=1
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} -440 580 0 1 {name=l112 sig_type=std_logic lab=CLKD_LATE
 C {devices/lab_pin.sym} -480 610 0 0 {name=l113 sig_type=std_logic lab=CLKD}
 C {devices/lab_pin.sym} -440 640 0 1 {name=l114 sig_type=std_logic lab=DVSS}
 C {devices/lab_pin.sym} -440 610 0 1 {name=l115 sig_type=std_logic lab=DVSS}
-T {CLKD inverse, holds the masters shut after CLKD falls} -350 600 0 0 0.2 0.2 {}
+T {2/1 um, one small load on CLKD; slow into the 16/12 um NAND input on purpose, so CLKM falls only after CLKD} -350 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 460 0 0 {name=MMP1
 L=0.15
 W=32
