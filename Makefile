@@ -62,6 +62,7 @@ check-scripts:
 	@tclsh tests/flow.test
 	@tclsh tests/datasheet.test
 	@tclsh tests/model_runs.test
+	@tclsh tests/latch_capture.test
 
 # every configuration, whole
 signoff: build

@@ -428,4 +428,8 @@ test hold-margin-8 {pins that never move fail} -body {
     measure::hold_margin [sensor_edges default_move 3e-9 moves {}]
 } -returnCodes error -match glob -result {*pin movement does not happen*}
 
+set failed $::tcltest::numTests(Failed)
+set passed $::tcltest::numTests(Passed)
 cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
