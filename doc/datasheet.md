@@ -39,8 +39,8 @@ The two 50 ohm loads must match to 0.1%. Calibration nulls the offset of the zer
 | Parameter | Value | Note |
 |---|---|---|
 | Clock | 200 MHz, 50% duty | the data half is CLK high, the zero half CLK low |
-| Data setup, hold at the pins | 0.3 ns, 0.2 ns at most | data are captured at the rising CLK edge and appear in the data half that follows it; the latches capture 0.09 ns after the CLK pin's edge at tt (0.12 ns at ss_cold), and the latch bench captures every bit with data that change 0.2 ns after the edge at every corner (row latch_capture) |
-| Output sample instant | 2.0 ns after the rising CLK edge | the switch gates move about 0.42 ns after the edge at tt (0.56 ns at ss_cold), and the full-scale step settles to 1 LSB within 1.16 ns at ss_cold |
+| Data setup, hold at the pins | 0.3 ns, 0.2 ns at most | data are captured at the rising CLK edge and appear in the data half that follows it; the latches capture 0.09 ns after the CLK pin's edge at tt (0.12 ns at ss_cold; clock bench, schematic, the run that the clock buffer note names), and the latch bench captures every bit with data that change 0.2 ns after the edge at every corner (row latch_capture, CI run, schematic) |
+| Output sample instant | 2.0 ns after the rising CLK edge | the switch gates move at most 0.37 ns after the edge at tt (0.51 ns at ss_cold): the clock buffer's delay plus the latch's clock to output, each the slower of its two edges (clock and latch benches, schematic, the runs that their notes name); the full-scale step settles to 1 LSB within 1.16 ns at ss_cold (CI run, settling bench, extracted array) |
 | RST_N release after power-up | at least 150 ns after the supplies and IREF are up | offset storage must start from a settled bias (design review, From power-up) |
 | Calibration | 110 cycles from RST_N release to CAL_DONE | the data may carry any code meanwhile; the calibration runs hold code 255, and runs at code 0 reach the same code within a half step (design review, Calibration at code 0) |
 | Recalibration after a temperature step | not needed within -40 to 125 C | a code found at -40 C leaves at most 0.170 LSB up to 125 C (`make recalibration`, tt only, with 0.3 um switch pairs) |
