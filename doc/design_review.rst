@@ -128,7 +128,7 @@ Findings of the review of the first landed circuit
    * - 14
      - Offset storage starts before the bias has settled.
      - moderate
-     - The VBC regulator and lvt mirrors bring the bias's settling to 96 to 101 ns with the drawn array. Reset must be released at least 150 ns after the supplies and IREF are up, so that storage, which runs 180 ns from reset release, starts after the bias has settled.
+     - The VBC regulator and lvt mirrors bring the bias's settling to 96 to 101 ns with the drawn array in the bias bench, without the trim array's load. Reset must be released at least 150 ns after the supplies and IREF are up, the wait of the power-up runs.
      - ``make power-up``: supplies and IREF ramped from zero and reset released 150 ns later, at ss_cold and at ss with 125 C and 1.62 V, five samples each (see From power-up below). Row bias_startup, missed by 1.1 ns at ss_cold with the drawn array (``signoff/pending``).
 
 Findings of the review of the changes
@@ -146,7 +146,7 @@ Findings of the review of the changes
    * - 15
      - Every calibration bench starts with the supplies and IREF settled, so the 36-cycle storage was never tried with reset released at power-up. At ss_cold, 24 cycles of storage from reset release lost the sign of -154 uV in one sample even with the bias already settled, so the sensor itself needs 120 to 180 ns after SENSE_EN rises.
      - serious
-     - Reset must be released at least 150 ns after the supplies and IREF are up, which covers the bias's settling at every corner and crossing (127 ns at most), so the sensor always starts from a settled bias.
+     - Reset must be released at least 150 ns after the supplies and IREF are up, which covers the bias bench's settling, without the trim array's load, at every corner and crossing (127 ns at most).
      - ``make power-up``
    * - 16
      - With the drawn array, the VBC ripple is 2.07 and 2.36 mV at tt and ff_hot and the bias settles in 101.1 ns at ss_cold, over their rows. The switch pairs' common sources couple 84 fF into VBN and 136 fF into VBC through the extracted wiring.
@@ -233,6 +233,11 @@ Findings 29 (the bias bench's neighbours) and 30 (schematics as drawings) are no
      - serious
      - ``make crossings`` now runs the calibration bench over five samples at each of the seven crossings. The cause at ff with high passives was the hold capturing the start of the data half (finding 19), which the fast hold opening and the later data half mend, and the two searches remove what is left of the sensor's offset. The worst crossing is recorded, not kept as a CI row, because five more calibration runs would take CI past its CPU budget.
      - ``make crossings``: all 35 runs within 0.065 LSB (AVDD 1.62 V, DVDD 1.98 V, sample 5), in Crossings below.
+   * - 32
+     - The bias bench omits the trim array's load on VBN and VBC, yet its settling justified the 150 ns RST_N wait.
+     - moderate
+     - That settling is named as the bench's; the power-up runs justify the wait.
+     - ``make power-up``
 
 Model and transistors
 ---------------------

@@ -42,7 +42,7 @@ Figures in bold miss their limits and stand in `signoff/pending` with their reco
 
 Mismatch samples are drawn per device in the order in which the netlist creates devices. The latches' capture clock (CLKM) added devices to the clock buffer, and the top cell now creates the array, bias and trim array first, so every sample differs from the ones of earlier revisions; the design review says beside each table which circuit it was run on.
 
-You must release RST_N at least 150 ns after the supplies and IREF are up, so that offset storage starts from a settled bias (design review, From power-up).
+You must release RST_N at least 150 ns after the supplies and IREF are up, the wait with which the power-up calibration runs trim to within 0.184 LSB (design review, From power-up, run before the two searches).
 
 ## Commands
 

@@ -41,7 +41,7 @@ The two 50 ohm loads must match to 0.1%. Calibration nulls the offset of the zer
 | Clock | 200 MHz, 50% duty | the data half is CLK high, the zero half CLK low |
 | Data setup, hold at the pins | 0.3 ns, 0.2 ns at most | data are captured at the rising CLK edge and appear in the data half that follows it; the latches capture 0.09 ns after the CLK pin's edge at tt (0.12 ns at ss_cold; clock bench, schematic, the run that the clock buffer note names), and the latch bench captures every bit with data that change 0.2 ns after the edge at every corner (row latch_capture, CI run, schematic) |
 | Output sample instant | 2.0 ns after the rising CLK edge | the switch gates move at most 0.37 ns after the edge at tt (0.51 ns at ss_cold): the clock buffer's delay plus the latch's clock to output, each the slower of its two edges (clock and latch benches, schematic, the runs that their notes name); the full-scale step settles to 1 LSB within 1.16 ns at ss_cold (CI run, settling bench, extracted array) |
-| RST_N release after power-up | at least 150 ns after the supplies and IREF are up | offset storage must start from a settled bias (design review, From power-up) |
+| RST_N release after power-up | at least 150 ns after the supplies and IREF are up | the power-up runs release RST_N 152.5 ns after the supplies and IREF and trim to within 0.184 LSB (design review, From power-up, run before the two searches) |
 | Calibration | 110 cycles from RST_N release to CAL_DONE | the data may carry any code meanwhile; the calibration runs hold code 255, and runs at code 0 reach the same code within a half step (design review, Calibration at code 0) |
 | Recalibration after a temperature step | not needed within -40 to 125 C | a code found at -40 C leaves at most 0.170 LSB up to 125 C (`make recalibration`, tt only, with 0.3 um switch pairs) |
 
@@ -117,7 +117,7 @@ The real-number model's comparator carries the sensor offset fitted on each corn
 
 These stand in `signoff/pending` with their recorded attempts:
 
-- VBC ripples by 2.45, 2.03 and 2.83 mV against a 2 mV budget, and the bias settles in 101.1 ns at ss_cold against 100 ns. The 150 ns wait before RST_N release covers the latter.
+- VBC ripples by 2.45, 2.03 and 2.83 mV against a 2 mV budget, and the bias bench, without the trim array's load, settles in 101.1 ns at ss_cold against 100 ns.
 - The array's output pins read 302 fF at ss_cold against a 0.3 pF budget.
 - The stretch spur at fs is missed in three of 15 model samples, by up to 2.9 dB, from the array's static INL (above).
 - The clock buffer's delay is 0.27 ns at tt against the plan's 0.15 ns, on purpose, so that the sensor's hold opens before the data half; the data pins' timing is unchanged.

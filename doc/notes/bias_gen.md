@@ -63,7 +63,7 @@ The `.subckt` order is `IREF SENSE_EN VBN VBC IBSENSE AVDD AVSS`.
 
 ## Results
 
-The bias testbench (`benches/bias.sp`) ramps AVDD, DVDD and IREF from zero in 10 ns, with the array and the board load connected and the gates held at code 255. It then switches the array through RZ cycles of codes 255 and 0 from 150 ns, and enables the sensor bias from 200 ns to 250 ns. Settling is the last time that VBN is more than 1 mV, or VBC more than 2 mV, away from a second bias generator that sits at its operating point. Ripple is the peak to peak of VBC from 170 ns to 200 ns. Power includes IREF. You run it with `signoff sim signoff/glorz.toml bias --corner CORNER --out build/sim -j 1`. The bias generator is simulated from its schematic, and the array from its extracted layout.
+The bias testbench (`benches/bias.sp`) ramps AVDD, DVDD and IREF from zero in 10 ns, with the array and the board load connected and the gates held at code 255. It leaves out the trim array's load on VBN and VBC, so its settling figures understate the settling in the top cell. It then switches the array through RZ cycles of codes 255 and 0 from 150 ns, and enables the sensor bias from 200 ns to 250 ns. Settling is the last time that VBN is more than 1 mV, or VBC more than 2 mV, away from a second bias generator that sits at its operating point. Ripple is the peak to peak of VBC from 170 ns to 200 ns. Power includes IREF. You run it with `signoff sim signoff/glorz.toml bias --corner CORNER --out build/sim -j 1`. The bias generator is simulated from its schematic, and the array from its extracted layout.
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
@@ -83,7 +83,7 @@ The bias bench also runs at the seven crossings of `make crossings`, whose table
 
 ## Unmet budgets
 
-With the drawn array, the VBC ripple is over its 2 mV budget at tt and ff_hot (2.07 and 2.36 mV), and the settling at ss_cold is 101.1 ns against 100 ns. On the schematic array both are met (1.05 to 1.53 mV, 84 to 97 ns). Settling also misses 100 ns at four of the seven crossings (the design review has the table). The search logic keeps the sensor in offset storage for 36 cycles (180 ns) from reset release, so that storage still ends about 80 ns after the bias has settled even where reset is released at power-up. The diode's own time constant of 15 ns sets the VBN tail, and the VBC tail is the regulator's recovery from the overshoot that VBC takes from vbc_ref. Three attempts at a faster start are recorded under Design notes.
+With the drawn array, the VBC ripple is over its 2 mV budget at tt and ff_hot (2.07 and 2.36 mV), and the settling at ss_cold is 101.1 ns against 100 ns. On the schematic array both are met (1.05 to 1.53 mV, 84 to 97 ns). Settling also misses 100 ns at four of the seven crossings (the design review has the table). The diode's own time constant of 15 ns sets the VBN tail, and the VBC tail is the regulator's recovery from the overshoot that VBC takes from vbc_ref. Three attempts at a faster start are recorded under Design notes.
 
 Three attempts at the ripple with the drawn array are recorded under Design notes, and none is kept. The ripple is almost all a spike about 150 ps wide at every edge into the data half, which only the capacitance on VBC can hold, so every attempt that met 2 mV at ff_hot added capacitance and lost settling time at ss_cold. The best, 36 pF with a larger gain resistor, read 1.78, 1.46 and 2.00 mV at tt, ss_cold and ff_hot, but settled in 103.1 ns at ss_cold.
 

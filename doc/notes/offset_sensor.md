@@ -56,7 +56,7 @@ When SENSE_EN is low, the clock is stopped, IBSENSE is pulled to AVSS and the pf
 
 | Step | Cycles | Reason |
 |---|---|---|
-| AUTOZERO high from SENSE_EN rising, which is the third edge after reset release, after the logic's two-stage reset synchroniser | 36 | the storage time constant is near 20 ns, and storage must go on for about four of them after the bias has settled (97 ns after power-up at ss_cold) |
+| AUTOZERO high from SENSE_EN rising, which is the third edge after reset release, after the logic's two-stage reset synchroniser | 36 | the storage time constant is near 20 ns, and storage must go on for about four of them after the bias has settled (97 ns after power-up at ss_cold in the bias bench, which leaves out the trim array's load) |
 | Settling after each trial code, S | 5 | the chain builds up from zero after the clear with a time constant of 15 to 20 ns, and the hold leaves 0.36 of its error per cycle at ss_cold; the sign is clear long before the build-up ends |
 | Strobes per trial, N | 1 | strobes one cycle apart see correlated noise, and the clear follows every firing |
 | Read | 1 | DECISION is read one rising edge after the firing |
