@@ -42,7 +42,7 @@ Figures in bold miss their limits and stand in `signoff/pending` with their reco
 
 Mismatch samples are drawn per device in the order in which the netlist creates devices. The latches' capture clock (CLKM) added devices to the clock buffer, and the top cell now creates the array, bias and trim array first, so every sample differs from the ones of earlier revisions; the design review says beside each table which circuit it was run on.
 
-You must release RST_N at least 150 ns after the supplies and IREF are up, the wait with which the power-up calibration runs trim to within 0.184 LSB (design review, From power-up, run before the two searches).
+You must release RST_N at least 150 ns after the supplies and IREF are up; the power-up calibration runs, which release it 152.5 ns after them, trim to within 0.184 LSB (design review, From power-up, run before the two searches).
 
 ## Commands
 
@@ -96,4 +96,4 @@ make test
 
 ## Run times
 
-The CI run of commit 4fd8671 took 1381 s of wall time on 8 cores of an AMD EPYC machine, with 9632 s (160.5 min) of CPU time, user and system, children included, as `.ci/run` prints it. The run before the chopped search (commit 9988959), on the same kind of machine, printed 10631 s (177.2 min), so this revision takes 91% of it. A later CI run of commit 4c456c8, whose circuits, benches and scripts are those of 4fd8671, printed 1307 s of wall time and 9053 s (150.9 min) of CPU time and the same figures, and a run of d529565, which adds only a test of the latch bench's capture check and documents, printed 1510 s and 10462 s (174.4 min), again with the same figures, so the same work varies by about 16% in CPU time from run to run; the first CI run of the chopped search printed 16177 s (269.6 min). On a two-core machine of the same speed that is about 80 minutes, inside the 120 minutes that CI allows. The same machine's speed varies from run to run: a CI run of the commit before, which differed only in the agreement bench's charge tolerance, printed 11810 s (196.8 min). A CI run of 55ba627, which changes documents only, on a machine of the same kind but another day, printed 1946 s of wall time and 13198 s (220.0 min) of CPU time with the same figures, over the budget of 190 minutes; on two cores of that speed it would take about 110 minutes. The calibration runs take about a third of the CPU, the model bench a fifth and the sensor bench a tenth (integration note, CPU time).
+The CI run of commit 4fd8671 took 1381 s of wall time on 8 cores of an AMD EPYC machine, with 9632 s (160.5 min) of CPU time, user and system, children included, as `.ci/run` prints it. The run before the chopped search (commit 9988959), on the same kind of machine, printed 10631 s (177.2 min), so this revision takes 91% of it. A later CI run of commit 4c456c8, whose circuits, benches and scripts are those of 4fd8671, printed 1307 s of wall time and 9053 s (150.9 min) of CPU time and the same figures, and a run of d529565, which adds only a test of the latch bench's capture check and documents, printed 1510 s and 10462 s (174.4 min), again with the same figures, so the same work varies by about 16% in CPU time from run to run; the first CI run of the chopped search printed 16177 s (269.6 min). On a two-core machine of the same speed that is about 80 minutes, inside the 120 minutes that CI allows. The same machine's speed varies from run to run: a CI run of the commit before, which differed only in the agreement bench's charge tolerance, printed 11810 s (196.8 min). A CI run of 55ba627, which changes documents only, on a machine of the same kind but another day, printed 1946 s of wall time and 13198 s (220.0 min) of CPU time with the same figures, over the budget of 190 minutes, and a run of 132eee2, which adds only that reading to this section and to the pending list, printed 1909 s and 13009 s (216.8 min); on two cores of that speed CI would take about 110 minutes. The calibration runs take about a third of the CPU, the model bench a fifth and the sensor bench a tenth (integration note, CPU time).
